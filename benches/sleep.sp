@@ -1,0 +1,39 @@
+* sialo sleep current
+.include ../cells/sialo.spice
+
+.param vdd=1.8 code=0 qscale=1
+.param met5_rs=0.0275 met5_ca=6.32 met5_cf=38.85
+
+Vdd vdd 0 {vdd}
+Vload vload 0 {vdd}
+
+* enable low, reference off
+Ven en_src 0 0
+Ren en_src en 50
+Iref 0 iref 0
+Riref iref 0 1meg
+
+Vcode0 code0_src 0 {vdd*(code-2*floor(code/2))}
+Vcode1 code1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vcode2 code2_src 0 {vdd*floor(code/4)}
+Rcode0 code0_src code0 50
+Rcode1 code1_src code1 50
+Rcode2 code2_src code2 50
+
+XDUT vdd 0 iref en code0 code1 code2 outp outn clk_div ready sialo
+
+XLOADCLK clk_div 0 0 vload vload clk_div_b sky130_fd_sc_hd__inv_1
+XLOADREADY ready 0 0 vload vload ready_b sky130_fd_sc_hd__inv_1
+
+* idle current from a transient, since a failed operating point falls back to one silently
+.save i(Vdd) v(clk_div) v(ready)
+.tran 100p 400n
+
+.control
+set num_threads=1
+run
+meas tran supply avg i(Vdd) from=300n to=400n
+let idd_ua = -supply*1e6
+print idd_ua
+.endc
+.end

@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+"""Figures of a wake or tune run from its waveform file (ngspice wrdata).
+
+Columns: time, outp, outn, clk_div, ready, tail current. Exits non-zero when the
+file is missing or malformed, or when a wake run never raised ready.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+DIVIDE = 8
+PERIODS_AFTER_READY = 16
+
+
+def read(path):
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    # wrdata repeats the time column before every vector
+    if data.ndim != 2 or data.shape[1] != 10 or len(data) < 100:
+        raise ValueError(f"{path}: expected 5 vectors as 10 columns, found shape {data.shape}")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0) or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: time is not monotonic or a value is not finite")
+    return time, data[:, 1], data[:, 3], data[:, 5], data[:, 7], data[:, 9]
+
+
+def crossings(time, signal, level, rising=True):
+    """Interpolated times where signal crosses level in one direction."""
+    above = signal >= level
+    index = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    share = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def missing_edges(time, differential, clock, ready, vdd):
+    """Divided periods among the 16 after ready that are not eight tank periods within half a tank period.
+
+    Periods that the run is too short to show count as missing.
+    """
+    ready_rise = crossings(time, ready, vdd / 2)
+    if len(ready_rise) == 0:
+        raise ValueError("ready never rises")
+    edges = crossings(time, clock, vdd / 2)
+    edges = edges[edges > ready_rise[0]][:PERIODS_AFTER_READY + 1]
+    periods = np.diff(edges)
+    if len(edges) < 2:
+        return PERIODS_AFTER_READY
+    tank = crossings(time, differential, 0.0)
+    tank = tank[(tank >= edges[0]) & (tank <= edges[-1])]
+    if len(tank) < 2:
+        return PERIODS_AFTER_READY
+    tank_period = (tank[-1] - tank[0]) / (len(tank) - 1)
+    faulty = np.abs(periods - DIVIDE * tank_period) > 0.5 * tank_period
+    return int(np.count_nonzero(faulty)) + PERIODS_AFTER_READY - len(periods)
+
+
+def envelope(time, differential):
+    """Peak differential amplitude in each tank period, at the period's end time."""
+    tank = crossings(time, differential, 0.0)
+    peaks, ends = [], []
+    for start, stop in zip(tank[:-1], tank[1:]):
+        window = (time >= start) & (time <= stop)
+        if np.any(window):
+            peaks.append(np.ptp(differential[window]) / 2)
+            ends.append(stop)
+    return np.array(ends), np.array(peaks)
+
+
+def startup_ns(time, differential, start):
+    """Time from start until the envelope first reaches 90% of its mean over the last 20 periods."""
+    ends, peaks = envelope(time, differential)
+    if len(peaks) < 40:
+        raise ValueError("fewer than 40 tank periods, so no steady envelope")
+    steady = np.mean(peaks[-20:])
+    reached = np.flatnonzero(peaks >= 0.9 * steady)
+    return (ends[reached[0]] - start) * 1e9, steady
+
+
+def bias_ns(time, current, start, window=2e-9):
+    """Time from start after which every 2 ns mean of the tail current is within 5% of the final one."""
+    stop = time[-1]
+    final = np.mean(current[time >= stop - 20e-9])
+    if final <= 0:
+        raise ValueError("tail current is not positive at the end of the run")
+    settled = start
+    for left in np.arange(start, stop - window, window / 4):
+        inside = (time >= left) & (time < left + window)
+        if abs(np.mean(current[inside]) - final) > 0.05 * final:
+            settled = left + window
+    return (settled - start) * 1e9
+
+
+def tune(time, differential, periods=20):
+    """Frequency and differential peak swing over the last periods of a run."""
+    tank = crossings(time, differential, 0.0)
+    if len(tank) < periods + 1:
+        raise ValueError(f"fewer than {periods} tank periods")
+    last = tank[-periods - 1:]
+    window = (time >= last[0]) & (time <= last[-1])
+    frequency = periods / (last[-1] - last[0])
+    return frequency * 1e-9, np.ptp(differential[window]) / 2
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("file", nargs="?", type=Path,
+                        default=Path(os.environ.get("SIGNOFF_DIR", ".")) / "wake.txt")
+    parser.add_argument("--tune", action="store_true", help="print freq_ghz and swing_v of the last 20 periods only")
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
+    parser.add_argument("--start", type=float, default=2.05e-9, help="enable time, s")
+    arguments = parser.parse_args(argv)
+    try:
+        time, outp, outn, clock, ready, tail = read(arguments.file)
+        differential = outp - outn
+        if arguments.tune:
+            frequency, swing = tune(time, differential)
+            print(f"freq_ghz = {frequency:.5f}")
+            print(f"swing_v = {swing:.4f}")
+            return 0
+        edges = missing_edges(time, differential, clock, ready, arguments.vdd)
+        startup, steady = startup_ns(time, differential, arguments.start)
+        bias = bias_ns(time, tail, arguments.start)
+    except ValueError as error:
+        print(f"waveform.py: {error}", file=sys.stderr)
+        return 1
+    print(f"missing_edges = {edges}")
+    print(f"startup_ns = {startup:.3f}")
+    print(f"steady_v = {steady:.4f}")
+    print(f"bias_ns = {bias:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,63 @@
+Design review
+=============
+
+The plan was reviewed before design work by reads that had only the requirements and
+the plan. Each fault below came with a case worked by hand, and each was fixed in the
+plan without easing a limit. A second read of the plan added the last two rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The locked rows ``swing``, ``freq_code0`` and ``freq_code7`` name a tune bench that the plan did not have, so they fail as having no bench.
+     - blocks 3 rows
+     - ``benches/tune.sp`` starts the whole macro with the kick and measures the last 20 tank periods of a 60 ns run.
+     - the three rows in ``signoff run``
+   * - A model frequency of 1/(2 pi sqrt(L C/2)) with the core's capacitance alone is 1.1 to 1.6% high at code 7 with the derated Q, and misses the off-core loads by 2.4 to 4.5%.
+     - blocks 1 row
+     - The model uses f = (1/2 pi) sqrt(2/(L C) - (R/L)^2) with C0 and dC from a block simulation of the loaded tank node.
+     - ``model_frequency``, with the model (not built yet)
+   * - ``qscale`` applied as R = R0 qscale would raise Q at qscale 0.7 and judge every derated row at the best Q.
+     - blocks every derated row
+     - The spiral's series resistance is R0 / qscale.
+     - ``tests/test_spiral.py``, which evaluates the written subcircuit at both values
+   * - With only the core's capacitance in the frequency plan, code 0 at ss_cold with the derated Q fell to 2.00 to 2.05 GHz.
+     - margin on ``freq_code0``
+     - Capacitance is budgeted at the tank node with every load and the loss pull.
+     - ``freq_code0`` and ``freq_code7`` at every corner and both Q values
+   * - The spiral ignored the metal corner, and at ss, 1.62 V, 100 C with high resistance a 2.5 nH spiral gave 0.53 to 0.60 V of swing.
+     - blocks ``swing``
+     - The corners carry ``met5_rs``, ``met5_ca`` and ``met5_cf``, the spiral follows them with tc1, ss_hot was added, and the spiral became four turns (4.51 nH).
+     - ``swing`` at ss_hot, code 7, qscale 0.7
+   * - Off bank switch nodes returned to ``vdd`` follow the tank and peak at 2.4 to 2.8 V.
+     - reliability
+     - Off switch nodes are held at a mid-supply bias through res_high_po, and the bias is switched off in sleep.
+     - the project's row ``device_voltage`` (not built yet)
+   * - A 4.5 mA tail at L 0.5 um has 6.7 pF of mirror gate, which 100 uA settles in about 60 ns.
+     - blocks ``ready_time``
+     - The tail is L 0.3 um (about 1 pF of gate) and a one-shot precharges the mirror gate when ``run`` rises.
+     - ``bias_ns`` of the wake bench, and ``ready_time``
+   * - With ``test`` high, ``en`` falling mid-gate leaves a stale gate that closes at the next wake and reports a short count as valid.
+     - wrong count reported valid
+     - A measurement is abandoned when the synchronised ``ready`` falls while the gate is open, and the ``clk_div`` domain is reset asynchronously.
+     - ``tests/rtl/sialo_test_tb.sv`` cases for ``ready`` and ``test`` dropped mid-count and reset with ``clk_div`` stopped
+   * - ``en`` falling 0.3 ns after a ``clk_div`` rising edge cut the high phase to 0.5 ns while ``ready`` was high.
+     - clock glitch
+     - ``ready`` clears at once, ``clk_div`` is held low from its next falling edge, and ``run`` falls only after that.
+     - the project's stop row (not built yet)
+   * - The locked rows imply about 270 CPU minutes, 35 to 45 minutes of CI.
+     - misses the 30-minute aim
+     - Short tune deck, a 200 ns wake, and faults aimed at short benches.
+     - the timed CI run in the README
+   * - A divider that loses one tank edge in nine passes both ``missing_edges`` (which allowed one tank period of error) and a count predicted from the measured divided period, so the clock could ship 11% slow.
+     - wrong frequency passes
+     - A divided period is faulty when it differs from eight tank periods by more than half a tank period, and the count is predicted from the tank frequency measured on the transistors.
+     - ``tests/test_waveform.py`` (one edge in nine, one edge dropped once), ``count_gate8``
+   * - ``ready`` falling during the count hand-back cleared the count asynchronously while the reference domain still saw ``ready`` high, so a count of zero was reported with ``done``.
+     - wrong count reported valid
+     - The count register and its done flag are reset only by ``test`` low.
+     - ``tests/rtl/sialo_test_tb.sv`` case with ``ready`` falling in each reference period of the hand-back
