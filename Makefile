@@ -2,7 +2,7 @@ PYTHON ?= /usr/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/sialo_test_cosim.so
 
-.PHONY: all wake check test-python test-rtl cosim signoff pending spiral clean
+.PHONY: all wake check test-python test-rtl test-cosim cosim signoff pending spiral clean
 
 all: spiral cosim
 
@@ -10,7 +10,7 @@ all: spiral cosim
 wake: spiral
 	signoff sim signoff/sialo.toml wake --corner tt
 
-check: test-python test-rtl cosim signoff pending
+check: test-python test-rtl test-cosim cosim signoff pending
 
 test-python:
 	$(PYTHON) -m pytest -q tests
@@ -28,6 +28,23 @@ spiral/sialo_spiral.spice: spiral/spiral.py
 	$(PYTHON) spiral/spiral.py --output $@
 
 cosim: $(COSIM)
+
+# vlnggen names the library after its first .v source and exits 0 when the
+# build fails, so the wrapper is copied with that suffix and the library is
+# checked afterwards
+$(COSIM): rtl/sialo_test.sv rtl/sialo_test_cosim.sv
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cp rtl/sialo_test_cosim.sv build/cosim/sialo_test_cosim.v
+	cd build/cosim && ngspice -- /usr/local/share/ngspice/scripts/vlnggen \
+	  --top-module sialo_test_cosim ../../rtl/sialo_test.sv sialo_test_cosim.v \
+	  > vlnggen.log 2>&1 < /dev/null
+	test -f $@ || { tail -n 30 build/cosim/vlnggen.log; exit 1; }
+
+test-cosim: $(COSIM)
+	cd build/cosim && ngspice -b ../../tests/cases/cosim_smoke.sp > cosim_smoke.log 2>&1 \
+	  || { tail -n 20 cosim_smoke.log; exit 1; }
+	grep -E '^(count|valid) =' build/cosim/cosim_smoke.log
 
 signoff: spiral cosim
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -38,8 +38,8 @@ module sialo_test_tb;
   end
 
   // unknown outputs
-  // Icarus 13 returns 1 from $isunknown of a concatenation, so the reduction
-  // XOR is tested instead.
+  // Icarus 13 can return 1 from $isunknown of a concatenation of these
+  // outputs while every bit is known, so the reduction XOR is tested instead.
   always @(negedge clk_ref)
     if (reset_seen && (^{count, done, sdo, sdo_valid}) === 1'bx)
       unknown_samples++;
@@ -213,14 +213,16 @@ module sialo_test_tb;
            $sformatf("0 to 1 gave %0d, 1 to 0 gave %0d", short_value, long_value));
   endtask
 
-  // The count is left part way through a long gate and clk_div stays stopped
-  // until test is high again, so a synchronous reset of the count would leave
-  // the old count in place and the next measurement would read high.
+  // The count is first left part way through a long gate, then left finished
+  // with its flag set. In the second pass test rises with ready high while
+  // clk_div is still stopped, so a flag that only a clk_div edge could clear
+  // would hand back the old count.
   task automatic case_reset_div_stopped(input bit power_up_zero);
     bit ok = power_up_zero;
     bit zero;
     bit got_done, shift_ok;
-    logic [11:0] value;
+    bit stale_done = 1'b0;
+    logic [11:0] value, stale_value;
     int unknown_before = unknown_samples;
     start(1'b1);
     cycles(400);
@@ -236,8 +238,28 @@ module sialo_test_tb;
     #30 ready = 1'b1;
     collect(60, got_done, value, shift_ok);
     ok &= got_done && shift_ok && near(value, expected_count(1'b0, div_period));
+
+    // finished count, clk_div stopped
+    ready = 1'b0;
+    div_running = 1'b0;
+    cycles(2);
+    test = 1'b0;
+    cycles(5);
+    outputs_zero(zero);
+    ok &= zero;
+    test = 1'b1;
+    ready = 1'b1;
+    collect(40, got_done, stale_value, shift_ok);
+    stale_done |= got_done;
+    div_running = 1'b1;
+    collect(40, got_done, stale_value, shift_ok);
+    stale_done |= got_done;
+    ok &= !stale_done;
+    measure(1'b0, got_done, value, shift_ok);
+    ok &= got_done && shift_ok && near(value, expected_count(1'b0, div_period));
     report("reset_div_stopped", ok && unknown_samples == unknown_before,
-           $sformatf("outputs 0 at power-up and in reset, then %0d", value));
+           $sformatf("outputs 0 at power-up and in reset, %0s, then %0d",
+                     stale_done ? "old count handed back" : "no done while stopped", value));
   endtask
 
   // ready falls at 2.5 ns steps from the middle of the gate to past done, and
@@ -278,7 +300,8 @@ module sialo_test_tb;
   endtask
 
   // ready drops for 3 ns at 2.5 ns steps across the gate and the hand-back.
-  // Most pulses fall between clk_ref edges and never reach the state machine.
+  // Most pulses fall between clk_ref edges, where a plain synchroniser would
+  // miss them while the gate synchroniser still loses clk_div edges.
   task automatic case_ready_glitch;
     bit ok = 1'b1;
     bit got_done, shift_ok;
@@ -307,6 +330,24 @@ module sialo_test_tb;
     end
     report("ready_glitch", ok && unknown_samples == unknown_before,
            $sformatf("%0d with the true count, %0d without done", with_done, without_done));
+  endtask
+
+  task automatic case_single_measurement;
+    bit ok;
+    bit got_done, shift_ok;
+    logic [11:0] value;
+    int valid_periods = 0;
+    int unknown_before = unknown_samples;
+    measure(1'b0, got_done, value, shift_ok);
+    ok = got_done && shift_ok;
+    for (int i = 0; i < 100; i++) begin
+      @(negedge clk_ref);
+      if (sdo_valid !== 1'b0) valid_periods++;
+      if (done !== 1'b1 || count !== value) ok = 1'b0;
+    end
+    report("single_measurement", ok && valid_periods == 0
+           && unknown_samples == unknown_before,
+           $sformatf("%0d held for 100 periods, sdo_valid high in %0d", value, valid_periods));
   endtask
 
   task automatic case_saturation;
@@ -343,7 +384,10 @@ module sialo_test_tb;
     case_gate_long_change;
     case_ready_drop_handback;
     case_ready_glitch;
+    case_single_measurement;
     case_saturation;
+    report("unknown_outputs", unknown_samples == 0,
+           $sformatf("%0d clk_ref periods with an unknown output", unknown_samples));
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed > 0) $fatal(1, "sialo_test_tb: %0d cases failed", failed);
