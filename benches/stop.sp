@@ -36,11 +36,11 @@ set wr_singlescale
 
 * reference run finds the divided clock's phase after start-up
 save v(vdd) v(en) v(clk_div)
-tran 5p 85n 0 5p
+tran 5p 100n 0 5p
 let clock_share = v(clk_div)/v(vdd)
 meas tran first_rise when clock_share=0.5 rise=1 td=70n
-meas tran ninth_rise when clock_share=0.5 rise=9 td=70n
-let divided = (ninth_rise - first_rise)/8
+meas tran fifth_rise when clock_share=0.5 rise=5 td=70n
+let divided = (fifth_rise - first_rise)/4
 set first_rise = $&first_rise
 set divided = $&divided
 

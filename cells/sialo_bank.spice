@@ -5,7 +5,10 @@ XMBIASP top run_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 XRBIAS1 top vcm vss sky130_fd_pr__res_high_po w=0.35 l=64
 XRBIAS2 vcm bottom vss sky130_fd_pr__res_high_po w=0.35 l=64
 XMBIASN bottom run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMVCMOFF vcm run_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* sleep holds vcm at vdd with the clamped tank, so the drop of the tank to its
+* running common mode at wake carries the off switch nodes to mid-supply
+* instead of below ground
+XMVCMOFF vcm run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMINVP run_b run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMINVN run_b run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
