@@ -51,3 +51,74 @@ Stop bench reference run
 The stop bench's first reference run ended at 85 ns, too early for the ninth
 ``clk_div`` rise that it measured, and the failed measure voided every phase run. The
 reference run now lasts 100 ns and takes the period from four divided periods.
+
+Finger widths outside the model bins
+------------------------------------
+
+Some small devices were first drawn with several fingers, which gave a finger width that
+no model bin of the kit covers. They are drawn with one finger, and the wide devices keep
+fingers whose width falls inside a bin.
+
+Buffer pair driven from the tank
+--------------------------------
+
+The buffer's input pair first took its gates straight from the tank. It needs about
+1.2 V of gate bias at ss_cold, above the tank's common mode, so its tail lost its
+headroom there. The pair is now AC-coupled through 40 fF and biased through 12 kohm
+from a replica.
+
+Buffer gates held at vdd in sleep
+---------------------------------
+
+Holding the coupled gates at ``vdd`` in sleep slowed the buffer's start after a wake.
+Switches now short the coupling capacitors in sleep, so the gates follow the tank to
+``vdd`` and never rise above it, and the bias resistors settle them within about 1 ns of
+``run``.
+
+Clock pulse cut at the enable
+-----------------------------
+
+The divider's enable could arrive while the buffer output was high and cut the first
+pulse short. The enable latch is now set only while the buffer output is low.
+
+PMOS leakage at ff_hot
+----------------------
+
+The divider's PMOS devices that sit off with ``vdd`` across them in sleep leaked 97 nA
+per micron of width at ff_hot with l = 0.15 um. They are l = 0.18 um, which cuts that
+leakage about thirtyfold, and the sleep bench gives 2.5 uA at ff_hot.
+
+Ready fell after the last clock edge
+------------------------------------
+
+The first stop gate was a latch on ``en``, so ``ready`` fell 1.32 ns after the last
+``clk_div`` edge at tt in the stop bench. The gate is now a master-slave pair on the
+falling edge of ``clk_div`` with a time-out, so ``clk_div`` stops low after a full high
+phase and ``ready`` falls 0.35 ns before the last edge at tt (0.36 ns at ff_hot).
+
+No start at ss_cold, code 7
+---------------------------
+
+At ss_cold (1.62 V, 0 C) the wake at code 7 gives ``ready`` only after 102 ns at
+qscale 1 and never within 200 ns at qscale 0.7, and the tune run gives no swing there.
+The kick leaves about 40 mV on the tank, which decays at qscale 0.7 and takes 80 ns to
+grow at qscale 1. An operating point of the balanced core at that corner shows the cause:
+the PMOS and NMOS pairs in series leave the tail mirror deep in triode, and the stack
+passes 0.32 mA in place of the 4 mA that the mirror asks for. The pairs' transconductance
+is then 2.5 mS (PMOS) and 3.0 mS (NMOS), which barely covers the code-7 tank loss. Once
+the swing passes about 0.2 V the devices conduct harder and the tank grows in a few
+periods, so the core has a hard start at this corner alone. The same operating point
+with both pairs 2.5 times wider gives 5.6 and 6.7 mS. Wider pairs with the fixed MIM cut
+by the capacitance they add, so that the frequency plan holds, are the fix for the next
+round of corners. The rows stay in ``signoff/pending``.
+
+Device voltage at ff_hot
+------------------------
+
+At ff_hot, code 0, the tank is voltage-limited. A scratch deck of the same circuit gives
+a differential peak of about 2.04 V in steady running, past the 1.98 V supply, and the
+stop bench gives 2.14 V, highest at sleep entry when the clamps close on a tank that is
+still swinging. The pair's gate-to-drain voltage follows the differential swing, so the
+row ``device_voltage`` misses there while it holds at tt (1.91 V). Limiting the
+amplitude below the supply at the fast corner, and closing the clamps only after the
+tank has decayed, are open. The row is in ``signoff/pending``.

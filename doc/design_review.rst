@@ -36,7 +36,7 @@ plan without easing a limit. A second read of the plan added the last two rows.
    * - Off bank switch nodes returned to ``vdd`` follow the tank and peak at 2.4 to 2.8 V.
      - reliability
      - Off switch nodes are held at a mid-supply bias through res_high_po, and the bias is switched off in sleep.
-     - the project's row ``device_voltage`` (not built yet)
+     - the project's row ``device_voltage`` of the stop bench, open at ff_hot (``signoff/pending``)
    * - A 4.5 mA tail at L 0.5 um has 6.7 pF of mirror gate, which 100 uA settles in about 60 ns.
      - blocks ``ready_time``
      - The tail is L 0.3 um (about 1 pF of gate) and a one-shot precharges the mirror gate when ``run`` rises.
@@ -48,11 +48,11 @@ plan without easing a limit. A second read of the plan added the last two rows.
    * - ``en`` falling 0.3 ns after a ``clk_div`` rising edge cut the high phase to 0.5 ns while ``ready`` was high.
      - clock glitch
      - ``ready`` clears at once, ``clk_div`` is held low from its next falling edge, and ``run`` falls only after that.
-     - the project's stop row (not built yet)
+     - the project's rows ``stop_pulse``, ``stop_ready`` and ``stop_held`` of the stop bench, at tt and ff_hot
    * - The locked rows imply about 270 CPU minutes, 35 to 45 minutes of CI.
      - misses the 30-minute aim
      - Short tune deck, a 200 ns wake, and faults aimed at short benches.
-     - the timed CI run in the README
+     - the CPU time of each bench at tt in the README
    * - A divider that loses one tank edge in nine passes both ``missing_edges`` (which allowed one tank period of error) and a count predicted from the measured divided period, so the clock could ship 11% slow.
      - wrong frequency passes
      - A divided period is faulty when it differs from eight tank periods by more than half a tank period, and the count is predicted from the tank frequency measured on the transistors.
