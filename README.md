@@ -73,6 +73,10 @@ around `signoff sim signoff/sialo.toml BENCH --corner tt` (for wake, around `mak
 | stop | 1, with the reference and eight stops in turn | 525 s | 544 s |
 | divider | 1 | 27 s | 26 s |
 
+A whole `.ci/run` on a clean clone took 17 minutes of wall time and 89 CPU minutes on 8
+cores, of which `signoff run` took 1031 s. It runs the mismatch rows at tt alone; the
+other corners' mismatch figures above are from `signoff sim` at those corners.
+
 ## Ports
 
 | Port | Direction | Description |
