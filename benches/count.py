@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stop import crossings, read_run
+from waveform import crossings, read_run
 
 GATE = 80e-9
 DIVIDE = 8

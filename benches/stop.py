@@ -4,11 +4,12 @@
 import argparse
 import itertools
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from waveform import crossings, read_run
 
 ROOT = Path(__file__).resolve().parents[1]
 PHASES = 8
@@ -85,32 +86,7 @@ def nets_of(devices):
     return sorted({net for _, _, nets in devices for net in nets} - {"0"})
 
 
-# waveforms
-
-def read_run(path):
-    """A wrdata file written with wr_vecnames and wr_singlescale, as a dict of vectors by name."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            data = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ValueError(f"cannot read {path}: {error}") from None
-    if len(header) < 2 or header[0] != "time" or data.shape[1] != len(header) or len(data) < 100:
-        raise ValueError(f"{path}: header of {len(header)} names and data of shape {data.shape} do not match")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise ValueError(f"{path}: a value is not finite or time goes back")
-    vectors = {}
-    for index, name in enumerate(header):
-        vectors.setdefault(re.sub(r"^v\((.*)\)$", r"\1", name.lower()), data[:, index])
-    return vectors
-
-
-def crossings(time, signal, level, rising=True):
-    above = signal >= level
-    index = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
-    share = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + share * (time[index + 1] - time[index])
-
+# figures
 
 def stop_figures(vectors, vdd):
     """Shortest clk_div high pulse over the running period, ready's lead on the last clock edge, and whether all stopped."""

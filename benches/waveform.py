@@ -7,6 +7,7 @@ file is missing or malformed, or when a wake run never raised ready.
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -28,6 +29,24 @@ def read(path):
     if np.any(np.diff(time) < 0) or not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: time is not monotonic or a value is not finite")
     return time, data[:, 1], data[:, 3], data[:, 5], data[:, 7], data[:, 9]
+
+
+def read_run(path):
+    """A wrdata file written with wr_vecnames and wr_singlescale, as a dict of vectors by name."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            data = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    if len(header) < 2 or header[0] != "time" or data.shape[1] != len(header) or len(data) < 100:
+        raise ValueError(f"{path}: header of {len(header)} names and data of shape {data.shape} do not match")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise ValueError(f"{path}: a value is not finite or time goes back")
+    vectors = {}
+    for index, name in enumerate(header):
+        vectors.setdefault(re.sub(r"^v\((.*)\)$", r"\1", name.lower()), data[:, index])
+    return vectors
 
 
 def crossings(time, signal, level, rising=True):

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import stop  # noqa: E402
+import waveform  # noqa: E402
 
 VDD = 1.8
 STEP = 5e-12
@@ -118,14 +119,14 @@ def test_read_run_garbled(tmp_path):
     path = tmp_path / "stop0.txt"
     path.write_text("time en clk_div\n0 1\n")
     with pytest.raises(ValueError):
-        stop.read_run(path)
+        waveform.read_run(path)
 
 
 def test_read_run_names(tmp_path):
     path = tmp_path / "stop0.txt"
     rows = "\n".join(f"{index * 1e-12} {index} {2 * index}" for index in range(200))
     path.write_text("time v(xdut.run) en\n" + rows + "\n")
-    vectors = stop.read_run(path)
+    vectors = waveform.read_run(path)
     assert vectors["xdut.run"][10] == 10 and vectors["en"][10] == 20
 
 
