@@ -1,6 +1,7 @@
 .subckt sialo_bank outp outn code0 code1 code2 run vdd vss
 
-* common-mode bias for off units, 2 x 60 kohm from vdd while running
+* common-mode bias for off units, 2 x 65 kohm from vdd while running
+* 1 um switches are small against the resistors
 XMBIASP top run_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XRBIAS1 top vcm vss sky130_fd_pr__res_high_po w=0.35 l=64
 XRBIAS2 vcm bottom vss sky130_fd_pr__res_high_po w=0.35 l=64
@@ -9,6 +10,7 @@ XMBIASN bottom run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 * running common mode at wake carries the off switch nodes to mid-supply
 * instead of below ground
 XMVCMOFF vcm run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* small run inverter, it drives one gate
 XMINVP run_b run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMINVN run_b run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
@@ -39,12 +41,14 @@ XMSW sp gate sn vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.3 as=9.3 pd=40
 XMPDP sp gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMPDN sn gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
-* off units sit at vcm through 90 kohm so no junction swings past a rail
+* off units sit at vcm through 100 kohm so no junction swings past a rail
+* the minimum-size hold switch passes only the bias current
 XRHP sp hold vss sky130_fd_pr__res_high_po w=0.35 l=97
 XRHN sn hold vss sky130_fd_pr__res_high_po w=0.35 l=97
 XMHOLD hold on_b vcm vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
 * gate drive
+* the second inverter drives the 32 um switch gate and the pull-downs, pmos twice the nmos
 XMI1P on_b on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMI1N on_b on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XMI2P gate on_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6

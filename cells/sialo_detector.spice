@@ -30,31 +30,38 @@ XMP10 s3 ck s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd
 .subckt sialo_detector outp outn vbn en kicked clk_div ready vdd vss
 
 * control
+* small inverter and nand, they drive only gates
 XMN1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN2 rst kicked rn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN3 rn en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMP2 rst kicked vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMP3 rst en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* reset inverter for the flops, pmos twice the nmos for equal edges
 XMN40 rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMP40 rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * bias divider, about half the supply
+* the 2 um switch is small against the 51 kohm divider
 XMP4 top enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRT top vb vss sky130_fd_pr__res_high_po w=0.35 l=19.5
 XRB vb vss vss sky130_fd_pr__res_high_po w=0.35 l=29.5
 
 * threshold offset, 10 uA in 10 kohm
+* the sink is a tenth of the reference diode, l 0.3 like it
 XRO vb vf vss sky130_fd_pr__res_high_po w=0.69 l=20
 XMN4 vf vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tank coupling
+* 3 um caps load each tank node with about 20 fF, 41 kohm puts the corner near 200 MHz
 XCP outp gp sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCN outn gn sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XRP gp vf vss sky130_fd_pr__res_high_po w=0.35 l=40
 XRN gn vf vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * peak detector
+* 4 um followers at a 10 uA sink, and a hold of about 0.1 pF that droops about 40 mV a tank period
+* the minimum-size switch empties the hold in sleep
 XMN5 vdd gp hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN6 vdd gn hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN7 hold vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -62,6 +69,7 @@ XMN8 hold enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12
 XCH hold vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * replica
+* matched to the followers, sink and hold, so only the threshold offset separates them
 XMN9 vdd vb rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN10 vdd vb rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN11 rep vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -69,12 +77,14 @@ XMN12 rep enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12
 XCR rep vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * clock
+* pmos twice the nmos for equal edges
 XMN13 clkn clk_div vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMP5 clkn clk_div vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMN14 clkp clkn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMP6 clkp clkn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * comparator, evaluates while clk_div is high
+* l 0.3 input pair for an offset small against the threshold offset, minimum-size reset switches
 XMP7 tail clkn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP8 p1 rep tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP9 p2 hold tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -88,6 +98,7 @@ XMN19 x1 clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12
 XMN20 x2 clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * decision latch
+* minimum size, with the series pmos widened for their stacks
 XMN21 above x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN22 above rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN23 above aboven vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -105,6 +116,7 @@ XF2 q1 q2 clkn clkp rst rstb vdd vss sialo_detector_flop
 XF3 q2 q3 clkn clkp rst rstb vdd vss sialo_detector_flop
 XF4 q3 q4 clkn clkp rst rstb vdd vss sialo_detector_flop
 
+* four-input and of the qualifier, series nmos widened for the stack of four
 XMN26 setn q1 n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN27 n1 q2 n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN28 n2 q3 n3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -117,6 +129,7 @@ XMN30 set setn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.1
 XMP21 set setn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ready latch, en low clears it through one gate
+* series devices widened for their stacks
 XMN31 readyb set r1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN32 readyb ready r1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN33 r1 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -125,6 +138,7 @@ XMP23 readyb ready r2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=
 XMP24 readyb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * output driver, kit inverter and wire
+* pmos twice the nmos for equal edges
 XMN34 ready readyb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP25 ready readyb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

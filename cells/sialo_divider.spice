@@ -45,6 +45,8 @@ XMENP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 
 * and ready, which clears at once, falls before the last edge. en high sets the gate
 * at once, because q3 is held in reset until run rises.
 
+* near minimum size throughout, with l 0.18 on the pmos that sit off in sleep
+
 * master, transparent while q3d is high
 XMD3P q3db q3d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMD3N q3db q3d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

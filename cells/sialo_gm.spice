@@ -16,6 +16,7 @@ XMREF iref iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd
 XMTAIL tail iref vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.3 nf=40 ad=116 as=116 pd=424 ps=424
 
 * gating
+* 2 um holds the mirror gate at ground in sleep so the tail is off, inverter pmos twice the nmos
 XMOFF iref run_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMINVP run_b run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMINVN run_b run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
@@ -24,6 +25,7 @@ XMINVN run_b run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 * run_b through 20 kohm into 40 fF gives a window near 1 ns at tt
 XRDLY run_b slow vss sky130_fd_pr__res_high_po w=0.35 l=21 
 XCDLY slow vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+* 2 um nand drives the 3 um precharge gate
 XMNAP1 pulse_b run mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMNAN2 mid slow vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMNAP3 pulse_b run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
