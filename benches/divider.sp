@@ -6,8 +6,6 @@
 
 .param vdd=1.8 fin=2.3e9
 .param vpk=0.3 vcm=1.0 t_en=1n
-.csparam fin={fin}
-.csparam tstop=60n
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -42,81 +40,9 @@ XLOADCLK clk_div 0 0 vload vload clk_div_b sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 run
-let clk_share = v(clk_div)/v(vdd)
-let in_diff = v(outp) - v(outn)
-let failures = 0
-
-* last 17 rising edges of clk_div, newest first, and the fall after each
-let rises = vector(17)
-let falls = vector(16)
-let limit = tstop
-let k = 0
-while k < 17
-  let edge = -1
-  meas tran edge when clk_share=0.5 rise=LAST to=$&limit
-  if edge < 0
-    let failures = failures + 1
-    break
-  end
-  let rises[k] = edge
-  let limit = edge - 1p
-  let k = k + 1
-end
-let k = 0
-if failures > 0
-  let k = 16
-end
-while k < 16
-  let edge = -1
-  let start = rises[k+1]
-  meas tran edge when clk_share=0.5 fall=1 from=$&start
-  if edge < 0
-    let failures = failures + 1
-    break
-  end
-  let falls[k] = edge
-  let k = k + 1
-end
-
-* input period from ten sine periods inside the window
-let first_in = -1
-let tenth_in = -1
-let start = rises[16]
-if failures > 0
-  let start = 0
-end
-meas tran first_in when in_diff=0 rise=1 from=$&start
-meas tran tenth_in when in_diff=0 rise=11 from=$&start
-if first_in < 0
-  let failures = failures + 1
-end
-if tenth_in < 0
-  let failures = failures + 1
-end
-
-let supply = 1
-meas tran supply avg i(Vdd) from=40n to=60n
-if supply > 0
-  let failures = failures + 1
-end
-
-let period = (rises[0] - rises[16])/16
-if tstop - rises[0] > 2*period
-  echo clk_div stopped before the end of the run
-  let failures = failures + 1
-end
-
-if failures > 0
-  echo measure failed so no figures are given
-else
-  let in_period = (tenth_in - first_in)/10
-  let divide_ratio = period/in_period
-  let high_fraction = vecmin(falls - rises[1,16])/period
-  let idd_ma = -supply*1e3
-  print divide_ratio
-  print high_fraction
-  print idd_ma
-end
+wrdata divider.txt v(vdd) v(outp) v(outn) v(clk_div) i(Vdd)
 .endc
 .end
