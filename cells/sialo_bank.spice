@@ -41,7 +41,7 @@ XMSW sp gate sn vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.3 as=9.3 pd=40
 XMPDP sp gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMPDN sn gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
-* off units sit at vcm through 100 kohm so no junction swings past a rail
+* off units sit at vcm through 100 kohm so no junction swings more than about 0.1 V past a rail
 * the minimum-size hold switch passes only the bias current
 XRHP sp hold vss sky130_fd_pr__res_high_po w=0.35 l=97
 XRHN sn hold vss sky130_fd_pr__res_high_po w=0.35 l=97

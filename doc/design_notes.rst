@@ -16,12 +16,12 @@ resistance in the corner table.
 Late kick
 ---------
 
-The kick's first RC delay fired 7.7 ns after ``en``, well after the tail current had
-settled, and the start-up waited on it. The delay resistor was cut to l = 95 um, so
-the kick fires about 4.4 ns after ``en`` at tt, once the tail is within a few percent
-of its final current. The core can also start from its own small asymmetry before the
-kick arrives (seen at about 5 ns in the core-only deck), so the kick sets a floor on
-the start-up time rather than the start-up time itself.
+The kick's first RC delay, with a longer resistor, fired well after the tail current had
+settled, and the start-up waited on it. The delay resistor was cut to l = 95 um, so the
+kick fires 4.5 ns after ``en`` at tt (a copy of the wake deck at code 0 and qscale 1,
+cut to 30 ns). The core can also start from its own small asymmetry before the kick
+arrives (seen at about 5 ns in the core-only deck), so the kick sets a floor on the
+start-up time rather than the start-up time itself.
 
 Qualifier flops set at reset release
 ------------------------------------
@@ -39,11 +39,11 @@ Off switch nodes pulled below ground at wake
 
 The bank held ``vcm`` at ground in sleep while the kick's clamps held the tank at
 ``vdd``. At wake the tank falls about 0.9 V to its running common mode, and the off
-units' MIMs carried their switch nodes to -0.65 V, forward-biasing the switch
-junctions and dragging ``vcm`` to -0.37 V, which recovered over tens of
-nanoseconds. The hold device then saw 2.19 V from gate to source (stop bench, tt).
-``vcm`` is now held at ``vdd`` in sleep, so the same step lands the switch nodes near
-mid-supply, and they swing between 0.02 and 1.51 V at ff_hot, code 0.
+units' MIMs carried their switch nodes to -0.65 V, forward-biasing the switch junctions
+and dragging ``vcm`` to -0.37 V, which recovered over tens of nanoseconds (stop bench,
+tt). The hold device then saw 2.19 V from gate to source (stop bench, tt). ``vcm`` is
+now held at ``vdd`` in sleep, so the same step lands the switch nodes near mid-supply.
+Over the stop bench's runs at ff_hot, code 0, they stay between -0.12 and 1.82 V.
 
 Stop bench reference run
 ------------------------
@@ -62,18 +62,16 @@ fingers whose width falls inside a bin.
 Buffer pair driven from the tank
 --------------------------------
 
-The buffer's input pair first took its gates straight from the tank. It needs about
-1.2 V of gate bias at ss_cold, above the tank's common mode, so its tail lost its
-headroom there. The pair is now AC-coupled through 40 fF and biased through 12 kohm
-from a replica.
+The buffer's input pair first took its gates straight from the tank. It needs a gate
+bias above the tank's common mode at ss_cold, so its tail lost its headroom there. The
+pair is now AC-coupled through 40 fF and biased through 12 kohm from a replica.
 
 Buffer gates held at vdd in sleep
 ---------------------------------
 
 Holding the coupled gates at ``vdd`` in sleep slowed the buffer's start after a wake.
 Switches now short the coupling capacitors in sleep, so the gates follow the tank to
-``vdd`` and never rise above it, and the bias resistors settle them within about 1 ns of
-``run``.
+``vdd`` and never rise above it, and start from the tank's own level when ``run`` rises.
 
 Clock pulse cut at the enable
 -----------------------------
@@ -85,8 +83,9 @@ PMOS leakage at ff_hot
 ----------------------
 
 The divider's PMOS devices that sit off with ``vdd`` across them in sleep leaked 97 nA
-per micron of width at ff_hot with l = 0.15 um. They are l = 0.18 um, which cuts that
-leakage about thirtyfold, and the sleep bench gives 2.5 uA at ff_hot.
+per micron of width at ff_hot with l = 0.15 um. They are l = 0.18 um, which leaks 2.9 nA
+per micron, about 33 times less (an operating point of a 1 um PMOS held off at 1.98 V
+and 100 C with the ff models). The sleep bench gives 2.53 uA at ff_hot.
 
 Ready fell after the last clock edge
 ------------------------------------
@@ -115,10 +114,10 @@ round of corners. The rows stay in ``signoff/pending``.
 Device voltage at ff_hot
 ------------------------
 
-At ff_hot, code 0, the tank is voltage-limited. A scratch deck of the same circuit gives
-a differential peak of about 2.04 V in steady running, past the 1.98 V supply, and the
-stop bench gives 2.14 V, highest at sleep entry when the clamps close on a tank that is
-still swinging. The pair's gate-to-drain voltage follows the differential swing, so the
-row ``device_voltage`` misses there while it holds at tt (1.91 V). Limiting the
-amplitude below the supply at the fast corner, and closing the clamps only after the
-tank has decayed, are open. The row is in ``signoff/pending``.
+At ff_hot, code 0, the tank is voltage-limited and each tank node swings above the 1.98
+V supply. In the stop bench there, a tank node reaches 2.10 V above ground in steady
+running, and 2.14 V about 0.8 ns after ``en`` falls. The NMOS pair sees that voltage
+from drain to source and body, so the row ``device_voltage`` misses there, while it
+holds at tt (1.91 V). Limiting the amplitude below the supply at the fast corner, and
+ending the swing more gently at sleep entry, are open. The row is in
+``signoff/pending``.

@@ -50,16 +50,17 @@ column. Rows that aren't met are listed in `signoff/pending`.
 | Frequency at code 7 (tune) | 1.810 GHz | 1.718 GHz | 1.714 GHz | 1.903 GHz | 2.0 GHz at most |
 | Sleep current, reference off (sleep) | 0.0071 uA | | | 2.53 uA | 5 uA at most, ff_hot |
 | 8-period count against the tank frequency (count) | 0.06 counts | 0.95 counts | 0.05 counts | 0.24 counts | 1 count at most |
-| Divider ratio, buffer and divider alone (divider) | 7.99997 | 7.9975 | 8.0014 | 8.0002 | 7.99 to 8.01 |
+| Divider ratio, buffer and divider alone (divider) | 7.99996 | 7.9975 | 8.0014 | 8.0002 | 7.99 to 8.01 |
 | Highest device voltage, wake and sleep entry (stop) | 1.91 V | | | 2.14 V | 1.98 V at most |
 | Shortest `clk_div` high pulse at a stop (stop) | 0.515 periods | | | 0.516 periods | 0.45 at least |
 | Lead of `ready` on the last `clk_div` edge (stop) | 0.35 ns | | | 0.36 ns | 0 ns at least |
 
-At ss_cold (1.62 V, 0 C) the balanced core stack passes only 0.32 mA, so at code 7 the
-pair's small-signal transconductance barely covers the tank loss, and the tank that the
-kick starts decays at the derated Q. The voltage-limited tank at ff_hot, code 0, swings
-past the 1.98 V supply, so the pair sees 2.04 V in steady running and 2.14 V at sleep
-entry. Both are open, with the causes in `doc/design_notes.rst`.
+At ss_cold (1.62 V, 0 C) the balanced core stack passes only 0.32 mA (an operating point
+of the core at that corner), so at code 7 the pair's small-signal transconductance barely
+covers the tank loss, and the tank that the kick starts decays at the derated Q. At
+ff_hot, code 0, the voltage-limited tank swings each node past the 1.98 V supply, to
+2.10 V in steady running and 2.14 V just after `en` falls (stop bench). Both are open,
+with the causes in `doc/design_notes.rst`.
 
 CPU time of each bench's run at tt, all its runs together, taken by `/usr/bin/time`
 around `signoff sim signoff/sialo.toml BENCH --corner tt` (for wake, around `make wake`):
@@ -71,11 +72,12 @@ around `signoff sim signoff/sialo.toml BENCH --corner tt` (for wake, around `mak
 | sleep | 2 | 18 s | 9 s |
 | count | 2 | 269 s | 135 s |
 | stop | 1, with the reference and eight stops in turn | 525 s | 544 s |
-| divider | 1 | 27 s | 26 s |
+| divider | 1 | 22 s | 22 s |
 
-A whole `.ci/run` on a clean clone took 17 minutes of wall time and 89 CPU minutes on 8
-cores, of which `signoff run` took 1031 s. It runs the mismatch rows at tt alone; the
-other corners' mismatch figures above are from `signoff sim` at those corners.
+The clean-clone run of `.ci/run` at commit 0f3f045 took 1001 s of wall time and 86 CPU
+minutes on 8 cores, of which `signoff run` took 989 s. It runs the mismatch rows at tt
+alone, and the other corners' mismatch figures above are from `signoff sim` at those
+corners.
 
 ## Ports
 
