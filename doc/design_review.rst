@@ -61,3 +61,55 @@ plan without easing a limit. A second read of the plan added the last two rows.
      - wrong count reported valid
      - The count register and its done flag are reset only by ``test`` low.
      - ``tests/rtl/sialo_test_tb.sv`` case with ``ready`` falling in each reference period of the hand-back
+
+First circuit and changed core
+------------------------------
+
+The first circuit was then measured at every corner, and the plan's changed core was
+read once more by a reviewer who had only the requirements and the changed plan. The
+faults below were each shown with numbers from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ss_cold, code 7, qscale 0.7: the NMOS and PMOS gate-source voltages and the tail were stacked across 1.62 V, the tail passed 0.32 mA of 4 mA and the kicked tank decayed (no swing, no ``ready``).
+     - blocks ``ready_time``, ``ready_clean``, ``swing``
+     - The NMOS gates are coupled from the opposite tank node through MIM and biased on their own, so only the PMOS gate-source voltage and the tail share the supply.
+     - ``ready_time``, ``ready_clean`` and ``swing`` at ss_cold; the core operating point at ss_cold in the design notes
+   * - ff_hot, code 0, qscale 1: the voltage-limited tank swung 2.06 V differential, and pairs of core devices saw 2.03 to 2.12 V.
+     - reliability
+     - An amplitude loop trims the tail from the detector's held peak, so the tank stays current-limited. The device-voltage figure takes every terminal pair of every device of the five blocks at codes 0 and 7.
+     - ``device_voltage`` at ff_hot, 0 and 100 C, codes 0 and 7; the amplitude loop's step-response rows
+   * - ff_hot, sleep entry: the kick plate rang every cycle and reached 2.5 V after ``en`` fell, and a detector coupled gate reached -0.71 V.
+     - reliability
+     - The kick plate is held stiff while running. The kick re-arms, and the coupled gates are released, only on ``run_late``, which falls at least 10 ns after ``run``.
+     - ``device_voltage`` over the stop bench's sleep entries
+   * - ss_cold, code 7, qscale 0.7: the tune bench printed 1.713 GHz from a tank that had decayed under 0.1 mV, so ``freq_code7`` read met on a dead oscillator.
+     - false pass
+     - The tune bench runs 80 ns and prints no frequency when the swing is under 0.3 V.
+     - the frequency rows at every corner; the decaying-tank case of the tune script's tests
+   * - ss_hot: the detector threshold measured 0.36 V against a clock path shown only at 0.3 V, and the offset resistor's corner moved it by 16.5%.
+     - ``ready`` before a clean clock
+     - The threshold is set near 0.41 V with its offset current and resistor of one kind, so that the resistor corner cancels.
+     - the threshold bench's rows at every corner
+   * - ff_hot, qscale 1: a change of ``code`` from 7 to 0 while running raised the peak by a factor of 1.32 for a few cycles.
+     - reliability
+     - ``code`` is latched while ``run`` is high.
+     - the code change in the stop bench, under ``device_voltage``
+   * - The CI estimate left out the stop bench at more corners, the device-voltage runs and the threshold search, about 120 to 200 CPU minutes more.
+     - misses the 30-minute aim
+     - The stop bench wakes and stops several times in one transient and runs at three corners.
+     - the CPU time of each bench in the README
+   * - With the NMOS gates coupled, the PMOS diodes set the common mode at 1.06 to 1.44 V at ff_hot, so the current-limited ceiling is about 1.1 V differential, and a loop target of 1.1 V would sit on it.
+     - reliability
+     - The loop's target is well under the ceiling at every corner.
+     - ``device_voltage`` at ff_hot, 0 and 100 C; the amplitude loop's rows
+   * - The coupled NMOS gates start from about 0.26 V in sleep, so each coupling MIM needs about 0.8 pC at wake; through 20 kohm from a 50 uA bias they took about 90 ns at ss_cold and ``ready`` came at 107 ns.
+     - blocks ``ready_time``
+     - The fast start drives the coupled gates to their bias at wake.
+     - ``ready_time`` and ``bias_ns`` at ss_cold and ss_hot, code 7
