@@ -27,12 +27,14 @@ XMN10 s3 ckb s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 p
 XMP10 s3 ck s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends sialo_detector_flop
 
-.subckt sialo_detector outp outn vbn en kicked clk_div ready vdd vss
+.subckt sialo_detector outp outn vbn en run kicked clk_div trim ready vdd vss
 
 * control
-* small inverter and nand, they drive only gates
+* small inverters and nand, they drive only gates
 XMN1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN41 run_b run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP41 run_b run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN2 rst kicked rn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN3 rn en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMP2 rst kicked vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -41,16 +43,14 @@ XMP3 rst en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 p
 XMN40 rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMP40 rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
-* bias divider, about half the supply
-* the 2 um switch is small against the 51 kohm divider
-XMP4 top enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRT top vb vss sky130_fd_pr__res_high_po w=0.35 l=19.5
-XRB vb vss vss sky130_fd_pr__res_high_po w=0.35 l=29.5
-
-* threshold offset, 10 uA in 10 kohm
-* the sink is a tenth of the reference diode, l 0.3 like it
-XRO vb vf vss sky130_fd_pr__res_high_po w=0.69 l=20
-XMN4 vf vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reference divider, about 50 kohm while running
+* every tap is a fixed share of vdd, so the resistor corner cancels in the offsets
+* vb - vf sets the ready threshold, vb2 - vf the amplitude target
+XMP4 top run_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRT top vb2 vss sky130_fd_pr__res_high_po w=0.69 l=32.3
+XR2 vb2 vb vss sky130_fd_pr__res_high_po w=0.69 l=3.2
+XRO vb vf vss sky130_fd_pr__res_high_po w=0.69 l=7.2
+XRB vf vss vss sky130_fd_pr__res_high_po w=0.69 l=61.4
 
 * tank coupling
 * 3 um caps load each tank node with about 20 fF, 41 kohm puts the corner near 200 MHz
@@ -58,23 +58,51 @@ XCP outp gp sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCN outn gn sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XRP gp vf vss sky130_fd_pr__res_high_po w=0.35 l=40
 XRN gn vf vss sky130_fd_pr__res_high_po w=0.35 l=40
+* gates follow the tank while run is low, so a ring-down never drives them past a rail
+XMSPP outp run gp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSPN outp run_b gp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSNP outn run gn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSNN outn run_b gn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * peak detector
 * 4 um followers at a 10 uA sink, and a hold of about 0.1 pF that droops about 40 mV a tank period
-* the minimum-size switch empties the hold in sleep
+* the hold is emptied until the kick, since the gates start from the tank at vdd
 XMN5 vdd gp hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN6 vdd gn hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN7 hold vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN8 hold enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN8 hold rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCH hold vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* replica
+* replica of the threshold
 * matched to the followers, sink and hold, so only the threshold offset separates them
 XMN9 vdd vb rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN10 vdd vb rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN11 rep vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN12 rep enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN12 rep rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCR rep vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* replica of the amplitude target
+XMN42 vdd vb2 target vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN43 vdd vb2 target vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN44 target vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* amplitude loop
+* the pair steers its 100 uA into trim, mirrored up to 180 uA, as the held peak passes the target
+* trim takes it from the tail mirror's reference, which the core feeds with about 120 uA
+* the loop is held off until the kick, so the tail starts at its full current
+XMN45 lbias vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMP42 lbias lbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.3 nf=4 ad=5.8 as=8.7 pd=45.2 ps=67.8
+XMP43 lbias rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP44 ltail lbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.3 nf=4 ad=5.8 as=8.7 pd=45.2 ps=67.8
+* wide pair in weak inversion, since its source must stay under vdd at ss_cold
+XMP45 ldump hold ltail vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.6 ps=45.2
+XMP46 lmirror target ltail vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.6 ps=45.2
+XMN46 ldump ldump vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN47 lmirror lmirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* the 40 uA sink takes the pair's current below balance, so a peak under the target trims nothing
+XMN50 lmirror vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN48 trim lmirror vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 nf=3 ad=4.35 as=5.8 pd=33.9 ps=45.2
+
 
 * clock
 * pmos twice the nmos for equal edges
