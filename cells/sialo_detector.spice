@@ -48,9 +48,11 @@ XMP40 rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.4
 * vb - vf sets the ready threshold, vb2 - vf the amplitude target
 XMP4 top run_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRT top vb2 vss sky130_fd_pr__res_high_po w=0.69 l=32.3
-XR2 vb2 vb vss sky130_fd_pr__res_high_po w=0.69 l=3.2
-XRO vb vf vss sky130_fd_pr__res_high_po w=0.69 l=7.2
-XRB vf vss vss sky130_fd_pr__res_high_po w=0.69 l=61.4
+XR2 vb2 vb vss sky130_fd_pr__res_high_po w=0.69 l=5.44
+XRO vb vf vss sky130_fd_pr__res_high_po w=0.69 l=4.96
+XRB vf bottom vss sky130_fd_pr__res_high_po w=0.69 l=63.6
+* the divider floats in sleep, because the gates' resistors reach it from the tank at vdd
+XMN52 bottom run vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tank coupling
 * 3 um caps load each tank node with about 20 fF, 41 kohm puts the corner near 200 MHz
@@ -66,11 +68,13 @@ XMSNN outn run_b gn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.
 
 * peak detector
 * 4 um followers at a 10 uA sink, and a hold of about 0.1 pF that droops about 40 mV a tank period
-* the hold is emptied until the kick, since the gates start from the tank at vdd
+* the hold is emptied from run until the kick, since the gates start from the tank at vdd
+* in sleep the followers hold it near vdd with no path to ground
 XMN5 vdd gp hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN6 vdd gn hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN7 hold vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN8 hold rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN8 hold rst hclear vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN51 hclear run vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCH hold vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * replica of the threshold
@@ -78,7 +82,8 @@ XCH hold vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XMN9 vdd vb rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN10 vdd vb rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN11 rep vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN12 rep rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN12 rep rst rclear vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN53 rclear run vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCR rep vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * replica of the amplitude target
