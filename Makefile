@@ -2,6 +2,8 @@ PYTHON ?= /usr/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/sialo_test_cosim.so
 
+.DELETE_ON_ERROR:
+
 .PHONY: all wake check test-python test-rtl test-cosim cosim signoff pending spiral clean
 
 all: spiral cosim
@@ -10,7 +12,10 @@ all: spiral cosim
 wake: spiral
 	signoff sim signoff/sialo.toml wake --corner tt
 
-check: test-python test-rtl test-cosim cosim signoff pending
+# the pending list is printed even when a configuration fails, and the failure is kept
+check: test-python test-rtl test-cosim cosim
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 test-python:
 	$(PYTHON) -m pytest -q tests
@@ -47,7 +52,7 @@ test-cosim: $(COSIM)
 	grep -E '^(count|valid) =' build/cosim/cosim_smoke.log
 
 signoff: spiral cosim
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"

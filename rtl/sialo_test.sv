@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module sialo_test (
   input  logic        clk_ref,
   input  logic        test,
