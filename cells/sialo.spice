@@ -6,11 +6,11 @@
 .include ../spiral/sialo_spiral.spice
 
 .subckt sialo vdd vss iref en code0 code1 code2 outp outn clk_div ready
-XCORE outp outn iref run code0 code1 code2 vdd vss sialo_core
+XCORE outp outn iref run code0_l code1_l code2_l vdd vss sialo_core
 XSPIRAL outp outn vss sialo_spiral
-XKICK outp outn en run kicked vdd vss sialo_kick
+XKICK outp outn en run kicked run_late vdd vss sialo_kick
 XBUFFER outp outn iref run clk vdd vss sialo_buffer
-XDIVIDER clk en clk_div run vdd vss sialo_divider
+XDIVIDER clk en run_late code0 code1 code2 clk_div run code0_l code1_l code2_l vdd vss sialo_divider
 XDETECTOR outp outn iref en kicked clk_div ready vdd vss sialo_detector
 
 * inter-block wires
@@ -20,5 +20,9 @@ CWIREF iref vss 20f
 CWRUN run vss 20f
 CWCLK clk vss 10f
 CWKICKED kicked vss 5f
+CWRUNLATE run_late vss 20f
+CWCODE0 code0_l vss 10f
+CWCODE1 code1_l vss 10f
+CWCODE2 code2_l vss 10f
 CWCLKDIV clk_div vss 10f
 .ends sialo

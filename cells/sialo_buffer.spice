@@ -10,10 +10,16 @@ XRGP gp bias vss sky130_fd_pr__res_high_po w=0.35 l=12
 XRGN gn bias vss sky130_fd_pr__res_high_po w=0.35 l=12
 
 * sleep switches
-* they short the coupling caps in sleep, so the gates follow the tank to vdd and never rise above it
+* they short the coupling caps from the fall of run, so the gates follow the tank through
+* its ring-down and its lift to vdd and never leave it. The nmos carry the low half of the
+* ring, where the pmos with its gate at vss is off.
 * minimum size, since they only hold dc
 XMSWP outp run gp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSWN outn run gn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSWPN outp run_b gp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSWNN outn run_b gn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRUNP run_b run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMRUNN run_b run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * replica bias, 50 uA
 * a third-size copy of the pair over 6 kohm puts the pair's tail node near 0.25 V at every corner
