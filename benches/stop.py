@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the stop bench: clean clock stop at eight phases and the highest device voltage."""
+"""Figures of the stop bench: clean stops at eight phases, a code step, and the highest device voltage."""
 
 import argparse
 import itertools
@@ -9,12 +9,17 @@ from pathlib import Path
 
 import numpy as np
 
-from waveform import crossings, read_run
+from waveform import crossings, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
+WAKES = 9
 PHASES = 8
-SETTLE = 40e-9
-CHECKED = ("xdut.xcore",)
+BLOCKS = ("xdut.xcore", "xdut.xkick", "xdut.xbuffer", "xdut.xdivider", "xdut.xdetector")
+EXTRA = ("vdd", "en", "clk_div", "ready", "code0", "xdut.run", "xdut.run_late")
+STEP_BEFORE = 8e-9
+STEP_AFTER = 1e-9
+CODE_HELD = 0.01
+CODE_TAKEN = 0.1
 
 
 # netlist reading
@@ -38,6 +43,8 @@ def read_netlist(path, subckts=None, top=None):
     subckts = {} if subckts is None else subckts
     top = [] if top is None else top
     path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
     current = None
     for line in logical_lines(path):
         words = line.split()
@@ -74,42 +81,137 @@ def flatten(subckts, instances, prefix="", netmap=None):
     return devices
 
 
-def checked_devices(deck):
+def checked_devices(deck, blocks=BLOCKS):
     subckts, top = read_netlist(deck)
-    devices = [device for device in flatten(subckts, top) if device[0].startswith(CHECKED)]
-    if not devices:
-        raise ValueError(f"{deck}: no kit device under {', '.join(CHECKED)}")
-    return devices
+    devices = flatten(subckts, top)
+    checked = [device for device in devices if device[0].startswith(tuple(block + "." for block in blocks))]
+    for block in blocks:
+        if not any(path.startswith(block + ".") for path, _, _ in checked):
+            raise ValueError(f"{deck}: no kit device under {block}")
+    return checked
 
 
 def nets_of(devices):
     return sorted({net for _, _, nets in devices for net in nets} - {"0"})
 
 
+def save_list(nets, per_line=6):
+    """The .save lines of the nets, for the deck to include."""
+    lines = ["* nets of every device of the five blocks, written by benches/stop.py --nets"]
+    for first in range(0, len(nets), per_line):
+        names = " ".join(f"v({net})" for net in nets[first:first + per_line])
+        lines.append(f".save {names}")
+    return "\n".join(lines) + "\n"
+
+
 # figures
 
-def stop_figures(vectors, vdd):
-    """Shortest clk_div high pulse over the running period, ready's lead on the last clock edge, and whether all stopped."""
-    time, clock, ready, enable = (vectors[name] for name in ("time", "clk_div", "ready", "en"))
+def enable_windows(vectors, vdd):
+    """(rise, fall, end) of every wake, end being the next rise of en or the end of the run."""
+    time, enable = vectors["time"], vectors["en"]
+    rises = crossings(time, enable, vdd / 2)
+    falls = crossings(time, enable, vdd / 2, rising=False)
+    if len(rises) != WAKES or len(falls) != WAKES:
+        raise ValueError(f"expected {WAKES} wakes, found {len(rises)} rises and {len(falls)} falls of en")
+    ends = np.append(rises[1:], time[-1])
+    if np.any(falls <= rises) or np.any(ends <= falls):
+        raise ValueError("en does not alternate between rises and falls")
+    return list(zip(rises, falls, ends))
+
+
+def first(times, after, before):
+    inside = times[(times > after) & (times < before)]
+    return float(inside[0]) if len(inside) else None
+
+
+def stop_figures(vectors, vdd, start, fall, end):
+    """One stop: shortest high share, ready's lead on the last edge, stopped, phase, run_late hold and re-arm."""
+    time, clock, ready = vectors["time"], vectors["clk_div"], vectors["ready"]
     half = vdd / 2
-    enable_fall = crossings(time, enable, half, rising=False)
-    if len(enable_fall) != 1:
-        raise ValueError(f"expected one fall of en, found {len(enable_fall)}")
+    ready_rise = first(crossings(time, ready, half), start, fall)
+    if ready_rise is None:
+        raise ValueError(f"ready never rises in the wake at {start * 1e9:.2f} ns")
     rises = crossings(time, clock, half)
     falls = crossings(time, clock, half, rising=False)
-    running = rises[(rises > SETTLE) & (rises < enable_fall[0])]
+    rises = rises[(rises > ready_rise) & (rises < end)]
+    falls = falls[(falls > ready_rise) & (falls < end)]
+    running = rises[rises < fall]
     if len(running) < 3:
-        raise ValueError("fewer than three clk_div periods before en falls")
+        raise ValueError(f"fewer than three clk_div periods after ready in the wake at {start * 1e9:.2f} ns")
     period = float(np.median(np.diff(running)))
     widths = []
-    for rise in rises[rises > SETTLE]:
+    for rise in rises:
         after = falls[falls > rise]
-        widths.append((after[0] if len(after) else time[-1]) - rise)
-    ready_fall = crossings(time, ready, half, rising=False)
-    if len(ready_fall) != 1 or len(falls) == 0:
-        raise ValueError("ready must fall exactly once and clk_div must fall")
-    stopped = clock[-1] < 0.1 * vdd and vectors["xdut.run"][-1] < 0.1 * vdd
-    return min(widths) / period, (falls[-1] - ready_fall[0]) * 1e9, stopped
+        widths.append((after[0] if len(after) else end) - rise)
+    ready_falls = crossings(time, ready, half, rising=False)
+    ready_falls = ready_falls[(ready_falls > ready_rise) & (ready_falls < end)]
+    if len(ready_falls) != 1 or len(falls) == 0:
+        raise ValueError(f"ready must fall once and clk_div must fall in the wake at {start * 1e9:.2f} ns")
+    last = np.searchsorted(time, end) - 1
+    stopped = bool(clock[last] < 0.1 * vdd and vectors["xdut.run"][last] < 0.1 * vdd)
+    run_fall = first(crossings(time, vectors["xdut.run"], half, rising=False), fall, end)
+    late_fall = first(crossings(time, vectors["xdut.run_late"], half, rising=False), fall, end)
+    late = None if run_fall is None or late_fall is None else (late_fall - run_fall) * 1e9
+    rearm = None if late_fall is None else (end - late_fall) * 1e9
+    return {
+        "high_fraction": min(widths) / period,
+        "ready_lead_ns": (falls[-1] - ready_falls[0]) * 1e9,
+        "stopped": stopped,
+        "phase": ((fall - running[-1]) / period) % 1.0,
+        "late_ns": late,
+        "rearm_ns": rearm,
+        "period": period,
+    }
+
+
+def phase_gap(phases):
+    """Widest gap between the stop phases around the divided period, in periods."""
+    ordered = np.sort(np.asarray(phases) % 1.0)
+    return float(np.max(np.diff(np.append(ordered, ordered[0] + 1.0))))
+
+
+def worst_of(stops):
+    """Worst of each figure over the stops; a stop that never ended counts, and so does a missing hold."""
+    lates = [stop["late_ns"] for stop in stops]
+    rearms = [stop["rearm_ns"] for stop in stops[:-1]]
+    return {
+        "high_fraction": min(stop["high_fraction"] for stop in stops),
+        "ready_lead_ns": min(stop["ready_lead_ns"] for stop in stops),
+        "unstopped": sum(not stop["stopped"] for stop in stops),
+        "late_ns": min(lates) if None not in lates else -1.0,
+        "rearm_ns": min(rearms) if None not in rearms else -1.0,
+        "phase_gap": phase_gap([stop["phase"] for stop in stops[:PHASES]]),
+    }
+
+
+def tank_frequency(vectors, after, before):
+    time = vectors["time"]
+    tank = crossings(time, vectors["outp"] - vectors["outn"], 0.0)
+    tank = tank[(tank > after) & (tank < before)]
+    if len(tank) < 5:
+        raise ValueError(f"fewer than five tank crossings between {after * 1e9:.2f} and {before * 1e9:.2f} ns")
+    return (len(tank) - 1) / (tank[-1] - tank[0])
+
+
+def code_step(vectors, vdd, windows, next_ready):
+    """Tank frequency before and after the code step in the same wake, and in the next wake."""
+    time, code = vectors["time"], vectors["code0"]
+    steps = np.concatenate([crossings(time, code, vdd / 2), crossings(time, code, vdd / 2, rising=False)])
+    if len(steps) != 1:
+        raise ValueError(f"expected one step of code0, found {len(steps)}")
+    step = float(steps[0])
+    start, fall, _ = windows[-2]
+    if not start + STEP_BEFORE < step < fall - STEP_AFTER:
+        raise ValueError("the code step is not inside the running part of the second-last wake")
+    before = tank_frequency(vectors, step - STEP_BEFORE, step)
+    after = tank_frequency(vectors, step + STEP_AFTER, fall)
+    following = tank_frequency(vectors, next_ready, windows[-1][1])
+    return before, after, following
+
+
+def code_slips(before, after, following):
+    """1 for a step that reached the bank while running, 1 for one that never reached it."""
+    return int(abs(after / before - 1) > CODE_HELD) + int(abs(following / before - 1) < CODE_TAKEN)
 
 
 def device_voltage(vectors, devices):
@@ -119,11 +221,13 @@ def device_voltage(vectors, devices):
     if missing:
         raise ValueError(f"nets not saved: {' '.join(missing)}")
     worst = (-1.0, "", ())
+    seen = {}
     for path, _, nets in devices:
-        for first, second in itertools.combinations(sorted(set(nets)), 2):
-            value = float(np.max(np.abs(vectors.get(first, zero) - vectors.get(second, zero))))
-            if value > worst[0]:
-                worst = (value, path, (first, second))
+        for pair in itertools.combinations(sorted(set(nets)), 2):
+            if pair not in seen:
+                seen[pair] = float(np.max(np.abs(vectors.get(pair[0], zero) - vectors.get(pair[1], zero))))
+            if seen[pair] > worst[0]:
+                worst = (seen[pair], path, pair)
     return worst
 
 
@@ -132,27 +236,36 @@ def main(argv=None):
     parser.add_argument("--deck", type=Path, default=ROOT / "benches" / "stop.sp")
     parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
-    parser.add_argument("--nets", action="store_true", help="list the nets that the deck must save, and stop")
+    parser.add_argument("--nets", action="store_true", help="print the deck's save list of device nets, and stop")
     arguments = parser.parse_args(argv)
     try:
         devices = checked_devices(arguments.deck)
         if arguments.nets:
-            print("\n".join(nets_of(devices)))
+            print(save_list(nets_of(devices)), end="")
             return 0
-        fractions, leads, unstopped, voltage = [], [], 0, (-1.0, "", ())
-        for phase in range(PHASES):
-            vectors = read_run(arguments.dir / f"stop{phase}.txt")
-            fraction, lead, stopped = stop_figures(vectors, arguments.vdd)
-            fractions.append(fraction)
-            leads.append(lead)
-            unstopped += not stopped
-            voltage = max(voltage, device_voltage(vectors, devices))
+        vectors = read_raw(arguments.dir / "stop.raw")
+        missing = [name for name in EXTRA + ("outp", "outn") if name not in vectors]
+        if missing:
+            raise ValueError(f"vectors missing: {' '.join(missing)}")
+        windows = enable_windows(vectors, arguments.vdd)
+        stops = [stop_figures(vectors, arguments.vdd, *window) for window in windows]
+        worst = worst_of(stops)
+        next_ready = first(crossings(vectors["time"], vectors["ready"], arguments.vdd / 2), *windows[-1][:2])
+        before, after, following = code_step(vectors, arguments.vdd, windows, next_ready)
+        voltage = device_voltage(vectors, devices)
     except ValueError as error:
         print(f"stop.py: {error}", file=sys.stderr)
         return 1
-    print(f"stop_high_fraction = {min(fractions):.4f}")
-    print(f"stop_ready_lead_ns = {min(leads):.4f}")
-    print(f"stop_unstopped = {unstopped}")
+    print(f"stop_high_fraction = {worst['high_fraction']:.4f}")
+    print(f"stop_ready_lead_ns = {worst['ready_lead_ns']:.4f}")
+    print(f"stop_unstopped = {worst['unstopped']}")
+    print(f"stop_phase_gap = {worst['phase_gap']:.4f}")
+    print(f"stop_late_ns = {worst['late_ns']:.3f}")
+    print(f"stop_rearm_ns = {worst['rearm_ns']:.3f}")
+    print(f"stop_code_before_ghz = {before * 1e-9:.5f}")
+    print(f"stop_code_after_ghz = {after * 1e-9:.5f}")
+    print(f"stop_code_next_ghz = {following * 1e-9:.5f}")
+    print(f"stop_code_slips = {code_slips(before, after, following)}")
     print(f"device_v = {voltage[0]:.4f}")
     print(f"highest across {voltage[1]} between {voltage[2][0]} and {voltage[2][1]}")
     return 0

@@ -1,24 +1,53 @@
-* sialo stop at eight phases of a divided period
+* sialo wakes and stops at eight phases of a divided period, with a code step
 .include ../cells/sialo.spice
 
 .param vdd=1.8 code=0 qscale=1
 .param met5_rs=0.0275 met5_ca=6.32 met5_cf=38.85
-.param t_en=2n t_off=1
+.param t_en=2n t_on=40n t_sleep=20n
+
+* each wake runs one eighth of a divided period longer than the one before
+* the divided period is estimated from the code, and stop.py measures the phases that it gave
+.param divided={8/(2.39e9-0.083e9*code)}
+.param step={divided/8}
+.param cycle={t_on+t_sleep}
+.param rise0={t_en}
+.param rise1={t_en+1*cycle+0*step}
+.param rise2={t_en+2*cycle+1*step}
+.param rise3={t_en+3*cycle+3*step}
+.param rise4={t_en+4*cycle+6*step}
+.param rise5={t_en+5*cycle+10*step}
+.param rise6={t_en+6*cycle+15*step}
+.param rise7={t_en+7*cycle+21*step}
+.param rise8={t_en+8*cycle+28*step}
+.param t_code={rise7+t_on-10n}
+.param t_end={rise8+t_on+8*step+t_sleep}
 
 * supplies
 Vdd vdd 0 {vdd}
 Vload vload 0 {vdd}
 
-* enable rises at t_en and falls at t_off, the reference stays on
-Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd} {t_off} {vdd} {t_off+100p} 0)
+* nine wakes, each followed by 20 ns of sleep; the reference stays on
+Ven en_src 0 pwl(0 0
++ {rise0} 0 {rise0+100p} {vdd} {rise0+t_on} {vdd} {rise0+t_on+100p} 0
++ {rise1} 0 {rise1+100p} {vdd} {rise1+t_on+1*step} {vdd} {rise1+t_on+1*step+100p} 0
++ {rise2} 0 {rise2+100p} {vdd} {rise2+t_on+2*step} {vdd} {rise2+t_on+2*step+100p} 0
++ {rise3} 0 {rise3+100p} {vdd} {rise3+t_on+3*step} {vdd} {rise3+t_on+3*step+100p} 0
++ {rise4} 0 {rise4+100p} {vdd} {rise4+t_on+4*step} {vdd} {rise4+t_on+4*step+100p} 0
++ {rise5} 0 {rise5+100p} {vdd} {rise5+t_on+5*step} {vdd} {rise5+t_on+5*step+100p} 0
++ {rise6} 0 {rise6+100p} {vdd} {rise6+t_on+6*step} {vdd} {rise6+t_on+6*step+100p} 0
++ {rise7} 0 {rise7+100p} {vdd} {rise7+t_on+7*step} {vdd} {rise7+t_on+7*step+100p} 0
++ {rise8} 0 {rise8+100p} {vdd} {rise8+t_on+8*step} {vdd} {rise8+t_on+8*step+100p} 0)
 Ren en_src en 50
 Iref 0 iref pwl(0 0 {t_en} 0 {t_en+100p} 100u)
 Riref iref 0 1meg
 
-* code pins
-Vcode0 code0_src 0 {vdd*(code-2*floor(code/2))}
-Vcode1 code1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vcode2 code2_src 0 {vdd*floor(code/4)}
+* code pins step from code to 7-code while the eighth wake runs
+.param bit0={code-2*floor(code/2)}
+.param bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)}
+Vcode0 code0_src 0 pwl(0 {vdd*bit0} {t_code} {vdd*bit0} {t_code+100p} {vdd*(1-bit0)})
+Vcode1 code1_src 0 pwl(0 {vdd*bit1} {t_code} {vdd*bit1} {t_code+100p} {vdd*(1-bit1)})
+Vcode2 code2_src 0 pwl(0 {vdd*bit2} {t_code} {vdd*bit2} {t_code+100p} {vdd*(1-bit2)})
 Rcode0 code0_src code0 50
 Rcode1 code1_src code1 50
 Rcode2 code2_src code2 50
@@ -29,39 +58,16 @@ XDUT vdd 0 iref en code0 code1 code2 outp outn clk_div ready sialo
 XLOADCLK clk_div 0 0 vload vload clk_div_b sky130_fd_sc_hd__inv_1
 XLOADREADY ready 0 0 vload vload ready_b sky130_fd_sc_hd__inv_1
 
+* nets of every device of the five blocks, written by stop.py --nets
+.include stop_save.spice
+.save v(vdd) v(en) v(clk_div) v(ready) v(code0) v(xdut.run) v(xdut.run_late)
+.tran 10p {t_end} 0 10p
+
 .control
 set num_threads=1
-set wr_vecnames
-set wr_singlescale
-
-* reference run finds the divided clock's phase after start-up
-save v(vdd) v(en) v(clk_div)
-tran 5p 100n 0 5p
-let clock_share = v(clk_div)/v(vdd)
-meas tran first_rise when clock_share=0.5 rise=1 td=70n
-meas tran fifth_rise when clock_share=0.5 rise=5 td=70n
-let divided = (fifth_rise - first_rise)/4
-set first_rise = $&first_rise
-set divided = $&divided
-
-* one stop for each eighth of a divided period
-save v(en) v(clk_div) v(ready) v(xdut.run) v(outp) v(outn) v(vdd) v(iref) v(code0) v(code1) v(code2)
-+ v(xdut.xcore.xbank.bottom) v(xdut.xcore.xbank.run_b) v(xdut.xcore.xbank.top) v(xdut.xcore.xbank.vcm)
-+ v(xdut.xcore.xgm.mid) v(xdut.xcore.xgm.pulse_b) v(xdut.xcore.xgm.run_b) v(xdut.xcore.xgm.slow) v(xdut.xcore.xgm.tail)
-+ v(xdut.xcore.xbank.xb0u0.gate) v(xdut.xcore.xbank.xb0u0.hold) v(xdut.xcore.xbank.xb0u0.on_b) v(xdut.xcore.xbank.xb0u0.sn) v(xdut.xcore.xbank.xb0u0.sp)
-+ v(xdut.xcore.xbank.xb1u0.gate) v(xdut.xcore.xbank.xb1u0.hold) v(xdut.xcore.xbank.xb1u0.on_b) v(xdut.xcore.xbank.xb1u0.sn) v(xdut.xcore.xbank.xb1u0.sp)
-+ v(xdut.xcore.xbank.xb1u1.gate) v(xdut.xcore.xbank.xb1u1.hold) v(xdut.xcore.xbank.xb1u1.on_b) v(xdut.xcore.xbank.xb1u1.sn) v(xdut.xcore.xbank.xb1u1.sp)
-+ v(xdut.xcore.xbank.xb2u0.gate) v(xdut.xcore.xbank.xb2u0.hold) v(xdut.xcore.xbank.xb2u0.on_b) v(xdut.xcore.xbank.xb2u0.sn) v(xdut.xcore.xbank.xb2u0.sp)
-+ v(xdut.xcore.xbank.xb2u1.gate) v(xdut.xcore.xbank.xb2u1.hold) v(xdut.xcore.xbank.xb2u1.on_b) v(xdut.xcore.xbank.xb2u1.sn) v(xdut.xcore.xbank.xb2u1.sp)
-+ v(xdut.xcore.xbank.xb2u2.gate) v(xdut.xcore.xbank.xb2u2.hold) v(xdut.xcore.xbank.xb2u2.on_b) v(xdut.xcore.xbank.xb2u2.sn) v(xdut.xcore.xbank.xb2u2.sp)
-+ v(xdut.xcore.xbank.xb2u3.gate) v(xdut.xcore.xbank.xb2u3.hold) v(xdut.xcore.xbank.xb2u3.on_b) v(xdut.xcore.xbank.xb2u3.sn) v(xdut.xcore.xbank.xb2u3.sp)
-foreach phase 0 1 2 3 4 5 6 7
-  let stop_time = $first_rise + $phase*$divided/8 - 50p
-  let end_time = stop_time + 2*$divided + 10n
-  alterparam t_off = $&stop_time
-  reset
-  tran 5p $&end_time 0 5p
-  wrdata stop{$phase}.txt all
-end
+set filetype=binary
+run
+linearize
+write stop.raw
 .endc
 .end

@@ -15,6 +15,8 @@ import numpy as np
 
 DIVIDE = 8
 PERIODS_AFTER_READY = 16
+# a tank under this differential peak is taken as dead, and gets no frequency
+LIVE_SWING = 0.3
 
 
 def read(path):
@@ -47,6 +49,36 @@ def read_run(path):
     for index, name in enumerate(header):
         vectors.setdefault(re.sub(r"^v\((.*)\)$", r"\1", name.lower()), data[:, index])
     return vectors
+
+
+def read_raw(path):
+    """A binary ngspice raw file of real vectors, as a dict of vectors by name."""
+    try:
+        with open(path, "rb") as handle:
+            content = handle.read()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path}: not a binary raw file")
+    lines = content[:marker].decode("ascii", "replace").splitlines()
+    fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith("\t"))
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no variable or point count in the header") from None
+    if fields.get("Flags", "").strip() != "real":
+        raise ValueError(f"{path}: only real vectors are read")
+    start = next((index for index, line in enumerate(lines) if line.startswith("Variables:")), None)
+    names = [line.split()[1].lower() for line in lines[start + 1:start + 1 + count]] if start is not None else []
+    data = np.frombuffer(content, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if len(names) != count or names[:1] != ["time"] or data.size != count * points or points < 100:
+        raise ValueError(f"{path}: {len(names)} names, {data.size} values for {count} vectors of {points} points")
+    data = data.reshape(points, count)
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise ValueError(f"{path}: a value is not finite or time goes back")
+    return {re.sub(r"^v\((.*)\)$", r"\1", name): data[:, index] for index, name in enumerate(names)}
 
 
 def crossings(time, signal, level, rising=True):
@@ -101,6 +133,28 @@ def startup_ns(time, differential, start):
     return (ends[reached[0]] - start) * 1e9, steady
 
 
+def step_response(ends, peaks, event, initial, final_window, band=0.05):
+    """Overshoot (% of the final envelope) and settling time (ns) of the envelope after an event.
+
+    The final value is the mean envelope over final_window, and overshoot is taken past
+    it in the direction from initial. Settling is the last time the envelope lies outside
+    the band about the final value.
+    """
+    start, stop = final_window
+    final_peaks = peaks[(ends >= start) & (ends <= stop)]
+    after = (ends > event) & (ends <= stop)
+    if len(final_peaks) < 10 or np.count_nonzero(after) < 10:
+        raise ValueError(f"too few tank periods after the event at {event * 1e9:.2f} ns")
+    final = float(np.mean(final_peaks))
+    if final <= 0:
+        raise ValueError(f"no envelope after the event at {event * 1e9:.2f} ns")
+    direction = 1.0 if final >= initial else -1.0
+    overshoot = max(0.0, float(np.max(direction * (peaks[after] - final)))) / final * 100
+    outside = np.flatnonzero(np.abs(peaks[after] - final) > band * final)
+    settle = (ends[after][outside[-1]] - event) * 1e9 if len(outside) else 0.0
+    return overshoot, settle
+
+
 def bias_ns(time, current, start, window=2e-9):
     """Time from start after which every 2 ns mean of the tail current is within 5% of the final one."""
     stop = time[-1]
@@ -133,18 +187,30 @@ def main(argv=None):
     parser.add_argument("--tune", action="store_true", help="print freq_ghz and swing_v of the last 20 periods only")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
     parser.add_argument("--start", type=float, default=2.05e-9, help="enable time, s")
+    parser.add_argument("--step", type=float, default=130.05e-9, help="time of the reference step, s")
+    parser.add_argument("--settle", type=float, default=20e-9, help="window for a final envelope, s")
     arguments = parser.parse_args(argv)
     try:
         time, outp, outn, clock, ready, tail = read(arguments.file)
         differential = outp - outn
         if arguments.tune:
             frequency, swing = tune(time, differential)
-            print(f"freq_ghz = {frequency:.5f}")
             print(f"swing_v = {swing:.4f}")
+            if swing < LIVE_SWING:
+                print(f"waveform.py: swing of {swing:.4f} V is under {LIVE_SWING} V, so no frequency", file=sys.stderr)
+            else:
+                print(f"freq_ghz = {frequency:.5f}")
             return 0
         edges = missing_edges(time, differential, clock, ready, arguments.vdd)
-        startup, steady = startup_ns(time, differential, arguments.start)
-        bias = bias_ns(time, tail, arguments.start)
+        before = time < arguments.step
+        startup, steady = startup_ns(time[before], differential[before], arguments.start)
+        bias = bias_ns(time[before], tail[before], arguments.start)
+        ends, peaks = envelope(time, differential)
+        if time[-1] < arguments.step + 2 * arguments.settle:
+            raise ValueError("the run ends too soon after the reference step")
+        wake = step_response(ends, peaks, arguments.start, 0.0,
+                             (arguments.step - arguments.settle, arguments.step))
+        step = step_response(ends, peaks, arguments.step, steady, (time[-1] - arguments.settle, time[-1]))
     except ValueError as error:
         print(f"waveform.py: {error}", file=sys.stderr)
         return 1
@@ -152,6 +218,10 @@ def main(argv=None):
     print(f"startup_ns = {startup:.3f}")
     print(f"steady_v = {steady:.4f}")
     print(f"bias_ns = {bias:.3f}")
+    print(f"loop_wake_overshoot_pct = {wake[0]:.3f}")
+    print(f"loop_wake_settle_ns = {wake[1]:.3f}")
+    print(f"loop_step_overshoot_pct = {step[0]:.3f}")
+    print(f"loop_step_settle_ns = {step[1]:.3f}")
     return 0
 
 
