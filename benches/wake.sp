@@ -4,15 +4,17 @@
 .param vdd=1.8 code=0 qscale=1
 .param met5_rs=0.0275 met5_ca=6.32 met5_cf=38.85
 .param t_en=2n
+* t_step must match waveform.py's --step in the configuration
+.param t_step=130n
 
 * supplies
 Vdd vdd 0 {vdd}
 Vload vload 0 {vdd}
 
-* enable and reference rise together
+* enable and reference rise together, and the reference steps by 20% late in the run
 Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
 Ren en_src en 50
-Iref 0 iref pwl(0 0 {t_en} 0 {t_en+100p} 100u)
+Iref 0 iref pwl(0 0 {t_en} 0 {t_en+100p} 100u {t_step} 100u {t_step+100p} 120u)
 Riref iref 0 1meg
 
 * code pins
@@ -41,7 +43,8 @@ meas tran en_time when en_share=0.5 rise=1
 meas tran ready_time when ready_share=0.5 rise=1
 let ready_ns = (ready_time - en_time)*1e9
 print ready_ns
-meas tran supply avg i(Vdd) from=160n to=200n
+* clear of the reference step at t_step
+meas tran supply avg i(Vdd) from=90n to=120n
 let idd_ma = -supply*1e3
 print idd_ma
 wrdata wake.txt v(outp) v(outn) v(clk_div) v(ready) @m.xdut.xcore.xgm.xmtail.msky130_fd_pr__nfet_01v8[id]

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -63,3 +64,22 @@ def test_main_fails_on_garbled_file(tmp_path):
     path = tmp_path / "count.txt"
     path.write_text("time v(done)\nnot numbers\n")
     assert count.main([str(path)]) == 1
+
+
+def write(path, vectors):
+    names = list(vectors)
+    header = " ".join(name if name == "time" else f"v({name})" for name in names)
+    np.savetxt(path, np.column_stack([vectors[name] for name in names]), header=header, comments="")
+
+
+@pytest.mark.parametrize("value", [20, 26])
+def test_error_is_distance_from_prediction(tmp_path, value):
+    # the prediction is 22.9, so 20 is 2.9 under it and 26 is 3.1 over it
+    path = tmp_path / "count.txt"
+    write(path, run(value))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "count.py"), str(path)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    predicted = 80e-9 * TANK / 8
+    assert float(figures["count_error"]) == pytest.approx(abs(value - predicted), abs=0.02)

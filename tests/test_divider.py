@@ -16,11 +16,16 @@ INPUT = 1 / 2.3e9
 
 
 def run(ratio=8, high=0.5, stop_at=None, current=-0.7e-3, end=60e-9):
-    """A 2.3 GHz sine on the tank nodes and a clock of ratio input periods with the given high share."""
+    """A 2.3 GHz sine on the tank nodes and a clock of ratio input periods.
+
+    high is the high share of every period, or a list of shares that the periods take in turn.
+    """
     time = np.arange(0, end, STEP)
     phase = time / INPUT
     divided = (phase / ratio) % 1.0
-    clock = np.where((phase > 4) & (divided < high), VDD, 0.0)
+    shares = np.atleast_1d(high)
+    share = shares[np.floor(phase / ratio).astype(int) % len(shares)]
+    clock = np.where((phase > 4) & (divided < share), VDD, 0.0)
     if stop_at is not None:
         clock[time >= stop_at] = 0.0
     return {
@@ -48,6 +53,12 @@ def test_divide_by_nine_and_by_four():
 def test_short_high_phase():
     _, high, _ = divider.divider_figures(run(high=0.25))
     assert high == pytest.approx(0.25, abs=0.005)
+
+
+@pytest.mark.parametrize("shares", [[0.5, 0.5, 0.3, 0.5, 0.45], [0.3, 0.45, 0.5, 0.5, 0.5], [0.5, 0.45, 0.5, 0.5, 0.3]])
+def test_shortest_of_unequal_high_phases(shares):
+    _, high, _ = divider.divider_figures(run(high=shares))
+    assert high == pytest.approx(0.3, abs=0.005)
 
 
 def test_stopped_clock_fails():

@@ -15,11 +15,16 @@ TANK = 2.0e9
 STEP = 5e-12
 
 
-def run(drop_every=0, drop_once_at=None, ready_at=40e-9, stop=150e-9, growth_ns=4.0):
-    """A tank sine with an exponential start, a divided clock built from its edges, ready, tail current."""
+def run(drop_every=0, drop_once_at=None, ready_at=40e-9, stop=150e-9, growth_ns=4.0, shape=None):
+    """A tank sine with an exponential start, a divided clock built from its edges, ready, tail current.
+
+    shape, when given, maps time to the envelope in place of the exponential start.
+    """
     time = np.arange(0, stop, STEP)
     start = 2e-9
     amplitude = np.where(time < start, 0.0, 1.2 * (1 - np.exp(-(time - start) / (growth_ns * 1e-9))))
+    if shape is not None:
+        amplitude = shape(time)
     differential = amplitude * np.sin(2 * np.pi * TANK * time)
     tank_edges = np.arange(1, int(stop * TANK)) / TANK
     if drop_once_at is not None:
@@ -85,7 +90,7 @@ def test_bias_settling_of_exponential_current():
 
 def test_script_prints_figures(tmp_path):
     path = tmp_path / "wake.txt"
-    write(path, *run())
+    write(path, *run(stop=200e-9))
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "waveform.py"), str(path), "--vdd", "1.8",
                            "--start", "2e-9"], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
@@ -117,3 +122,125 @@ def test_tune_needs_twenty_periods():
     time = np.arange(0, 5e-9, STEP)
     with pytest.raises(ValueError, match="fewer than 20"):
         waveform.tune(time, np.sin(2 * np.pi * TANK * time))
+
+
+@pytest.mark.parametrize("column, value", [(0, np.nan), (0, np.inf), (3, np.nan), (9, -np.inf)])
+def test_read_refuses_values_not_finite(tmp_path, column, value):
+    path = tmp_path / "wake.txt"
+    write(path, *run(stop=20e-9))
+    data = np.loadtxt(path)
+    data[len(data) // 2, column] = value
+    np.savetxt(path, data)
+    with pytest.raises(ValueError, match="finite"):
+        waveform.read(path)
+
+
+@pytest.mark.parametrize("column, value", [(0, np.nan), (0, np.inf), (1, np.nan), (2, -np.inf)])
+def test_read_run_refuses_values_not_finite(tmp_path, column, value):
+    time = np.arange(200) * 1e-12
+    data = np.column_stack([time, np.ones_like(time), 2 * np.ones_like(time)])
+    data[100, column] = value
+    path = tmp_path / "run.txt"
+    np.savetxt(path, data, header="time v(a) v(b)", comments="")
+    with pytest.raises(ValueError, match="finite"):
+        waveform.read_run(path)
+
+
+def tune_file(path, amplitude, decay_ns=None, stop=80e-9):
+    time = np.arange(0, stop, STEP)
+    envelope = amplitude * (np.exp(-time / (decay_ns * 1e-9)) if decay_ns else np.ones_like(time))
+    write(path, time, envelope * np.sin(2 * np.pi * TANK * time), np.zeros_like(time), np.zeros_like(time),
+          np.zeros_like(time))
+
+
+def tune_figures(path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "waveform.py"), "--tune", str(path)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+
+
+def test_tune_live_tank_prints_frequency(tmp_path):
+    path = tmp_path / "tune.txt"
+    tune_file(path, 0.9)
+    figures = tune_figures(path)
+    assert figures["freq_ghz"] == pytest.approx(TANK * 1e-9, rel=1e-3)
+    assert figures["swing_v"] == pytest.approx(0.9, rel=0.01)
+
+
+@pytest.mark.parametrize("amplitude, decay_ns", [(1.2, 10.0), (0.9, 60.0), (0.25, None)])
+def test_tune_dead_tank_gets_no_frequency(tmp_path, amplitude, decay_ns):
+    # a kicked tank that decays, and one that holds under 0.3 V, still cross zero every period
+    path = tmp_path / "tune.txt"
+    tune_file(path, amplitude, decay_ns)
+    figures = tune_figures(path)
+    assert "freq_ghz" not in figures
+    assert figures["swing_v"] < 0.3
+
+
+def test_tune_just_above_live_swing(tmp_path):
+    path = tmp_path / "tune.txt"
+    tune_file(path, 0.31)
+    assert "freq_ghz" in tune_figures(path)
+
+
+def ringing(time, start, peak_at, final, overshoot, decay_ns, initial=0.0):
+    """Envelope that ramps from initial to final (1 + overshoot) by peak_at, then decays onto final."""
+    ramp = initial + (final * (1 + overshoot) - initial) * (time - start) / (peak_at - start)
+    ring = final * (1 + overshoot * np.exp(-(time - peak_at) / (decay_ns * 1e-9)))
+    return np.where(time < start, initial, np.where(time < peak_at, ramp, ring))
+
+
+def wake_and_step(first, second):
+    """A wake at 2 ns peaking at 12 ns, and a reference step at 130 ns peaking at 132 ns."""
+    def shape(time):
+        return np.where(time < 130e-9, ringing(time, 2e-9, 12e-9, *first),
+                        ringing(time, 130e-9, 132e-9, *second))
+    return shape
+
+
+def loop_figures(tmp_path, shape):
+    path = tmp_path / "wake.txt"
+    write(path, *run(stop=200e-9, shape=shape))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "waveform.py"), str(path), "--start", "2e-9",
+                           "--step", "130e-9"], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+
+
+def test_loop_overshoot_and_settling():
+    # 15% over 1.0 V decaying in 10 ns settles within 5% after 10 ln 3 ns past the peak
+    time = np.arange(0, 200e-9, STEP)
+    differential = wake_and_step((1.0, 0.15, 10.0), (1.1, 0.2, 8.0, 1.0))(time) * np.sin(2 * np.pi * TANK * time)
+    ends, peaks = waveform.envelope(time, differential)
+    overshoot, settle = waveform.step_response(ends, peaks, 2e-9, 0.0, (110e-9, 130e-9))
+    assert overshoot == pytest.approx(15.0, abs=0.5)
+    assert settle == pytest.approx(10 + 10 * np.log(3), abs=0.5)
+    overshoot, settle = waveform.step_response(ends, peaks, 130e-9, 1.0, (180e-9, 200e-9))
+    assert overshoot == pytest.approx(20.0, abs=1.0)
+    assert settle == pytest.approx(2 + 8 * np.log(4), abs=0.5)
+
+
+@pytest.mark.parametrize("second, overshoot", [((1.1, 0.25, 10.0, 1.0), 25.0), ((0.8, -0.25, 10.0, 1.0), 25.0),
+                                               ((0.8, 0.1, 10.0, 1.0), 0.0), ((1.1, -0.1, 10.0, 1.0), 0.0)])
+def test_loop_overshoot_follows_direction_of_step(tmp_path, second, overshoot):
+    # past the final value in the direction of the step counts, a slow approach does not
+    figures = loop_figures(tmp_path, wake_and_step((1.0, 0.1, 10.0), second))
+    assert figures["loop_step_overshoot_pct"] == pytest.approx(overshoot, abs=1.2)
+    assert figures["loop_wake_overshoot_pct"] == pytest.approx(10.0, abs=0.5)
+
+
+def test_loop_settling_longer_for_slower_decay(tmp_path):
+    fast = loop_figures(tmp_path, wake_and_step((1.0, 0.2, 5.0), (1.1, 0.2, 5.0, 1.0)))
+    slow = loop_figures(tmp_path, wake_and_step((1.0, 0.2, 10.0), (1.1, 0.2, 10.0, 1.0)))
+    assert slow["loop_step_settle_ns"] - 2 == pytest.approx(2 * (fast["loop_step_settle_ns"] - 2), rel=0.1)
+    assert slow["loop_wake_settle_ns"] - 10 == pytest.approx(2 * (fast["loop_wake_settle_ns"] - 10), rel=0.1)
+
+
+def test_run_ending_before_the_step_settles_fails(tmp_path):
+    path = tmp_path / "wake.txt"
+    write(path, *run(stop=150e-9))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "waveform.py"), str(path), "--step", "130e-9"],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "too soon" in done.stderr
