@@ -1,39 +1,53 @@
 * sialo clock path, buffer and divider from a sine on the tank nodes
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../cells/sialo_kick.spice
 .include ../cells/sialo_buffer.spice
 .include ../cells/sialo_divider.spice
+.include ../cells/sialo_detector.spice
 
-.param vdd=1.8 fin=2.3e9
-.param vpk=0.3 vcm=1.0 t_en=1n
+* 2.6 GHz is above the fastest tank that any corner reaches (2.51 GHz at ff, 1.62 V, 100 C)
+* and 0.32 V is the detector's lowest threshold (tt), the least swing at which ready can rise
+.param vdd=1.8 fin=2.6e9
+.param vpk=0.32 vcm=1.0 t_en=1n
 
 * supplies
 Vdd vdd 0 {vdd}
 Vload vload 0 {vdd}
+
+* enable and reference rise together
+Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
+Ren en_src en 50
+Iref 0 iref pwl(0 0 {t_en} 0 {t_en+100p} 100u)
+Riref iref 0 1meg
 
 * tank stand-in, vpk is the peak differential swing
 Vinp inp_src 0 sin({vcm} {vpk/2} {fin})
 Vinn inn_src 0 sin({vcm} {-vpk/2} {fin})
 Rinp inp_src outp 50
 Rinn inn_src outn 50
-Ctankp outp 0 0.5p
-Ctankn outn 0 0.5p
 
-* reference diode like the core's
-Iref 0 iref 100u
+* the core's reference diode; the kick makes run_late for the code latch
 XMREF iref iref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-
-Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
-Ren en_src en 50
-
+XKICK outp outn en run kicked run_late vdd 0 sialo_kick
 XBUFFER outp outn iref run clk vdd 0 sialo_buffer
-XDIVIDER clk en clk_div run vdd 0 sialo_divider
+XDIVIDER clk en run_late 0 0 0 clk_div run code0_l code1_l code2_l vdd 0 sialo_divider
 
-* wires and the core's enable gates
-Cclk clk 0 10f
-Crun run 0 100f
-Cclkdiv clk_div 0 10f
+* clk_div drives the detector's clock input and a kit inverter, as in the macro
+XDETECTOR outp outn iref en kicked clk_div ready vdd 0 sialo_detector
 XLOADCLK clk_div 0 0 vload vload clk_div_b sky130_fd_sc_hd__inv_1
+XLOADREADY ready 0 0 vload vload ready_b sky130_fd_sc_hd__inv_1
+
+* wires as in the macro
+CWIREF iref 0 20f
+CWRUN run 0 20f
+* the core's and the bank's enable gates, about 10 um, stand in as a capacitor
+CGATES run 0 20f
+CWCLK clk 0 10f
+CWKICKED kicked 0 5f
+CWRUNLATE run_late 0 20f
+CWCODE0 code0_l 0 10f
+CWCODE1 code1_l 0 10f
+CWCODE2 code2_l 0 10f
+CWCLKDIV clk_div 0 10f
 
 .save v(vdd) v(outp) v(outn) v(clk_div) i(Vdd)
 .tran 2p 60n 0 2p

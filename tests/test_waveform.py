@@ -244,3 +244,51 @@ def test_run_ending_before_the_step_settles_fails(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "too soon" in done.stderr
+
+
+def write_raw(path, names, data, flags="real", points=None):
+    header = ["Title: test", "Date: none", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {len(data) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    header.append("Binary:")
+    path.write_bytes(("\n".join(header) + "\n").encode() + np.asarray(data, dtype="<f8").tobytes())
+
+
+def raw_data(points=200):
+    time = np.arange(points) * 1e-12
+    return np.column_stack([time, np.sin(time * 1e10), 2 * np.ones_like(time)])
+
+
+def test_read_raw_names_and_values(tmp_path):
+    path = tmp_path / "stop.raw"
+    data = raw_data()
+    write_raw(path, ["time", "v(xdut.run)", "v(en)"], data)
+    vectors = waveform.read_raw(path)
+    assert list(vectors) == ["time", "xdut.run", "en"]
+    assert vectors["xdut.run"][57] == data[57, 1] and vectors["en"][3] == 2.0
+
+
+@pytest.mark.parametrize("column, value", [(0, np.nan), (1, np.nan), (2, np.inf), (0, -np.inf)])
+def test_read_raw_refuses_values_not_finite(tmp_path, column, value):
+    path = tmp_path / "stop.raw"
+    data = raw_data()
+    data[100, column] = value
+    write_raw(path, ["time", "v(a)", "v(b)"], data)
+    with pytest.raises(ValueError, match="finite"):
+        waveform.read_raw(path)
+
+
+@pytest.mark.parametrize("case", ["complex", "short", "count", "text", "missing"])
+def test_read_raw_refuses_garbled_file(tmp_path, case):
+    path = tmp_path / "stop.raw"
+    data = raw_data()
+    if case == "complex":
+        write_raw(path, ["time", "v(a)", "v(b)"], data, flags="complex")
+    elif case == "short":
+        write_raw(path, ["time", "v(a)", "v(b)"], data[:-1], points=len(data))
+    elif case == "count":
+        write_raw(path, ["time", "v(a)"], data)
+    elif case == "text":
+        path.write_text("Title: test\nValues:\n0 0 1\n")
+    with pytest.raises(ValueError):
+        waveform.read_raw(path)
