@@ -25,11 +25,11 @@ Vinn inn_src 0 sin({vcm} {-vpk/2} {fin})
 Rinp inp_src outp 50
 Rinn inn_src outn 50
 
-* the core's reference diode; the kick makes run_late for the code latch
+* the core's reference diode, and the kick with its clamps on the tank nodes
 XMREF iref iref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XKICK outp outn en run kicked run_late vdd 0 sialo_kick
 XBUFFER outp outn iref run clk vdd 0 sialo_buffer
-XDIVIDER clk en run_late 0 0 0 clk_div run code0_l code1_l code2_l vdd 0 sialo_divider
+XDIVIDER clk en 0 0 0 clk_div run code0_l code1_l code2_l vdd 0 sialo_divider
 
 * clk_div drives the detector's clock input and a kit inverter, as in the macro
 XDETECTOR outp outn iref en kicked clk_div ready vdd 0 sialo_detector

@@ -151,7 +151,8 @@ def stop_figures(vectors, vdd, start, fall, end):
     stopped = bool(clock[last] < 0.1 * vdd and vectors["xdut.run"][last] < 0.1 * vdd)
     run_fall = first(crossings(time, vectors["xdut.run"], half, rising=False), fall, end)
     late_fall = first(crossings(time, vectors["xdut.run_late"], half, rising=False), fall, end)
-    late = None if run_fall is None or late_fall is None else (late_fall - run_fall) * 1e9
+    # a hold that outlasts the sleep is known to last at least until the next wake
+    late = None if run_fall is None else ((late_fall if late_fall is not None else end) - run_fall) * 1e9
     rearm = None if late_fall is None else (end - late_fall) * 1e9
     return {
         "high_fraction": min(widths) / period,

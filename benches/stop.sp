@@ -3,7 +3,7 @@
 
 .param vdd=1.8 code=0 qscale=1
 .param met5_rs=0.0275 met5_ca=6.32 met5_cf=38.85
-.param t_en=2n t_on=40n t_sleep=20n
+.param t_en=2n t_on=34n t_sleep=20n
 
 * each wake runs one eighth of a divided period longer than the one before
 * the divided period is estimated from the code, and stop.py measures the phases that it gave

@@ -23,16 +23,16 @@
 .save v(xdut.xdetector.xf2.s1) v(xdut.xdetector.xf2.s2) v(xdut.xdetector.xf2.s3) v(xdut.xdetector.xf3.m1) v(xdut.xdetector.xf3.m2) v(xdut.xdetector.xf3.m3)
 .save v(xdut.xdetector.xf3.m4) v(xdut.xdetector.xf3.s1) v(xdut.xdetector.xf3.s2) v(xdut.xdetector.xf3.s3) v(xdut.xdetector.xf4.m1) v(xdut.xdetector.xf4.m2)
 .save v(xdut.xdetector.xf4.m3) v(xdut.xdetector.xf4.m4) v(xdut.xdetector.xf4.s1) v(xdut.xdetector.xf4.s2) v(xdut.xdetector.xf4.s3) v(xdut.xdivider.clear)
-.save v(xdut.xdivider.clearb) v(xdut.xdivider.enb) v(xdut.xdivider.g1) v(xdut.xdivider.gateb) v(xdut.xdivider.hold_b) v(xdut.xdivider.l1)
-.save v(xdut.xdivider.latched) v(xdut.xdivider.m1) v(xdut.xdivider.m2) v(xdut.xdivider.ma) v(xdut.xdivider.master) v(xdut.xdivider.mb)
-.save v(xdut.xdivider.mf) v(xdut.xdivider.out1) v(xdut.xdivider.out2) v(xdut.xdivider.out3) v(xdut.xdivider.q1) v(xdut.xdivider.q2)
-.save v(xdut.xdivider.q3) v(xdut.xdivider.q3b) v(xdut.xdivider.q3d) v(xdut.xdivider.q3db) v(xdut.xdivider.r1) v(xdut.xdivider.runb)
-.save v(xdut.xdivider.sa) v(xdut.xdivider.sb) v(xdut.xdivider.sf) v(xdut.xdivider.timeout) v(xdut.xdivider.timeout_b) v(xdut.xdivider.timeout_top)
-.save v(xdut.xdivider.xl0.fb) v(xdut.xdivider.xl0.s) v(xdut.xdivider.xl0.sb) v(xdut.xdivider.xl1.fb) v(xdut.xdivider.xl1.s) v(xdut.xdivider.xl1.sb)
-.save v(xdut.xdivider.xl2.fb) v(xdut.xdivider.xl2.s) v(xdut.xdivider.xl2.sb) v(xdut.xdivider.xs1.n1) v(xdut.xdivider.xs1.n2) v(xdut.xdivider.xs1.x)
-.save v(xdut.xdivider.xs1.y) v(xdut.xdivider.xs1.z) v(xdut.xdivider.xs2.n1) v(xdut.xdivider.xs2.n2) v(xdut.xdivider.xs2.x) v(xdut.xdivider.xs2.y)
-.save v(xdut.xdivider.xs2.z) v(xdut.xdivider.xs3.n1) v(xdut.xdivider.xs3.n2) v(xdut.xdivider.xs3.x) v(xdut.xdivider.xs3.y) v(xdut.xdivider.xs3.z)
-.save v(xdut.xkick.drive) v(xdut.xkick.en_b) v(xdut.xkick.fire) v(xdut.xkick.fire_b) v(xdut.xkick.fire_n) v(xdut.xkick.kicked_b)
-.save v(xdut.xkick.late) v(xdut.xkick.late_b) v(xdut.xkick.m1) v(xdut.xkick.m2) v(xdut.xkick.m3) v(xdut.xkick.predrive)
-.save v(xdut.xkick.ramp) v(xdut.xkick.run_b) v(xdut.xkick.s3) v(xdut.xkick.side) v(xdut.xkick.side_b) v(xdut.xkick.sink)
-.save v(xdut.xkick.toggle) v(xdut.xkick.top)
+.save v(xdut.xdivider.clearb) v(xdut.xdivider.enb) v(xdut.xdivider.g1) v(xdut.xdivider.gateb) v(xdut.xdivider.l1) v(xdut.xdivider.latched)
+.save v(xdut.xdivider.m1) v(xdut.xdivider.m2) v(xdut.xdivider.ma) v(xdut.xdivider.master) v(xdut.xdivider.mb) v(xdut.xdivider.mf)
+.save v(xdut.xdivider.out1) v(xdut.xdivider.out2) v(xdut.xdivider.out3) v(xdut.xdivider.q1) v(xdut.xdivider.q2) v(xdut.xdivider.q3)
+.save v(xdut.xdivider.q3b) v(xdut.xdivider.q3d) v(xdut.xdivider.q3db) v(xdut.xdivider.r1) v(xdut.xdivider.runb) v(xdut.xdivider.sa)
+.save v(xdut.xdivider.sb) v(xdut.xdivider.sf) v(xdut.xdivider.timeout) v(xdut.xdivider.timeout_b) v(xdut.xdivider.timeout_top) v(xdut.xdivider.xl0.fb)
+.save v(xdut.xdivider.xl0.s) v(xdut.xdivider.xl0.sb) v(xdut.xdivider.xl1.fb) v(xdut.xdivider.xl1.s) v(xdut.xdivider.xl1.sb) v(xdut.xdivider.xl2.fb)
+.save v(xdut.xdivider.xl2.s) v(xdut.xdivider.xl2.sb) v(xdut.xdivider.xs1.n1) v(xdut.xdivider.xs1.n2) v(xdut.xdivider.xs1.x) v(xdut.xdivider.xs1.y)
+.save v(xdut.xdivider.xs1.z) v(xdut.xdivider.xs2.n1) v(xdut.xdivider.xs2.n2) v(xdut.xdivider.xs2.x) v(xdut.xdivider.xs2.y) v(xdut.xdivider.xs2.z)
+.save v(xdut.xdivider.xs3.n1) v(xdut.xdivider.xs3.n2) v(xdut.xdivider.xs3.x) v(xdut.xdivider.xs3.y) v(xdut.xdivider.xs3.z) v(xdut.xkick.drive)
+.save v(xdut.xkick.en_b) v(xdut.xkick.fire) v(xdut.xkick.fire_b) v(xdut.xkick.fire_n) v(xdut.xkick.kicked_b) v(xdut.xkick.late)
+.save v(xdut.xkick.late_b) v(xdut.xkick.m1) v(xdut.xkick.m2) v(xdut.xkick.m3) v(xdut.xkick.predrive) v(xdut.xkick.ramp)
+.save v(xdut.xkick.run_b) v(xdut.xkick.s3) v(xdut.xkick.side) v(xdut.xkick.side_b) v(xdut.xkick.sink) v(xdut.xkick.toggle)
+.save v(xdut.xkick.top)

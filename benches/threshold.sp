@@ -29,7 +29,7 @@ Routn outn_src outn 50
 XMREF iref iref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XKICK outp outn en run kicked run_late vdd 0 sialo_kick
 XBUFFER outp outn iref run clk vdd 0 sialo_buffer
-XDIVIDER clk en run_late 0 0 0 clk_div run code0_l code1_l code2_l vdd 0 sialo_divider
+XDIVIDER clk en 0 0 0 clk_div run code0_l code1_l code2_l vdd 0 sialo_divider
 XDETECTOR outp outn iref en kicked clk_div ready vdd 0 sialo_detector
 
 * wires as in the macro, and the output loads

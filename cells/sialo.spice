@@ -10,7 +10,7 @@ XCORE outp outn iref run code0_l code1_l code2_l vdd vss sialo_core
 XSPIRAL outp outn vss sialo_spiral
 XKICK outp outn en run kicked run_late vdd vss sialo_kick
 XBUFFER outp outn iref run clk vdd vss sialo_buffer
-XDIVIDER clk en run_late code0 code1 code2 clk_div run code0_l code1_l code2_l vdd vss sialo_divider
+XDIVIDER clk en code0 code1 code2 clk_div run code0_l code1_l code2_l vdd vss sialo_divider
 XDETECTOR outp outn iref en kicked clk_div ready vdd vss sialo_detector
 
 * inter-block wires

@@ -44,7 +44,7 @@ XMON q sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.5
 XMOP q sb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends sialo_divider_latch
 
-.subckt sialo_divider clk en run_late code0 code1 code2 clk_div run code0_l code1_l code2_l vdd vss
+.subckt sialo_divider clk en code0 code1 code2 clk_div run code0_l code1_l code2_l vdd vss
 
 * divide by eight
 XS1 clk out1 q1 run vdd vss sialo_divider_stage
@@ -139,13 +139,10 @@ XMRP2 runb clk_div r1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=
 XMRUNN run runb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRUNP run runb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* bank code, held from the rise of run until run_late falls, so a change while
-* running or ringing down reaches the bank only in sleep
-XMHOLDN hold_b run_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMHOLDP hold_b run_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XL0 code0 code0_l run_late hold_b vdd vss sialo_divider_latch
-XL1 code1 code1_l run_late hold_b vdd vss sialo_divider_latch
-XL2 code2 code2_l run_late hold_b vdd vss sialo_divider_latch
+* bank code, held while run is high, so a change while running reaches the bank at the next sleep
+XL0 code0 code0_l run runb vdd vss sialo_divider_latch
+XL1 code1 code1_l run runb vdd vss sialo_divider_latch
+XL2 code2 code2_l run runb vdd vss sialo_divider_latch
 
 CWOUT1 out1 vss 1f
 CWQ1 q1 vss 2f

@@ -64,6 +64,12 @@ def test_ready_after_last_edge():
     assert figures(clock_run(stop_at=62e-9, ready_fall=63e-9))["ready_lead_ns"] == pytest.approx(-1.0, abs=0.02)
 
 
+def test_hold_past_the_next_wake_counts_until_it():
+    found = figures(clock_run(stop_at=62e-9, late_fall=85e-9), end=70e-9)
+    assert found["late_ns"] == pytest.approx(70 - 63, abs=0.02)
+    assert found["rearm_ns"] is None
+
+
 def test_clock_left_running():
     vectors = clock_run(stop_at=1.0, run_fall=1.0)
     found = figures(vectors)
