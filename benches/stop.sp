@@ -20,7 +20,9 @@
 .param rise7={t_en+7*cycle+21*step}
 .param rise8={t_en+8*cycle+28*step}
 .param t_code={rise7+t_on-10n}
-.param t_end={rise8+t_on+8*step+t_sleep}
+* the last wake runs at the stepped code, so it gets 12 ns more for a slower start
+.param t_last={t_on+8*step+12n}
+.param t_end={rise8+t_last+t_sleep}
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -36,7 +38,7 @@ Ven en_src 0 pwl(0 0
 + {rise5} 0 {rise5+100p} {vdd} {rise5+t_on+5*step} {vdd} {rise5+t_on+5*step+100p} 0
 + {rise6} 0 {rise6+100p} {vdd} {rise6+t_on+6*step} {vdd} {rise6+t_on+6*step+100p} 0
 + {rise7} 0 {rise7+100p} {vdd} {rise7+t_on+7*step} {vdd} {rise7+t_on+7*step+100p} 0
-+ {rise8} 0 {rise8+100p} {vdd} {rise8+t_on+8*step} {vdd} {rise8+t_on+8*step+100p} 0)
++ {rise8} 0 {rise8+100p} {vdd} {rise8+t_last} {vdd} {rise8+t_last+100p} 0)
 Ren en_src en 50
 Iref 0 iref pwl(0 0 {t_en} 0 {t_en+100p} 100u)
 Riref iref 0 1meg
