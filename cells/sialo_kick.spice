@@ -22,8 +22,8 @@ XMLSQ2N run_late late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 
 * kick delay
 * charges through about 95 kohm into 45 fF so the kick fires about 4.5 ns after en at tt
-* it discharges through the same resistor, because a ramp emptied at once pulled fire_b
-* 0.38 V below vss through the squaring stage's gate, and it is empty within about 12 ns of sleep
+* it also discharges through the resistor, since a ramp emptied at once pulls fire_b
+* about 0.4 V below vss through the long squaring gate; it is empty within 12 ns of sleep
 XMCHG top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMDIS top en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XRDLY top ramp vss sky130_fd_pr__res_high_po w=0.35 l=95
