@@ -162,6 +162,7 @@ def stop_figures(vectors, vdd, start, fall, end):
         "late_ns": late,
         "rearm_ns": rearm,
         "period": period,
+        "ready_ns": (ready_rise - start) * 1e9,
     }
 
 
@@ -182,6 +183,7 @@ def worst_of(stops):
         "late_ns": min(lates) if None not in lates else -1.0,
         "rearm_ns": min(rearms) if None not in rearms else -1.0,
         "phase_gap": phase_gap([stop["phase"] for stop in stops[:PHASES]]),
+        "ready_spread_ns": float(np.ptp([stop["ready_ns"] for stop in stops[:PHASES]])),
     }
 
 
@@ -263,6 +265,7 @@ def main(argv=None):
     print(f"stop_phase_gap = {worst['phase_gap']:.4f}")
     print(f"stop_late_ns = {worst['late_ns']:.3f}")
     print(f"stop_rearm_ns = {worst['rearm_ns']:.3f}")
+    print(f"stop_ready_spread_ns = {worst['ready_spread_ns']:.3f}")
     print(f"stop_code_before_ghz = {before * 1e-9:.5f}")
     print(f"stop_code_after_ghz = {after * 1e-9:.5f}")
     print(f"stop_code_next_ghz = {following * 1e-9:.5f}")

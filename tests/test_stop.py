@@ -45,6 +45,7 @@ def test_clean_stop():
     assert found["late_ns"] == pytest.approx(12.0, abs=0.02)
     assert found["rearm_ns"] == pytest.approx(80 - 75, abs=0.02)
     assert found["period"] == pytest.approx(PERIOD, rel=1e-3)
+    assert found["ready_ns"] == pytest.approx(20 - 1.05, abs=0.02)
 
 
 def test_phase_of_en_fall_in_the_divided_period():
@@ -86,7 +87,7 @@ def test_ready_never_rises():
 
 def stop_with(**values):
     found = {"high_fraction": 0.5, "ready_lead_ns": 0.4, "stopped": True, "phase": 0.0, "late_ns": 12.0,
-             "rearm_ns": 5.0, "period": PERIOD}
+             "rearm_ns": 5.0, "period": PERIOD, "ready_ns": 18.0}
     found.update(values)
     return found
 
@@ -125,6 +126,14 @@ def test_missing_hold_counts_as_worst():
     stops[3]["rearm_ns"] = None
     worst = stop.worst_of(stops)
     assert worst["late_ns"] < 0 and worst["rearm_ns"] < 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ready_spread_over_the_phase_wakes(order):
+    stops = [stop_with(phase=index / 8) for index in range(stop.WAKES)]
+    stops[1]["ready_ns"], stops[5]["ready_ns"] = (17.2, 19.5)[::order]
+    stops[8]["ready_ns"] = 40.0
+    assert stop.worst_of(stops)["ready_spread_ns"] == pytest.approx(2.3)
 
 
 def test_phase_gap():
