@@ -50,7 +50,7 @@ CWCODE2 code2_l 0 10f
 CWCLKDIV clk_div 0 10f
 
 .save v(vdd) v(outp) v(outn) v(clk_div) i(Vdd)
-.tran 2p 60n 0 2p
+.tran 5p 60n 0 5p
 
 .control
 set num_threads=1
