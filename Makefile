@@ -2,7 +2,7 @@ PYTHON ?= /usr/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/sialo_test_cosim.so
 
-.PHONY: all wake check test-python test-rtl test-cosim cosim signoff pending spiral clean
+.PHONY: all wake check test-python test-rtl test-cosim cosim signoff pending spiral layout clean
 
 all: spiral cosim
 
@@ -46,7 +46,16 @@ test-cosim: $(COSIM)
 	  || { tail -n 20 cosim_smoke.log; exit 1; }
 	grep -E '^(count|valid) =' build/cosim/cosim_smoke.log
 
-signoff: spiral cosim
+# magic exits 0 after a script error, so the log is searched and the gds checked
+layout:
+	rm -rf build/mag build/gds/sialo_core.gds
+	mkdir -p build/mag build/gds
+	cd build/mag && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  ../../layout/sialo_core.tcl > ../layout.log 2>&1 < /dev/null
+	! grep -B2 -A8 'Error' build/layout.log
+	test -s build/gds/sialo_core.gds
+
+signoff: spiral cosim layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:

@@ -54,6 +54,4 @@ XMI1N on_b on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 
 XMI2P gate on_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMI2N gate on_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
-CWSP sp vss 4f
-CWSN sn vss 4f
 .ends sialo_bank_unit

@@ -10,6 +10,4 @@ XCFP outp vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 XCFN outn vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * tank routing to the spiral terminals
-CWOUTP outp vss 40f
-CWOUTN outn vss 40f
 .ends sialo_core

@@ -34,6 +34,4 @@ XMNAP4 pulse_b slow vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0
 * precharge source, about 1 mA into the mirror gate while pulse_b is low
 XMPRE iref pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6
 
-CWTAIL tail vss 20f
-CWIREF iref vss 30f
 .ends sialo_gm
