@@ -9,6 +9,24 @@ set fixed_mim 21
 set hold_finger 25.25
 set bias_finger 17.0
 
+# gm, magic widths per finger: {w l nf}
+set pmos_unit {6 0.15 8}
+set nmos_unit {6 0.15 4}
+set tail_slice {10 0.3 5}
+set tail_slices 8
+set tail_reference {10 0.3 1}
+set bypass_unit {5 0.15 2}
+set nbias_p_unit {10 0.3 4}
+set nbias_n_unit {6 0.15 1}
+set mirror_n_unit {10 0.3 1}
+set mirror_p_unit {10 0.3 2}
+set tail_p_unit {14 0.3 2}
+set nbias_res_length 4
+set gate_res_finger 5.95
+set delay_res_finger 15.95
+set coupling_mim 14
+set delay_mim 4.3
+
 # mim array pitch of the generator, and the rows of the p and n units
 set pitch [expr {$unit_mim + 3.06}]
 set row_p 0.0
@@ -105,6 +123,193 @@ proc label_port {name layer x y index} {
     port make $index
 }
 
+# generated mos cell with both gate pads, and its geometry from the generator's rules
+proc fet {type w l nf} {
+    global geometry
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
+        w $w l $l nf $nf guard 1 viagb 100]
+    set alternate [expr {$l < 0.26 && $nf > 1}]
+    set pitch [expr {$alternate ? $l + 0.33 : $l + 0.29}]
+    set edge [expr {$type eq "nfet" ? 0.78 : 0.835}]
+    set pad [expr {$w / 2.0 + ($type eq "nfet" ? 0.275 : 0.32)}]
+    set half_h [expr {$w / 2.0 + ($type eq "nfet" ? 0.995 : 1.095)}]
+    set columns {}
+    for {set i 0} {$i <= $nf} {incr i} {lappend columns [expr {($i - $nf / 2.0) * $pitch}]}
+    set top {}
+    set bottom {}
+    for {set k 0} {$k < $nf} {incr k} {
+        set gx [expr {($k - ($nf - 1) / 2.0) * $pitch}]
+        if {!$alternate || $k % 2 == 1} {lappend top $gx}
+        if {!$alternate || $k % 2 == 0} {lappend bottom $gx}
+    }
+    set geometry($cell) [dict create w $w columns $columns top $top bottom $bottom pad $pad \
+        half_w [expr {[lindex $columns end] + $edge}] half_h $half_h]
+    return $cell
+}
+
+# strap one terminal on met2 from start to a trunk {key x}; an empty key draws the strap alone
+proc strap {trunk start y} {
+    if {$trunk eq ""} return
+    lassign $trunk key x
+    hwire m2 $x $start $y
+    if {$key eq "tank"} {
+        tank_tap $x $y
+    } elseif {$key ne ""} {
+        tap $key $x $y
+    }
+}
+
+# mos device: gate pads joined by two lines and a joiner left of the guard ring,
+# sources on the even columns, drains on the odd ones; each net is a trunk or empty
+# dir -1 straps to the left, 1 to the right; tracks are the drain and source strap offsets
+proc device {cell name x y gate drain source bulk {dir -1} {track ""} {gate_line top}} {
+    global geometry
+    set g $geometry($cell)
+    dict with g {}
+    place $cell $name $x $y
+    if {$track eq ""} {set track [expr {max(0.25, min(1.0, $w / 4.0))}]}
+    set join [expr {$x - $half_w - 0.35}]
+    set top_y [expr {$y + $pad}]
+    set bottom_y [expr {$y - $pad}]
+    hwire m1 [expr {$join - 0.15}] [expr {$x + [lindex $top end] + 0.145}] $top_y 0.23
+    hwire m1 [expr {$join - 0.15}] [expr {$x + [lindex $bottom end] + 0.145}] $bottom_y 0.23
+    vwire m1 $join [expr {$bottom_y - 0.115}] [expr {$top_y + 0.115}]
+    set gate_y [expr {$gate_line eq "top" ? $top_y : $bottom_y}]
+    if {$gate ne ""} {
+        via1 $join $gate_y
+        strap $gate $join $gate_y
+    }
+    foreach {net parity offset} [list $source 0 [expr {-$track}] $drain 1 $track] {
+        if {$net eq ""} continue
+        set ys [expr {$y + $offset}]
+        set picked {}
+        for {set i $parity} {$i < [llength $columns]} {incr i 2} {lappend picked [expr {$x + [lindex $columns $i]}]}
+        foreach cx $picked {via1 $cx $ys}
+        set start [expr {$dir < 0 ? [lindex $picked end] : [lindex $picked 0]}]
+        hwire m2 [lindex $picked 0] [lindex $picked end] $ys
+        strap $net $start $ys
+    }
+    if {$bulk ne ""} {
+        set by [expr {$y - $half_h + 0.21}]
+        set bx [expr {$x + $dir * ($half_w - 0.45)}]
+        via1 $bx $by
+        strap $bulk $bx $by
+    }
+    return [list $half_w $half_h]
+}
+
+# poly resistors: a straight one has met1 on both ends, a four-finger snake has its
+# two ends on li at the bottom and its guard ring met1 on the left
+proc resistor {width l {snake 0}} {
+    global geometry
+    if {$snake} {
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_$width \
+            l $l nx 4 snake 1 viagl 100]
+        set geometry($cell) [dict create snake 1 l $l half_h [expr {$l / 2.0 + 0.775}] half_w 2.195]
+    } else {
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_$width l $l viagb 100]
+        set half_w [expr {$width eq "0p35" ? 0.95 : 1.48}]
+        set geometry($cell) [dict create snake 0 l $l half_h [expr {$l / 2.0 + 2.855}] half_w $half_w]
+    }
+    return $cell
+}
+
+proc res {cell name x y first second bulk} {
+    global geometry
+    set g $geometry($cell)
+    dict with g {}
+    place $cell $name $x $y
+    if {$snake} {
+        set low [expr {$y - $l / 2.0}]
+        foreach {net tx ty} [list $first [expr {$x - 1.245}] [expr {$low + 0.5}] \
+                $second [expr {$x + 1.245}] [expr {$low + 1.65}]] {
+            mcon $tx $ty
+            via1 $tx $ty
+            strap $net $tx $ty
+        }
+        set bx [expr {$x - 1.985}]
+        via1 $bx $y
+        strap $bulk $bx $y
+    } else {
+        set end [expr {$l / 2.0 + 1.0}]
+        via1 $x [expr {$y + $end}]
+        strap $first $x [expr {$y + $end}]
+        via1 $x [expr {$y - $end}]
+        strap $second $x [expr {$y - $end}]
+        set by [expr {$y - $half_h + 0.21}]
+        set bx [expr {$x - $half_w + 0.45}]
+        via1 $bx $by
+        strap $bulk $bx $by
+    }
+    return [list $half_w $half_h]
+}
+
+# column of devices stacked down from ytop; trunk keys are column.net
+proc trunk_set {name cx nets} {
+    set trunks [dict create]
+    set k 0
+    foreach net $nets {
+        dict set trunks $net [list $name.$net [expr {$cx - 0.8 * $k}]]
+        incr k
+    }
+    return $trunks
+}
+
+proc slot {name half} {
+    global cursor
+    set y [expr {$cursor($name) - $half}]
+    set cursor($name) [expr {$y - $half - 0.6}]
+    return $y
+}
+
+# a column of devices centred on cx, stacked down from ytop, with one met3 trunk a net
+# on its left; nets that have a bus get a via3 onto it
+proc logic_column {name cx ytop nets items} {
+    global geometry cursor bus trunk_y
+    set widest 0
+    foreach item $items {
+        set half [dict get $geometry([set ::[lindex $item 1]]) half_w]
+        set widest [expr {max($widest, $half)}]
+    }
+    set trunks [trunk_set $name [expr {$cx - $widest - 1.0}] $nets]
+    set cursor($name) $ytop
+    foreach item $items {
+        lassign $item kind cellvar device
+        set cell [set ::$cellvar]
+        set ends {}
+        foreach net [lrange $item 3 end] {
+            lappend ends [expr {$net eq "" ? "" : [dict get $trunks $net]}]
+        }
+        set half_h [dict get $geometry($cell) half_h]
+        set y [slot $name $half_h]
+        $kind $cell $device $cx $y {*}$ends
+        set type [expr {[string match *pfet* $cell] ? "p" : "n"}]
+        set half_w [dict get $geometry($cell) half_w]
+        if {$type eq "p" && [info exists last_p] && $last_p ne ""} {
+            lassign $last_p last_bottom last_half
+            set bridge [expr {min($half_w, $last_half)}]
+            rect nwell [expr {$cx - $bridge}] [expr {$y + $half_h - 0.01}] [expr {$cx + $bridge}] [expr {$last_bottom + 0.01}]
+        }
+        set last_p [expr {$type eq "p" ? [list [expr {$y - $half_h}] $half_w] : ""}]
+    }
+    foreach net $nets {
+        if {![info exists bus($net)]} continue
+        lassign [dict get $trunks $net] key x
+        lappend trunk_y($key) $bus($net)
+        via3 $x $bus($net)
+    }
+    return $trunks
+}
+
+proc tank_tap {x y} {
+    via2 $x $y
+    via3 $x $y
+    centred $x $y 0.5
+    paint m3
+    centred $x $y 1.18
+    paint via4
+}
+
 # device cells
 
 proc mos {type w l nf args} {
@@ -127,6 +332,7 @@ set hold_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
     l $hold_finger nx 4 snake 1 viagl 100]
 set bias_res_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
     l $bias_finger nx 4 snake 1 viagl 100]
+set coupling_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $coupling_mim l $coupling_mim]
 load sialo_core
 
 # bank buses on met4, below the device columns
@@ -370,10 +576,253 @@ foreach {name row side} [list cfp $row_p 1 cfn $row_n -1] {
 }
 via3 [expr {$fixed_x + $fixed_mim / 2.0 + 0.67}] $bus_vss
 
+# gm buses on met4, left of the tank verticals
+set bus(vss) $bus_vss
+set bus(vdd) $bus_vdd
+set bus(run) $bus_run
+set bus(pref) -47.0
+set bus(tref) -49.0
+set bus(run_b) -51.0
+set bus(pulse_b) -53.0
+set bus(gp) -57.0
+set bus(gn) -59.0
+set bus(nbias) -61.0
+set bus(iref) -63.0
+
+# tank verticals on met5
+set tank_p -10.0
+set tank_n -13.6
+vwire m5 $tank_p $row_p -38.4 2.0
+vwire m5 $tank_n $row_n -7.6 2.0
+set outp [list tank $tank_p]
+set outn [list tank $tank_n]
+
+# cross-coupled pairs, a b over b a, strapped right to their trunks and the tank
+# the left units' straps cross the right units on other tracks
+proc quad {prefix cell right top a b source bulk} {
+    global geometry
+    set half_w [dict get $geometry($cell) half_w]
+    set half_h [dict get $geometry($cell) half_h]
+    set xr [expr {$right - $half_w}]
+    set xl [expr {$xr - 2 * $half_w - 0.9}]
+    set yt [expr {$top - $half_h}]
+    set yb [expr {$yt - 2 * $half_h - 0.7}]
+    if {[string match *pfet* $cell]} {
+        rect nwell [expr {$xl - $half_w}] [expr {$yt + $half_h}] [expr {$xr + $half_w}] [expr {$yb - $half_h}]
+    }
+    set index 0
+    foreach {x y unit track gate_line} [list $xl $yt $a 1.6 top $xr $yt $b 0.6 bottom \
+            $xl $yb $b 1.6 top $xr $yb $a 0.6 bottom] {
+        lassign $unit name gate drain
+        device $cell ${prefix}_${name}_[incr index] $x $y $gate $drain $source $bulk 1 $track $gate_line
+    }
+    return [expr {$yb - $half_h}]
+}
+
+set pmos_cell [fet pfet {*}$pmos_unit]
+set nmos_cell [fet nfet {*}$nmos_unit]
+load sialo_core
+set vdd_p [list gm.vdd_p -15.8]
+set vss_n [list gm.vss_n -19.0]
+set tail [list gm.tail -18.2]
+set gn_n [list gm.gn_n -17.4]
+set gp_n [list gm.gp_n -16.6]
+set bottom [quad pair_p $pmos_cell -19.6 -7.7 [list mp1 $outn $outp] [list mp2 $outp $outn] $vdd_p $vdd_p]
+quad pair_n $nmos_cell -19.4 [expr {$bottom - 0.7}] [list mn1 $gn_n $outp] [list mn2 $gp_n $outn] $tail $vss_n
+foreach {trunk net} [list $vdd_p vdd $vss_n vss $gn_n gn $gp_n gp] {
+    lassign $trunk key x
+    lappend trunk_y($key) $bus($net)
+    via3 $x $bus($net)
+}
+
+# tail mirror: slices interleaved with the reference, a dummy at each end
+set slice_cell [fet nfet {*}$tail_slice]
+set reference_cell [fet nfet {*}$tail_reference]
+load sialo_core
+set row_y -70.0
+set slice_half [dict get $geometry($slice_cell) half_w]
+set reference_half [dict get $geometry($reference_cell) half_w]
+set order [list dummy]
+for {set i 0} {$i < $tail_slices} {incr i} {
+    if {$i == $tail_slices / 2} {lappend order reference}
+    lappend order slice
+}
+lappend order dummy
+set x -21.0
+set places {}
+foreach unit [lreverse $order] {
+    set half [expr {$unit eq "slice" ? $slice_half : $reference_half}]
+    set x [expr {$x - $half}]
+    set places [linsert $places 0 $unit $x]
+    set x [expr {$x - $half - 0.8}]
+}
+set tail_at [expr {$row_y + 2.5}]
+set vss_at [expr {$row_y - 2.5}]
+set pad [dict get $geometry($slice_cell) pad]
+set index 0
+foreach {unit x} $places {
+    incr index
+    set cell [expr {$unit eq "slice" ? $slice_cell : $reference_cell}]
+    set columns [dict get $geometry($cell) columns]
+    device $cell tail_${unit}_$index $x $row_y "" "" "" [list "" -19.0]
+    for {set i 0} {$i < [llength $columns]} {incr i} {
+        set cx [expr {$x + [lindex $columns $i]}]
+        if {$unit eq "slice" && $i % 2 == 1} {via1 $cx $tail_at} elseif {$unit ne "reference" || $i == 0} {via1 $cx $vss_at}
+    }
+    set half [dict get $geometry($cell) half_w]
+    if {$unit eq "dummy"} {
+        set join [expr {$x - $half - 0.35}]
+        via1 $join $vss_at
+        if {$index == 1} {set first_join $join}
+    } elseif {$unit eq "reference"} {
+        set drain [expr {$x + [lindex $columns 1]}]
+        via1 $drain [expr {$row_y + 4.0}]
+        vwire m2 $drain [expr {$row_y + 4.0}] [expr {$row_y + $pad + 0.125}] 0.26
+        via1 $drain [expr {$row_y + $pad + 0.125}]
+    } else {
+        if {![info exists first_slice]} {set first_slice [expr {$x - $half - 0.35}]}
+        set last_slice [expr {$x + $half}]
+    }
+}
+hwire m1 $first_slice $last_slice [expr {$row_y + $pad}] 0.23
+hwire m1 $first_slice $last_slice [expr {$row_y - $pad}] 0.23
+hwire m2 $first_slice -18.2 $tail_at
+tap {*}$tail $tail_at
+hwire m2 $first_join -19.0 $vss_at
+tap {*}$vss_n $vss_at
+tap {*}$vss_n [expr {$row_y - [dict get $geometry($slice_cell) half_h] + 0.21}]
+via1 $first_slice [expr {$row_y + $pad}]
+set tref_row [list gm.tref_row -20.0]
+strap $tref_row $first_slice [expr {$row_y + $pad}]
+lappend trunk_y(gm.tref_row) $bus(tref)
+via3 -20.0 $bus(tref)
+
+# bias, gating and fast start, in columns left of the pairs
+set p2_gm [fet pfet 2 0.15 1]
+set n2_gm [fet nfet 2 0.15 1]
+set n1_gm [fet nfet 1 0.15 1]
+set p1_gm [fet pfet 1 0.15 1]
+set p3_gm [fet pfet 3 0.15 1]
+set bypass_cell [fet pfet {*}$bypass_unit]
+set gate_res_cell [resistor 0p35 $gate_res_finger 1]
+set nbias_p_cell [fet pfet {*}$nbias_p_unit]
+set nbias_n_cell [fet nfet {*}$nbias_n_unit]
+set nbias_res_cell [resistor 1p41 $nbias_res_length]
+set nbias_switch_cell [fet nfet 4 0.15 1]
+set mirror_n_cell [fet nfet {*}$mirror_n_unit]
+set mirror_p_cell [fet pfet {*}$mirror_p_unit]
+set tail_p_cell [fet pfet {*}$tail_p_unit]
+set delay_res_cell [resistor 0p35 $delay_res_finger 1]
+load sialo_core
+
+set column_top -7.7
+set cx -36.0
+foreach {name nets items} {
+    gate_p {outp gp run run_b pulse_b nbias vdd vss} {
+        {device p2_gm shpp run outp gp vdd}
+        {device n2_gm shpn run_b outp gp vss}
+        {device bypass_cell byp pulse_b gp nbias vdd}
+        {res gate_res_cell rgp gp nbias vss}
+    }
+    gate_n {outn gn run run_b pulse_b nbias vdd vss} {
+        {device p2_gm shnp run outn gn vdd}
+        {device n2_gm shnn run_b outn gn vss}
+        {device bypass_cell byn pulse_b gn nbias vdd}
+        {res gate_res_cell rgn gn nbias vss}
+    }
+    bias_p {nbias pref run pulse_b vdd} {
+        {device nbias_p_cell pbias pref nbias vdd vdd}
+        {device p1_gm boff run nbias vdd vdd}
+        {device p2_gm preb pulse_b nbias vdd vdd}
+    }
+    bias_n {nbias nsrc nsw run vss} {
+        {device nbias_n_cell nbias nbias nbias nsrc vss}
+        {res nbias_res_cell rnbias nsrc nsw vss}
+        {device nbias_switch_cell nbsw run nsw vss vss}
+    }
+    reference {iref pref vss} {
+        {device mirror_n_cell ref iref iref vss vss}
+        {device mirror_n_cell copy iref pref vss vss}
+    }
+    pmirror {pref run tref vdd} {
+        {device mirror_p_cell pref pref pref vdd vdd}
+        {device p1_gm poff run pref vdd vdd}
+        {device tail_p_cell ptail pref tref vdd vdd}
+    }
+    gating {tref iref run_b pulse_b run vdd vss} {
+        {device n2_gm toff run_b tref vss vss}
+        {device p3_gm pret pulse_b tref vdd vdd}
+        {device n2_gm off run_b iref vss vss}
+        {device p1_gm pre pulse_b iref vdd vdd}
+        {device p2_gm invp run run_b vdd vdd}
+        {device n1_gm invn run run_b vss vss}
+        {device p2_gm nap1 run pulse_b vdd vdd}
+    }
+    oneshot {pulse_b run mid slow run_b vdd vss} {
+        {device n2_gm nan1 run pulse_b mid vss}
+        {device n2_gm nan2 slow mid vss vss}
+        {device p2_gm nap2 slow pulse_b vdd vdd}
+        {res delay_res_cell rdly run_b slow vss}
+    }
+} {
+    set column_trunks($name) [logic_column $name $cx $column_top $nets $items]
+    set cx [expr {$cx - 4.0 - 0.8 * [llength $nets] - 3.0}]
+}
+set gm_left [expr {$cx - 2.0}]
+
+# the switches reach the tank: outp up to its strap, outn across to its vertical
+lassign [dict get $column_trunks(gate_p) outp] key x
+lappend trunk_y($key) -2.5
+via3 $x -2.5
+centred $x -2.5 1.18
+paint via4
+lassign [dict get $column_trunks(gate_n) outn] key x
+lappend trunk_y($key) -41.5
+via3 $x -41.5
+hwire m4 $x $tank_n -41.5 0.6
+centred $tank_n -41.5 1.18
+paint via4
+
+# delay capacitor above the one-shot column, top plate tabbed out to its trunk
+set delay_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $delay_mim l $delay_mim]
+load sialo_core
+lassign [dict get $column_trunks(oneshot) slow] key slow_x
+lassign [dict get $column_trunks(oneshot) vss] vss_key vss_x
+set delay_x [lindex [dict get $column_trunks(oneshot) pulse_b] 1]
+set delay_x [expr {$delay_x + 3.2}]
+place $delay_cell cdly $delay_x -1.5
+hwire m4 $slow_x [expr {$delay_x - 1.0}] -1.5 0.6
+via3 $slow_x -1.5
+lappend trunk_y($key) -1.5
+set strip [expr {$delay_x + $delay_mim / 2.0 + 0.67}]
+vwire m4 $strip [expr {-1.5 - $delay_mim / 2.0}] -6.2 0.48
+stack $strip -6.0 2 4
+hwire m2 $vss_x $strip -6.0
+tap $vss_key $vss_x -6.0
+
+# coupling mims left of the columns, top plates under the tank straps
+set coupling_x [expr {$gm_left - 10.0}]
+set strip [expr {$coupling_x + $coupling_mim / 2.0 + 0.67}]
+foreach {name row strap end} [list ccp 1.0 $row_p $bus(gp) ccn -68.0 $row_n $bus(gn)] {
+    place $coupling_cell $name $coupling_x $row
+    set edge [expr {$row > $end ? $row - $coupling_mim / 2.0 : $row + $coupling_mim / 2.0}]
+    vwire m4 $strip $edge $end 0.48
+    box [expr {$coupling_x - $coupling_mim / 2.0 + 1.0}]um [expr {$strap - 3.5}]um \
+        [expr {$coupling_x + $coupling_mim / 2.0 - 2.0}]um [expr {$strap + 3.5}]um
+    paint via4
+}
+
+# gm buses, and the bank's supplies and run carried over to them
+foreach net {pref tref run_b pulse_b nbias iref} {hwire m4 $gm_left -8.0 $bus($net) 0.6}
+foreach net {gp gn} {hwire m4 $strip -8.0 $bus($net) 0.6}
+hwire m4 $gm_left $bus_left $bus_vss 1.0
+hwire m4 $gm_left $bus_left $bus_vdd 1.0
+hwire m4 $gm_left $bus_left $bus_run 0.6
+
 trunks
 
 # tank nodes on met5
-set tank_left [expr {-$pitch / 2.0 - 4.0}]
+set tank_left [expr {$coupling_x - $coupling_mim / 2.0 - 2.0}]
 set tank_right [expr {$fixed_x + 10.0}]
 hwire m5 $tank_left $tank_right $row_p 9.0
 hwire m5 $tank_left $tank_right $row_n 9.0
@@ -381,12 +830,14 @@ hwire m5 $tank_left $tank_right $row_n 9.0
 # ports
 label_port outp m5 [expr {$tank_left + 1.0}] $row_p 1
 label_port outn m5 [expr {$tank_left + 1.0}] $row_n 2
-label_port run m4 [expr {$bus_left + 0.5}] $bus_run 4
-label_port code0 m4 [expr {$bus_right - 0.5}] [lindex $bus_code 0] 5
-label_port code1 m4 [expr {$bus_right - 0.5}] [lindex $bus_code 1] 6
-label_port code2 m4 [expr {$bus_right - 0.5}] [lindex $bus_code 2] 7
-label_port vdd m4 [expr {$bus_right - 0.5}] $bus_vdd 8
-label_port vss m4 [expr {$bus_right - 0.5}] $bus_vss 9
+label_port iref m4 [expr {$gm_left + 0.5}] $bus(iref) 3
+label_port trim m4 [expr {$gm_left + 0.5}] $bus(tref) 4
+label_port run m4 [expr {$gm_left + 0.5}] $bus_run 5
+label_port code0 m4 [expr {$bus_right - 0.5}] [lindex $bus_code 0] 6
+label_port code1 m4 [expr {$bus_right - 0.5}] [lindex $bus_code 1] 7
+label_port code2 m4 [expr {$bus_right - 0.5}] [lindex $bus_code 2] 8
+label_port vdd m4 [expr {$bus_right - 0.5}] $bus_vdd 9
+label_port vss m4 [expr {$bus_right - 0.5}] $bus_vss 10
 
 save sialo_core
 writeall force
