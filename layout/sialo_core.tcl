@@ -576,18 +576,18 @@ foreach {name row side} [list cfp $row_p 1 cfn $row_n -1] {
 }
 via3 [expr {$fixed_x + $fixed_mim / 2.0 + 0.67}] $bus_vss
 
-# gm buses on met4, left of the tank verticals
+# gm buses on met4, left of the tank verticals and clear of the tank straps
 set bus(vss) $bus_vss
 set bus(vdd) $bus_vdd
 set bus(run) $bus_run
 set bus(pref) -47.0
-set bus(tref) -49.0
-set bus(run_b) -51.0
-set bus(pulse_b) -53.0
-set bus(gp) -57.0
-set bus(gn) -59.0
-set bus(nbias) -61.0
-set bus(iref) -63.0
+set bus(tref) -48.5
+set bus(run_b) -50.0
+set bus(pulse_b) -51.5
+set bus(nbias) -53.0
+set bus(iref) -56.5
+set bus(gp) -58.0
+set bus(gn) -59.5
 
 # tank verticals on met5
 set tank_p -10.0
