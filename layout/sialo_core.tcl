@@ -244,6 +244,33 @@ proc res {cell name x y first second bulk} {
     return [list $half_w $half_h]
 }
 
+# mim in a column: the top plate is tabbed left on met4 to its trunk, and the bottom
+# plate's strip is carried up past the capm keep-out to a stack onto its trunk
+proc small_mim {side} {
+    global geometry
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side]
+    set geometry($cell) [dict create side $side half_w [expr {$side / 2.0 + 1.6}] \
+        half_h [expr {$side / 2.0 + 1.9}]]
+    return $cell
+}
+
+proc cap {cell name x y top bottom} {
+    global geometry
+    set side [dict get $geometry($cell) side]
+    set y [expr {$y - 1.2}]
+    place $cell $name $x $y
+    lassign $top key trunk_at
+    hwire m4 $trunk_at [expr {$x - $side / 2.0}] $y 0.6
+    via3 $trunk_at $y
+    lappend ::trunk_y($key) $y
+    set strip [expr {$x + $side / 2.0 + 0.67}]
+    set stack_y [expr {$y + $side / 2.0 + 1.7}]
+    vwire m4 $strip [expr {$y + $side / 2.0}] [expr {$stack_y + 0.2}] 0.48
+    stack $strip $stack_y 2 4
+    strap $bottom $strip $stack_y
+    return
+}
+
 # column of devices stacked down from ytop; trunk keys are column.net
 proc trunk_set {name cx nets} {
     set trunks [dict create]
@@ -256,22 +283,33 @@ proc trunk_set {name cx nets} {
 }
 
 proc slot {name half} {
-    global cursor
+    global cursor column_bottom
     set y [expr {$cursor($name) - $half}]
+    if {$y - $half < $column_bottom} {error "column $name is too tall"}
     set cursor($name) [expr {$y - $half - 0.6}]
     return $y
 }
 
-# a column of devices centred on cx, stacked down from ytop, with one met3 trunk a net
-# on its left; nets that have a bus get a via3 onto it
-proc logic_column {name cx ytop nets items} {
-    global geometry cursor bus trunk_y
+proc widest {items} {
+    global geometry
     set widest 0
     foreach item $items {
-        set half [dict get $geometry([set ::[lindex $item 1]]) half_w]
-        set widest [expr {max($widest, $half)}]
+        set widest [expr {max($widest, [dict get $geometry([set ::[lindex $item 1]]) half_w])}]
     }
-    set trunks [trunk_set $name [expr {$cx - $widest - 1.0}] $nets]
+    return $widest
+}
+
+# a column of devices centred on cx, stacked down from ytop, with one met3 trunk a net
+# on its left; nets that have a bus get a via3 onto it
+proc logic_column {name cx ytop items} {
+    global geometry cursor bus trunk_y
+    set nets {}
+    foreach item $items {
+        foreach net [lrange $item 3 end] {
+            if {$net ne "" && [lsearch $nets $net] < 0} {lappend nets $net}
+        }
+    }
+    set trunks [trunk_set $name [expr {$cx - [widest $items] - 1.0}] $nets]
     set cursor($name) $ytop
     foreach item $items {
         lassign $item kind cellvar device
@@ -576,18 +614,14 @@ foreach {name row side} [list cfp $row_p 1 cfn $row_n -1] {
 }
 via3 [expr {$fixed_x + $fixed_mim / 2.0 + 0.67}] $bus_vss
 
-# gm buses on met4, left of the tank verticals and clear of the tank straps
+# gm buses on met4, left of the tank verticals and clear of the tank straps; the
+# supplies and run are the bank's, gp and gn lowest so the coupling mims reach them
 set bus(vss) $bus_vss
 set bus(vdd) $bus_vdd
 set bus(run) $bus_run
-set bus(pref) -47.0
-set bus(tref) -48.5
-set bus(run_b) -50.0
-set bus(pulse_b) -51.5
-set bus(nbias) -53.0
-set bus(iref) -56.5
-set bus(gp) -58.0
-set bus(gn) -59.5
+set bus(gp) -58.8
+set bus(gn) -60.0
+set bus_free {-46.4 -47.6 -48.8 -50.0 -51.2 -52.4 -53.6 -56.4 -57.6}
 
 # tank verticals on met5
 set tank_p -10.0
@@ -694,8 +728,6 @@ tap {*}$vss_n [expr {$row_y - [dict get $geometry($slice_cell) half_h] + 0.21}]
 via1 $first_slice [expr {$row_y + $pad}]
 set tref_row [list gm.tref_row -20.0]
 strap $tref_row $first_slice [expr {$row_y + $pad}]
-lappend trunk_y(gm.tref_row) $bus(tref)
-via3 -20.0 $bus(tref)
 
 # bias, gating and fast start, in columns left of the pairs
 set p2_gm [fet pfet 2 0.15 1]
@@ -713,43 +745,44 @@ set mirror_n_cell [fet nfet {*}$mirror_n_unit]
 set mirror_p_cell [fet pfet {*}$mirror_p_unit]
 set tail_p_cell [fet pfet {*}$tail_p_unit]
 set delay_res_cell [resistor 0p35 $delay_res_finger 1]
+set delay_cap_cell [small_mim $delay_mim]
 load sialo_core
 
 set column_top -7.7
-set cx -36.0
-foreach {name nets items} {
-    gate_p {outp gp run run_b pulse_b nbias vdd vss} {
+set column_bottom -42.0
+set columns {
+    gate_p {
         {device p2_gm shpp run outp gp vdd}
         {device n2_gm shpn run_b outp gp vss}
         {device bypass_cell byp pulse_b gp nbias vdd}
         {res gate_res_cell rgp gp nbias vss}
     }
-    gate_n {outn gn run run_b pulse_b nbias vdd vss} {
+    gate_n {
         {device p2_gm shnp run outn gn vdd}
         {device n2_gm shnn run_b outn gn vss}
         {device bypass_cell byn pulse_b gn nbias vdd}
         {res gate_res_cell rgn gn nbias vss}
     }
-    bias_p {nbias pref run pulse_b vdd} {
+    bias_p {
         {device nbias_p_cell pbias pref nbias vdd vdd}
         {device p1_gm boff run nbias vdd vdd}
         {device p2_gm preb pulse_b nbias vdd vdd}
     }
-    bias_n {nbias nsrc nsw run vss} {
+    bias_n {
         {device nbias_n_cell nbias nbias nbias nsrc vss}
         {res nbias_res_cell rnbias nsrc nsw vss}
         {device nbias_switch_cell nbsw run nsw vss vss}
     }
-    reference {iref pref vss} {
+    reference {
         {device mirror_n_cell ref iref iref vss vss}
         {device mirror_n_cell copy iref pref vss vss}
     }
-    pmirror {pref run tref vdd} {
+    pmirror {
         {device mirror_p_cell pref pref pref vdd vdd}
         {device p1_gm poff run pref vdd vdd}
         {device tail_p_cell ptail pref tref vdd vdd}
     }
-    gating {tref iref run_b pulse_b run vdd vss} {
+    gating {
         {device n2_gm toff run_b tref vss vss}
         {device p3_gm pret pulse_b tref vdd vdd}
         {device n2_gm off run_b iref vss vss}
@@ -758,17 +791,48 @@ foreach {name nets items} {
         {device n1_gm invn run run_b vss vss}
         {device p2_gm nap1 run pulse_b vdd vdd}
     }
-    oneshot {pulse_b run mid slow run_b vdd vss} {
+    oneshot {
         {device n2_gm nan1 run pulse_b mid vss}
         {device n2_gm nan2 slow mid vss vss}
         {device p2_gm nap2 slow pulse_b vdd vdd}
+        {cap delay_cap_cell cdly slow vss}
+    }
+    delay {
         {res delay_res_cell rdly run_b slow vss}
     }
-} {
-    set column_trunks($name) [logic_column $name $cx $column_top $nets $items]
-    set cx [expr {$cx - 4.0 - 0.8 * [llength $nets] - 3.0}]
 }
-set gm_left [expr {$cx - 2.0}]
+
+# a net in more than one column, or with the tail row or a port, gets a bus
+set outside {tref iref}
+foreach {name items} $columns {
+    set seen {}
+    foreach item $items {
+        foreach net [lrange $item 3 end] {
+            if {$net ne "" && [lsearch $seen $net] < 0} {
+                lappend seen $net
+                lappend users($net) $name
+            }
+        }
+    }
+}
+foreach net [lsort [array names users]] {
+    if {[info exists bus($net)] || [string match out* $net]} continue
+    if {[llength $users($net)] > 1 || [lsearch $outside $net] >= 0} {
+        if {[llength $bus_free] == 0} {error "no bus left for $net"}
+        set bus($net) [lindex $bus_free 0]
+        set bus_free [lrange $bus_free 1 end]
+    }
+}
+
+set edge -33.0
+foreach {name items} $columns {
+    set cx [expr {$edge - [widest $items]}]
+    set column_trunks($name) [logic_column $name $cx $column_top $items]
+    set edge [expr {$cx - [widest $items] - 1.0 - 0.8 * [dict size $column_trunks($name)] - 1.0}]
+}
+set gm_left [expr {$edge - 1.0}]
+lappend trunk_y(gm.tref_row) $bus(tref)
+via3 -20.0 $bus(tref)
 
 # the switches reach the tank: outp up to its strap, outn across to its vertical
 lassign [dict get $column_trunks(gate_p) outp] key x
@@ -783,23 +847,6 @@ hwire m4 $x $tank_n -41.5 0.6
 centred $tank_n -41.5 1.18
 paint via4
 
-# delay capacitor above the one-shot column, top plate tabbed out to its trunk
-set delay_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $delay_mim l $delay_mim]
-load sialo_core
-lassign [dict get $column_trunks(oneshot) slow] key slow_x
-lassign [dict get $column_trunks(oneshot) vss] vss_key vss_x
-set delay_x [lindex [dict get $column_trunks(oneshot) pulse_b] 1]
-set delay_x [expr {$delay_x + 3.2}]
-place $delay_cell cdly $delay_x -1.5
-hwire m4 $slow_x [expr {$delay_x - 1.0}] -1.5 0.6
-via3 $slow_x -1.5
-lappend trunk_y($key) -1.5
-set strip [expr {$delay_x + $delay_mim / 2.0 + 0.67}]
-vwire m4 $strip [expr {-1.5 - $delay_mim / 2.0}] -6.2 0.48
-stack $strip -6.0 2 4
-hwire m2 $vss_x $strip -6.0
-tap $vss_key $vss_x -6.0
-
 # coupling mims left of the columns, top plates under the tank straps
 set coupling_x [expr {$gm_left - 10.0}]
 set strip [expr {$coupling_x + $coupling_mim / 2.0 + 0.67}]
@@ -813,7 +860,9 @@ foreach {name row strap end} [list ccp 1.0 $row_p $bus(gp) ccn -68.0 $row_n $bus
 }
 
 # gm buses, and the bank's supplies and run carried over to them
-foreach net {pref tref run_b pulse_b nbias iref} {hwire m4 $gm_left -8.0 $bus($net) 0.6}
+foreach net [array names bus] {
+    if {[lsearch {vss vdd run gp gn} $net] < 0} {hwire m4 $gm_left -8.0 $bus($net) 0.6}
+}
 foreach net {gp gn} {hwire m4 $strip -8.0 $bus($net) 0.6}
 hwire m4 $gm_left $bus_left $bus_vss 1.0
 hwire m4 $gm_left $bus_left $bus_vdd 1.0
