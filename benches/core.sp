@@ -30,7 +30,7 @@ XLOADCLK clk_div 0 0 vload vload clk_div_b sky130_fd_sc_hd__inv_1
 XLOADREADY ready 0 0 vload vload ready_b sky130_fd_sc_hd__inv_1
 
 .save v(outp) v(outn) v(clk_div) v(ready) i(Vdd)
-.tran 5p 60n 0 5p
+.tran 5p 40n 0 5p
 
 .control
 set num_threads=1
