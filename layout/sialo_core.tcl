@@ -2,7 +2,7 @@
 
 set bank_order {dummy 2 1 2 0 2 1 2 dummy}
 set unit_mim 10.8
-set fixed_mim 21
+set fixed_mim 20.2
 
 # four-finger snake resistors extract 3.77 um shorter than their fingers' sum,
 # so these give 97.2 and 64.2 um for the 97 and 64 um of the schematic
@@ -15,15 +15,17 @@ set nmos_unit {6 0.15 4}
 set tail_slice {10 0.3 5}
 set tail_slices 8
 set tail_reference {10 0.3 1}
-set bypass_unit {5 0.15 2}
+set boost_unit {10 0.3 5}
+set boost_switch_unit {10 0.15 2}
 set nbias_p_unit {10 0.3 4}
 set nbias_n_unit {6 0.15 1}
 set mirror_n_unit {10 0.3 1}
 set mirror_p_unit {10 0.3 2}
 set tail_p_unit {14 0.3 2}
 set nbias_res_length 4
-set gate_res_finger 5.95
-set delay_res_finger 15.95
+set gate_res_finger 3.45
+set delay_res_finger 20.95
+set delay1_res_finger 5.95
 set coupling_mim 14
 set delay_mim 4.3
 
@@ -199,7 +201,7 @@ proc device {cell name x y gate drain source bulk {dir -1} {track ""} {gate_line
 }
 
 # poly resistors: a straight one has met1 on both ends, a four-finger snake has its
-# two ends on li at the bottom and its guard ring met1 on the left
+# two ends on li at the bottom and its guard ring met1 on the left, tapped at the top
 proc resistor {width l {snake 0}} {
     global geometry
     if {$snake} {
@@ -228,8 +230,9 @@ proc res {cell name x y first second bulk} {
             strap $net $tx $ty
         }
         set bx [expr {$x - 1.985}]
-        via1 $bx $y
-        strap $bulk $bx $y
+        set by [expr {$y + $half_h - 0.6}]
+        via1 $bx $by
+        strap $bulk $bx $by
     } else {
         set end [expr {$l / 2.0 + 1.0}]
         via1 $x [expr {$y + $end}]
@@ -605,8 +608,8 @@ foreach {trunk y} [list $vss $bus_vss $vdd $bus_vdd $vcm $bus_vcm $run $bus_run]
 foreach {name row side} [list cfp $row_p 1 cfn $row_n -1] {
     place $mim_fixed_cell $name $fixed_x $row
     set strip [expr {$fixed_x + $fixed_mim / 2.0 + 0.67}]
-    set tap [expr {$row - $side * 12.6}]
-    vwire m4 $strip [expr {$row - $side * 10.4}] [expr {$tap - $side * 0.2}] 0.48
+    set tap [expr {$row - $side * ($fixed_mim / 2.0 + 2.1)}]
+    vwire m4 $strip [expr {$row - $side * $fixed_mim / 2.0}] [expr {$tap - $side * 0.2}] 0.48
     via3 $strip $tap
     vwire m3 $strip $tap $bus_vss
     box [expr {$fixed_x - 10.0}]um [expr {$row - 9.0}]um [expr {$fixed_x + 8.5}]um [expr {$row + 9.0}]um
@@ -619,9 +622,9 @@ via3 [expr {$fixed_x + $fixed_mim / 2.0 + 0.67}] $bus_vss
 set bus(vss) $bus_vss
 set bus(vdd) $bus_vdd
 set bus(run) $bus_run
-set bus(gp) -58.8
+set bus(gp) -59.0
 set bus(gn) -60.0
-set bus_free {-46.4 -47.6 -48.8 -50.0 -51.2 -52.4 -53.6 -56.4 -57.6}
+set bus_free {-46.2 -47.2 -48.2 -49.2 -50.2 -51.2 -52.2 -53.2 -56.0 -57.0 -58.0}
 
 # tank verticals on met5
 set tank_p -10.0
@@ -735,7 +738,9 @@ set n2_gm [fet nfet 2 0.15 1]
 set n1_gm [fet nfet 1 0.15 1]
 set p1_gm [fet pfet 1 0.15 1]
 set p3_gm [fet pfet 3 0.15 1]
-set bypass_cell [fet pfet {*}$bypass_unit]
+set p4_gm [fet pfet 4 0.15 1]
+set boost_cell [fet nfet {*}$boost_unit]
+set boost_switch_cell [fet nfet {*}$boost_switch_unit]
 set gate_res_cell [resistor 0p35 $gate_res_finger 1]
 set nbias_p_cell [fet pfet {*}$nbias_p_unit]
 set nbias_n_cell [fet nfet {*}$nbias_n_unit]
@@ -745,6 +750,7 @@ set mirror_n_cell [fet nfet {*}$mirror_n_unit]
 set mirror_p_cell [fet pfet {*}$mirror_p_unit]
 set tail_p_cell [fet pfet {*}$tail_p_unit]
 set delay_res_cell [resistor 0p35 $delay_res_finger 1]
+set delay1_res_cell [resistor 0p35 $delay1_res_finger 1]
 set delay_cap_cell [small_mim $delay_mim]
 load sialo_core
 
@@ -754,19 +760,18 @@ set columns {
     gate_p {
         {device p2_gm shpp run outp gp vdd}
         {device n2_gm shpn run_b outp gp vss}
-        {device bypass_cell byp pulse_b gp nbias vdd}
+        {device p4_gm gupp pulse_b gp vdd vdd}
         {res gate_res_cell rgp gp nbias vss}
     }
     gate_n {
         {device p2_gm shnp run outn gn vdd}
         {device n2_gm shnn run_b outn gn vss}
-        {device bypass_cell byn pulse_b gn nbias vdd}
+        {device p4_gm gupn pulse_b gn vdd vdd}
         {res gate_res_cell rgn gn nbias vss}
     }
     bias_p {
         {device nbias_p_cell pbias pref nbias vdd vdd}
         {device p1_gm boff run nbias vdd vdd}
-        {device p2_gm preb pulse_b nbias vdd vdd}
     }
     bias_n {
         {device nbias_n_cell nbias nbias nbias nsrc vss}
@@ -784,21 +789,35 @@ set columns {
     }
     gating {
         {device n2_gm toff run_b tref vss vss}
-        {device p3_gm pret pulse_b tref vdd vdd}
+        {device p2_gm pret pulse_b tref vdd vdd}
         {device n2_gm off run_b iref vss vss}
-        {device p1_gm pre pulse_b iref vdd vdd}
+        {device p3_gm pre pulse1_b iref vdd vdd}
         {device p2_gm invp run run_b vdd vdd}
         {device n1_gm invn run run_b vss vss}
-        {device p2_gm nap1 run pulse_b vdd vdd}
+    }
+    pulse {
+        {device p2_gm pulsep pulse_b pulse vdd vdd}
+        {device n1_gm pulsen pulse_b pulse vss vss}
+        {device boost_switch_cell tbsw pulse tbsw vss vss}
+        {device boost_cell tboost tref tref tbsw vss}
     }
     oneshot {
         {device n2_gm nan1 run pulse_b mid vss}
         {device n2_gm nan2 slow mid vss vss}
+        {device p2_gm nap1 run pulse_b vdd vdd}
         {device p2_gm nap2 slow pulse_b vdd vdd}
         {cap delay_cap_cell cdly slow vss}
     }
+    oneshot1 {
+        {device n1_gm nan3 run pulse1_b mid1 vss}
+        {device n1_gm nan4 slow1 mid1 vss vss}
+        {device p1_gm nap3 run pulse1_b vdd vdd}
+        {device p1_gm nap4 slow1 pulse1_b vdd vdd}
+        {cap delay_cap_cell cdly1 slow1 vss}
+    }
     delay {
-        {res delay_res_cell rdly run_b slow vss}
+        {res delay1_res_cell rdly1 run_b slow1 vss}
+        {res delay_res_cell rdly slow1 slow vss}
     }
 }
 
