@@ -1,5 +1,10 @@
 * sialo drawn core tank frequency
-.include ../cells/sialo.spice
+.include ../cells/sialo_core.spice
+.include ../cells/sialo_kick.spice
+.include ../cells/sialo_buffer.spice
+.include ../cells/sialo_divider.spice
+.include ../cells/sialo_detector.spice
+.include ../spiral/sialo_spiral.spice
 
 .param vdd=1.8 code=0 qscale=1
 .param met5_rs=0.0275 met5_ca=6.32 met5_cf=38.85
@@ -23,7 +28,23 @@ Rcode0 code0_src code0 50
 Rcode1 code1_src code1 50
 Rcode2 code2_src code2 50
 
-XDUT vdd 0 iref en code0 code1 code2 outp outn clk_div ready sialo
+* the drawn core with the spiral outside it, the kick, and its loads
+* trim is left to the core, so the tail runs at its full current
+XCORE outp outn iref trim run code0 code1 code2 vdd 0 sialo_core
+XSPIRAL outp outn 0 sialo_spiral
+XKICK outp outn en run kicked vdd 0 sialo_kick
+XBUFFER outp outn iref run clk vdd 0 sialo_buffer
+XDIVIDER clk en clk_div run vdd 0 sialo_divider
+XDETECTOR outp outn iref en kicked clk_div ready vdd 0 sialo_detector
+
+* wires between the blocks, as in the top level
+CWTAPP outp 0 15f
+CWTAPN outn 0 15f
+CWIREF iref 0 20f
+CWRUN run 0 20f
+CWCLK clk 0 10f
+CWKICKED kicked 0 5f
+CWCLKDIV clk_div 0 10f
 
 * output loads
 XLOADCLK clk_div 0 0 vload vload clk_div_b sky130_fd_sc_hd__inv_1
