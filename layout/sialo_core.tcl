@@ -672,11 +672,11 @@ foreach {trunk net} [list $vdd_p vdd $vss_n vss $gn_n gn $gp_n gp] {
     via3 $x $bus($net)
 }
 
-# tail mirror: slices interleaved with the reference, a dummy at each end
+# tail mirror: slices interleaved with the reference, a dummy at each end, below the outn strap
 set slice_cell [fet nfet {*}$tail_slice]
 set reference_cell [fet nfet {*}$tail_reference]
 load sialo_core
-set row_y -70.0
+set row_y -74.8
 set slice_half [dict get $geometry($slice_cell) half_w]
 set reference_half [dict get $geometry($reference_cell) half_w]
 set order [list dummy]
@@ -855,9 +855,9 @@ via3 -20.0 $bus(tref)
 
 # the switches reach the tank: outp up to its strap, outn across to its vertical
 lassign [dict get $column_trunks(gate_p) outp] key x
-lappend trunk_y($key) -2.5
-via3 $x -2.5
-centred $x -2.5 1.18
+lappend trunk_y($key) $row_p
+via3 $x $row_p
+centred $x $row_p 1.18
 paint via4
 lassign [dict get $column_trunks(gate_n) outn] key x
 lappend trunk_y($key) -41.5
@@ -873,8 +873,8 @@ foreach {name row strap end} [list ccp 1.0 $row_p $bus(gp) ccn -68.0 $row_n $bus
     place $coupling_cell $name $coupling_x $row
     set edge [expr {$row > $end ? $row - $coupling_mim / 2.0 : $row + $coupling_mim / 2.0}]
     vwire m4 $strip $edge $end 0.48
-    box [expr {$coupling_x - $coupling_mim / 2.0 + 1.0}]um [expr {$strap - 3.5}]um \
-        [expr {$coupling_x + $coupling_mim / 2.0 - 2.0}]um [expr {$strap + 3.5}]um
+    box [expr {$coupling_x - $coupling_mim / 2.0 + 1.0}]um [expr {$strap - 1.1}]um \
+        [expr {$coupling_x + $coupling_mim / 2.0 - 2.0}]um [expr {$strap + 1.1}]um
     paint via4
 }
 
@@ -892,8 +892,11 @@ trunks
 # tank nodes on met5
 set tank_left [expr {$coupling_x - $coupling_mim / 2.0 - 2.0}]
 set tank_right [expr {$fixed_x + 10.0}]
-hwire m5 $tank_left $tank_right $row_p 9.0
-hwire m5 $tank_left $tank_right $row_n 9.0
+# the straps narrow over the gm, so the tail row below clears the outn strap
+foreach row [list $row_p $row_n] {
+    hwire m5 [expr {$tank_n - 1.0}] $tank_right $row 9.0
+    hwire m5 $tank_left [expr {$tank_n - 1.0}] $row 3.0
+}
 
 # ports
 label_port outp m5 [expr {$tank_left + 1.0}] $row_p 1
