@@ -4,7 +4,7 @@ COSIM := build/cosim/sialo_test_cosim.so
 
 .DELETE_ON_ERROR:
 
-.PHONY: all wake check test-python test-rtl test-cosim cosim signoff pending spiral clean
+.PHONY: all wake check test-python test-rtl test-cosim cosim signoff pending spiral layout clean
 
 all: spiral cosim
 
@@ -51,7 +51,16 @@ test-cosim: $(COSIM)
 	  || { tail -n 20 cosim_smoke.log; exit 1; }
 	grep -E '^(count|valid) =' build/cosim/cosim_smoke.log
 
-signoff: spiral cosim
+# magic exits 0 after a script error, so the log is searched and the gds checked
+layout:
+	rm -rf build/mag build/gds/sialo_core.gds
+	mkdir -p build/mag build/gds
+	cd build/mag && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  ../../layout/sialo_core.tcl > ../layout.log 2>&1 < /dev/null
+	! grep -B2 -A8 'Error' build/layout.log
+	test -s build/gds/sialo_core.gds
+
+signoff: spiral cosim layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

@@ -9,7 +9,4 @@ XBANK outp outn code0 code1 code2 run vdd vss sialo_bank
 XCFP outp vss sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
 XCFN outn vss sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
 
-* tank routing to the spiral terminals
-CWOUTP outp vss 40f
-CWOUTN outn vss 40f
 .ends sialo_core

@@ -83,9 +83,4 @@ XMTBSW tbsw pulse vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8
 XMGUPP gp pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XMGUPN gn pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
-CWTAIL tail vss 20f
-CWIREF iref vss 30f
-CWTREF tref vss 20f
-CWGP gp vss 5f
-CWGN gn vss 5f
 .ends sialo_gm
