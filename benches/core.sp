@@ -29,13 +29,12 @@ Rcode1 code1_src code1 50
 Rcode2 code2_src code2 50
 
 * the drawn core with the spiral outside it, the kick, and its loads
-* trim is left to the core, so the tail runs at its full current
-XCORE outp outn iref trim run code0 code1 code2 vdd 0 sialo_core
+XCORE outp outn iref trim run code0_l code1_l code2_l vdd 0 sialo_core
 XSPIRAL outp outn 0 sialo_spiral
-XKICK outp outn en run kicked vdd 0 sialo_kick
+XKICK outp outn en run kicked run_late vdd 0 sialo_kick
 XBUFFER outp outn iref run clk vdd 0 sialo_buffer
-XDIVIDER clk en clk_div run vdd 0 sialo_divider
-XDETECTOR outp outn iref en kicked clk_div ready vdd 0 sialo_detector
+XDIVIDER clk en code0 code1 code2 clk_div run code0_l code1_l code2_l vdd 0 sialo_divider
+XDETECTOR outp outn iref en run kicked clk_div trim ready vdd 0 sialo_detector
 
 * wires between the blocks, as in the top level
 CWTAPP outp 0 15f
@@ -44,6 +43,11 @@ CWIREF iref 0 20f
 CWRUN run 0 20f
 CWCLK clk 0 10f
 CWKICKED kicked 0 5f
+CWTRIM trim 0 10f
+CWRUNLATE run_late 0 20f
+CWCODE0 code0_l 0 10f
+CWCODE1 code1_l 0 10f
+CWCODE2 code2_l 0 10f
 CWCLKDIV clk_div 0 10f
 
 * output loads
