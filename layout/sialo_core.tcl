@@ -2,7 +2,7 @@
 
 set bank_order {dummy 2 1 2 0 2 1 2 dummy}
 set unit_mim 10.8
-set fixed_mim 20.2
+set fixed_mim 21.8
 
 # four-finger snake resistors extract 3.77 um shorter than their fingers' sum,
 # so these give 97.2 and 64.2 um for the 97 and 64 um of the schematic
