@@ -29,12 +29,12 @@ XDUT vdd 0 iref en code0 code1 code2 outp outn clk_div ready sialo
 XLOADCLK clk_div 0 0 vload vload clk_div_b sky130_fd_sc_hd__inv_1
 XLOADREADY ready 0 0 vload vload ready_b sky130_fd_sc_hd__inv_1
 
-.save v(vdd) v(outp) v(outn) v(clk_div) v(ready) v(en) i(Vdd) @m.xdut.xcore.xgm.xmtail.msky130_fd_pr__nfet_01v8[id]
+.save v(vdd) v(outp) v(outn) v(clk_div) v(ready) v(en) i(Vdd) v(xdut.trim)
 .tran 5p 80n 0 5p
 
 .control
 set num_threads=1
 run
-wrdata tune.txt v(outp) v(outn) v(clk_div) v(ready) @m.xdut.xcore.xgm.xmtail.msky130_fd_pr__nfet_01v8[id]
+wrdata tune.txt v(outp) v(outn) v(clk_div) v(ready) v(xdut.trim)
 .endc
 .end
