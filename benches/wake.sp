@@ -31,7 +31,7 @@ XDUT vdd 0 iref en code0 code1 code2 outp outn clk_div ready sialo
 XLOADCLK clk_div 0 0 vload vload clk_div_b sky130_fd_sc_hd__inv_1
 XLOADREADY ready 0 0 vload vload ready_b sky130_fd_sc_hd__inv_1
 
-.save v(vdd) v(outp) v(outn) v(clk_div) v(ready) v(en) i(Vdd) @m.xdut.xcore.xgm.xmtail.msky130_fd_pr__nfet_01v8[id]
+.save v(vdd) v(outp) v(outn) v(clk_div) v(ready) v(en) i(Vdd) v(xdut.trim)
 .tran 5p 200n 0 5p
 
 .control
@@ -47,6 +47,6 @@ print ready_ns
 meas tran supply avg i(Vdd) from=90n to=120n
 let idd_ma = -supply*1e3
 print idd_ma
-wrdata wake.txt v(outp) v(outn) v(clk_div) v(ready) @m.xdut.xcore.xgm.xmtail.msky130_fd_pr__nfet_01v8[id]
+wrdata wake.txt v(outp) v(outn) v(clk_div) v(ready) v(xdut.trim)
 .endc
 .end

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Figures of a wake or tune run from its waveform file (ngspice wrdata).
 
-Columns: time, outp, outn, clk_div, ready, tail current. Exits non-zero when the
+Columns: time, outp, outn, clk_div, ready, trim (the tail mirror's gate, which
+the amplitude loop sets; the drawn core's tail devices are not probed by name). Exits non-zero when the
 file is missing or malformed, or when a wake run never raised ready.
 """
 
@@ -156,11 +157,11 @@ def step_response(ends, peaks, event, initial, final_window, band=0.05):
 
 
 def bias_ns(time, current, start, window=2e-9):
-    """Time from start after which every 2 ns mean of the tail current is within 5% of the final one."""
+    """Time from start after which every 2 ns mean of the tail bias (trim) is within 5% of the final one."""
     stop = time[-1]
     final = np.mean(current[time >= stop - 20e-9])
     if final <= 0:
-        raise ValueError("tail current is not positive at the end of the run")
+        raise ValueError("tail bias is not positive at the end of the run")
     settled = start
     for left in np.arange(start, stop - window, window / 4):
         inside = (time >= left) & (time < left + window)
