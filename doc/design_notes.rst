@@ -121,3 +121,17 @@ from drain to source and body, so the row ``device_voltage`` misses there, while
 holds at tt (1.91 V). Limiting the amplitude below the supply at the fast corner, and
 ending the swing more gently at sleep entry, are open. The row is in
 ``signoff/pending``.
+
+Headroom of the changed core at ss_cold
+---------------------------------------
+
+The NMOS pair's gates are now coupled from the opposite tank node through MIM and biased
+from their own ``iref``-derived branch, so only the PMOS gate-source voltage and the tail
+share the supply. The operating point and small-signal loop gain of the core at full
+tail current, at ss_cold, code 7, qscale 0.7 (``signoff sim signoff/once/core_op.toml
+core_op --corner ss_cold --at code=7 --at qscale=0.7``, schematic, with the detector held
+in reset so that the loop draws no trim) give a tail current of 3.93 mA, a tail
+drain-source voltage of 0.181 V against 0.125 V of saturation voltage (56 mV to spare),
+a common mode of 0.495 V, an NMOS gm of 14.4 mS and a PMOS gm of 11.5 mS per device. At
+the tank's zero-susceptance frequency of 1.700 GHz the pair's conductance is -10.3 mS
+against the tank's 3.20 mS (312 ohm), a small-signal loop gain of 3.22.
