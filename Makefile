@@ -9,7 +9,7 @@ COSIM := build/cosim/sialo_test_cosim.so
 all: spiral cosim
 
 # main job: one wake at the typical corner
-wake: spiral
+wake: spiral layout
 	signoff sim signoff/sialo.toml wake --corner tt
 
 # the pending list is printed even when a configuration fails, and the failure is kept
