@@ -38,25 +38,39 @@ def logical_lines(path):
     return lines
 
 
+def kit_file(path):
+    """True for a file of the kit, whose models hold none of the project's devices."""
+    kit = os.environ.get("PDK_ROOT")
+    return bool(kit) and Path(path).is_absolute() and Path(path).is_relative_to(kit)
+
+
 def read_netlist(path, subckts=None, top=None):
-    """Subcircuits of a file and its includes, and the instances outside any subcircuit."""
+    """Subcircuits of a file and its includes, and the instances outside any subcircuit.
+
+    As in ngspice, the first definition of a subcircuit stands and a later one is ignored,
+    so the netlist that signoff writes, with the extracted core first, reads as simulated.
+    """
     subckts = {} if subckts is None else subckts
     top = [] if top is None else top
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path} is missing")
-    current = None
+    current, ignored = None, False
     for line in logical_lines(path):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".include":
-            read_netlist(path.parent / words[1].strip("\"'"), subckts, top)
+            included = Path(words[1].strip("\"'"))
+            if not kit_file(included):
+                read_netlist(path.parent / included, subckts, top)
         elif keyword == ".subckt":
             current = words[1].lower()
-            subckts[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+            ignored = current in subckts
+            if not ignored:
+                subckts[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
         elif keyword == ".ends":
-            current = None
-        elif keyword.startswith("x"):
+            current, ignored = None, False
+        elif keyword.startswith("x") and not ignored:
             nodes = [word.lower() for word in words[1:] if "=" not in word]
             instance = (keyword, nodes[:-1], nodes[-1])
             (subckts[current][1] if current else top).append(instance)
@@ -93,15 +107,6 @@ def checked_devices(deck, blocks=BLOCKS):
 
 def nets_of(devices):
     return sorted({net for _, _, nets in devices for net in nets} - {"0"})
-
-
-def save_list(nets, per_line=6):
-    """The .save lines of the nets, for the deck to include."""
-    lines = ["* nets of every device of the five blocks, written by benches/stop.py --nets"]
-    for first in range(0, len(nets), per_line):
-        names = " ".join(f"v({net})" for net in nets[first:first + per_line])
-        lines.append(f".save {names}")
-    return "\n".join(lines) + "\n"
 
 
 # figures
@@ -236,16 +241,13 @@ def device_voltage(vectors, devices):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--deck", type=Path, default=ROOT / "benches" / "stop.sp")
+    parser.add_argument("--deck", type=Path, default=ROOT / "benches" / "stop.sp",
+                        help="netlist whose devices are checked: the run's run.sp, which holds the extracted core")
     parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
-    parser.add_argument("--nets", action="store_true", help="print the deck's save list of device nets, and stop")
     arguments = parser.parse_args(argv)
     try:
         devices = checked_devices(arguments.deck)
-        if arguments.nets:
-            print(save_list(nets_of(devices)), end="")
-            return 0
         vectors = read_raw(arguments.dir / "stop.raw")
         missing = [name for name in EXTRA + ("outp", "outn") if name not in vectors]
         if missing:

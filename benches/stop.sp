@@ -3,11 +3,14 @@
 
 .param vdd=1.8 code=0 qscale=1
 .param met5_rs=0.0275 met5_ca=6.32 met5_cf=38.85
-.param t_en=2n t_on=34n t_sleep=20n
+* each wake lasts past ready and three divided periods at the slowest start: ready comes
+* about 34 ns after en at ss_cold, code 0, on the extracted core, and three periods take 11 ns
+.param t_en=2n t_on=48n t_sleep=20n
 
 * each wake runs one eighth of a divided period longer than the one before
-* the divided period is estimated from the code, and stop.py measures the phases that it gave
-.param divided={8/(2.39e9-0.083e9*code)}
+* the divided period is estimated from the code, from the tune bench at tt on the extracted core
+* (2.293 GHz at code 0, 1.752 GHz at code 7), and stop.py measures the phases that it gave
+.param divided={8/(2.29e9-0.077e9*code)}
 .param step={divided/8}
 .param cycle={t_on+t_sleep}
 .param rise0={t_en}
@@ -60,8 +63,9 @@ XDUT vdd 0 iref en code0 code1 code2 outp outn clk_div ready sialo
 XLOADCLK clk_div 0 0 vload vload clk_div_b sky130_fd_sc_hd__inv_1
 XLOADREADY ready 0 0 vload vload ready_b sky130_fd_sc_hd__inv_1
 
-* nets of every device of the five blocks, written by stop.py --nets
-.include stop_save.spice
+* every node: the extracted core's nets are named only once signoff has extracted it,
+* and stop.py takes the device voltage over every device of the five blocks in run.sp
+.save all
 .save v(vdd) v(en) v(clk_div) v(ready) v(code0) v(xdut.run) v(xdut.run_late)
 .tran 10p {t_end} 0 10p
 

@@ -32,7 +32,9 @@ XLOADCLK clk_div 0 0 vload vload clk_div_b sky130_fd_sc_hd__inv_1
 XLOADREADY ready 0 0 vload vload ready_b sky130_fd_sc_hd__inv_1
 
 .save v(vdd) v(outp) v(outn) v(clk_div) v(ready) v(en) i(Vdd) v(xdut.trim)
-.tran 5p 200n 0 5p
+* a 10 ps step, 40 points a period at the fastest tank; a 5 ps copy at tt, code 0, qscale 1
+* moved ready by 0.03 ns, the swing by 0.1% and the wake overshoot by 0.9 points
+.tran 10p 200n 0 10p
 
 .control
 set num_threads=1

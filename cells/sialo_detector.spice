@@ -100,7 +100,14 @@ XMP42 lbias lbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.3 nf=4 ad=5.8 as=8.7 
 XMP43 lbias rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP44 ltail lbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.3 nf=4 ad=5.8 as=8.7 pd=45.2 ps=67.8
 * wide pair in weak inversion, since its source must stay under vdd at ss_cold
-XMP45 ldump hold ltail vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.6 ps=45.2
+* the held peak reaches the pair through 100 kohm and 0.1 pF, a 10 ns pole below those of the
+* trim node and the envelope, which ended the loop's limit cycle at ss_cold
+* until the kick the filter is joined to the target, whose 10 uA sink brings it down from vdd
+* after sleep, so at the kick it sits a little above the target and falls toward the hold
+XRLF hold hold_f vss sky130_fd_pr__res_high_po w=0.35 l=100
+XCLF hold_f vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XMLFR hold_f rst target vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP45 ldump hold_f ltail vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.6 ps=45.2
 XMP46 lmirror target ltail vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.6 ps=45.2
 XMN46 ldump ldump vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN47 lmirror lmirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
@@ -154,6 +161,11 @@ XMN26 setn q1 n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 
 XMN27 n1 q2 n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN28 n2 q3 n3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN29 n3 q4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* reset holds the stack's inner nodes at ground, since the four inputs fall together at reset
+* and would couple the floating nodes about 0.4 V below ground
+XMN54 n1 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN55 n2 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN56 n3 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP17 setn q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP18 setn q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP19 setn q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -135,3 +135,190 @@ drain-source voltage of 0.181 V against 0.125 V of saturation voltage (56 mV to 
 a common mode of 0.495 V, an NMOS gm of 14.4 mS and a PMOS gm of 11.5 mS per device. At
 the tank's zero-susceptance frequency of 1.700 GHz the pair's conductance is -10.3 mS
 against the tank's 3.20 mS (312 ohm), a small-signal loop gain of 3.22.
+
+Amplitude loop in a limit cycle at ss_cold
+------------------------------------------
+
+On the extracted core with the first amplitude loop, the wake at ss_cold never settled:
+the envelope swung between about 0.65 and 1.08 V with a period near 8 ns to the end of
+the run, so the wake settling was 85 to 128 ns and the step settling up to 69 ns
+(``signoff sim signoff/sialo.toml wake --corner ss_cold``). The loop's pair works in weak
+inversion and steers all of its current over about 0.1 V of held peak, so the loop's gain
+is high, and its only poles were the trim node (about 1 pF of tail-mirror gate) and the
+hold's droop of about 0.1 V/ns. The held peak now reaches the pair through 100 kohm and
+0.1 pF, a 10 ns pole, and that filter is set to the target until the kick. Scratch copies
+of the wake runs at ss_cold with the filter settled after a wake in 45.9 to 53.5 ns, and
+after the step of ``iref`` in 8.0 to 9.3 ns. With a 20 ns filter (200 kohm) the filter's
+start at the target, where the pair passes 30 uA into trim, held back the tail for longer,
+and ``ready`` came at 56 ns at ss_cold, code 7, qscale 1 in place of 38 ns.
+
+Amplitude overshoot at wake
+---------------------------
+
+At wake the fast start holds the coupled NMOS gates at ``vdd`` until ``pulse_b`` ends,
+about 8 ns after ``run`` at tt. Until then the PMOS pair alone barely covers the tank loss
+at tt and the slow corners, so the kick's 60 mV decays. When the gates are released the
+full-current tail grows the tank from 0.1 V to 1.4 V in about 2 ns, while the loop can
+move the trim node only by about 0.05 V/ns. The envelope therefore reaches the
+full-current amplitude, 1.4 to 1.7 V, against a settled 0.8 to 1.1 V, and the wake
+overshoot was 44.9% at tt, code 0, qscale 1 (``signoff sim signoff/sialo.toml wake
+--corner tt``), 31 to 46% at ss_cold, 23 to 33% at ss_hot and 3 to 23% at ff_hot, where
+the PMOS pair alone starts the tank while the gates are held. Attempts, each on a scratch
+copy of the wake run at tt, code 0, qscale 1, on the extracted core:
+
+1. The target ramped from the ready threshold with an 8 ns time constant (40 kohm and
+   0.2 pF between the two divider taps): 40.6%, since the trim node is too slow to follow
+   a 2 ns rise whatever the target.
+2. The droop of the hold, the replica and the target doubled (20 uA sinks): 43.0%, with
+   the settling cut from 35.2 to 27.8 ns.
+3. The trim mirror three times as strong (540 uA), with the droop doubled or four times:
+   the loop cut the tail off, the tank died and restarted every 14 ns. The same happened
+   with twice the trim and the ramp of the first attempt, with and without 1 kohm of
+   degeneration in the loop pair, and with twice the trim behind the filter above.
+4. The filter above, as built: 26.3% at tt, and 49.7 to 54.6% at ss_cold in scratch copies.
+5. The filter with the pair's balanced current sunk whole (a 50 uA sink): 30.0% at tt,
+   but the settled swing rose from 1.11 to 1.36 V at tt, which would take the tank nodes
+   past the device-voltage limit at ff_hot.
+
+A loop fast enough to stop a 2 ns rise would need a trim node far smaller than the tail
+mirror's gate, and a lower full current would cut the loop gain at ss_cold below the 3
+recorded in "Headroom of the changed core at ss_cold". The row stays in
+``signoff/pending`` with its figure from the last run.
+
+Stop bench on the extracted core
+--------------------------------
+
+The stop bench's save list named the schematic's nets, and the extracted core's nets have
+other names, so ``stop.py`` found none of the core's nets and no stop figure was made
+(``signoff sim signoff/sialo.toml stop --corner ff_hot``). The deck now saves every node,
+and ``stop.py`` takes its devices from the netlist that was simulated, the run's
+``run.sp`` with the extracted core, skipping the kit's model files and keeping the first
+definition of a subcircuit as ngspice does. The same run at code 7 stopped with fewer
+than three divided periods after ``ready`` in the first wake, since ``ready`` comes later
+on the extracted core (about 34 ns at ss_cold, code 0). Each wake now lasts 48 ns in place
+of 34 ns.
+
+Qualifier stack pulled below ground at reset
+--------------------------------------------
+
+The four-input NAND of the qualifier has three inner nodes in its NMOS stack. At sleep
+entry the reset drops all four flop outputs together, the stack's devices all turn off,
+and the gates' edges coupled the floating inner nodes to -0.43 V, which put 2.23 V across
+the top device at tt (``signoff sim signoff/sialo.toml stop --corner tt``). Three minimum
+NMOS now hold the inner nodes at ground while the reset is high.
+
+Time step of the long benches
+-----------------------------
+
+The extracted core holds 244 transistors in place of the schematic's multi-finger
+devices, and a 200 ns wake took 274 s at a 5 ps step. The wake and count benches now run
+at 10 ps, 40 points a period at the fastest tank. A 10 ps copy of the wake run at tt,
+code 0, qscale 1 moved ``ready`` from 26.661 to 26.688 ns, the settled swing from 1.1149
+to 1.1142 V and the wake overshoot from 44.05 to 44.93%, in 174 s. A 10 ps copy of the
+count run at tt, code 0, qscale 1 moved the tank frequency from 2.2928 to 2.2899 GHz and
+the count error from 0.072 to 0.101 counts; the count is judged against the frequency of
+the same run. The tune bench, which gives the frequency rows, stays at 5 ps.
+
+Count run too short on the extracted core
+-----------------------------------------
+
+The count bench ran for 190 ns, and ``done`` comes about 149 ns after ``ready``. On the
+extracted core ``ready`` came 33.9 ns after ``en`` at ss_hot, code 0, qscale 0.7, so
+``done`` fell past the end of the run and the row had no figure there (``signoff sim
+signoff/sialo.toml count --corner ss_hot``). The run now lasts 220 ns.
+
+Crossings of the ranges
+-----------------------
+
+Run once outside CI on the extracted core with the amplitude loop's filter, at the
+corners of ``signoff/once/crossings.toml``: ``signoff sim signoff/once/crossings.toml
+BENCH --corner NAME`` for the tune, threshold and divider benches, and for the wake bench
+with ``--samples 0``. Each figure is the worst over codes 0 and 7 and qscale 1 and 0.7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Swing
+     - Frequency, code 0 / code 7
+     - Enable to ready
+     - Wake overshoot / settling
+     - Step overshoot / settling
+     - Threshold, margin / ceiling
+     - Divider ratio
+   * - ss, 1.98 V, 0 C
+     - 0.923 V
+     - 2.185 / 1.659 GHz
+     - 37.8 ns
+     - 83.5% / 127.8 ns
+     - 20.5% / 41.8 ns
+     - 2.83 / 0.418 V
+     - 7.9998
+   * - ff, 1.62 V, 100 C
+     - 0.907 V
+     - 2.376 / 1.844 GHz
+     - 29.1 ns
+     - 27.0% / 34.5 ns
+     - 3.7% / 0.6 ns
+     - 2.78 / 0.412 V
+     - 8.0000
+   * - ff, 1.8 V, 27 C, passives high
+     - 0.830 V
+     - 2.187 / 1.655 GHz
+     - 32.8 ns
+     - 55.0% / 51.0 ns
+     - 6.9% / 9.5 ns
+     - 2.69 / 0.397 V
+     - 7.9999
+   * - ss, 1.8 V, 27 C, passives low
+     - 1.053 V
+     - 2.388 / 1.854 GHz
+     - 30.5 ns
+     - 42.5% / 87.4 ns
+     - 5.0% / 0 ns
+     - 2.48 / 0.416 V
+     - 8.0000
+
+Every block works at every crossing, and every locked row holds there. The amplitude loop
+misses its own rows at two of them. At ss, 1.98 V, 0 C the higher supply raises both the
+full-current amplitude and the loop's gain, and the envelope rings with a period near
+20 ns, settling only after 65 to 128 ns; the step of ``iref`` at code 0, qscale 1 gives
+20.5% and 41.8 ns. At ss with the passives low the envelope at code 7 settles after 64 to
+87 ns. Two scratch attempts at that first corner, code 0, qscale 0.7, damped the ringing
+but slowed the start: a 0.3 pF filter capacitor (a 30 ns pole) settled within 5% by
+99 ns, and the same capacitor behind 20 kohm (a lag-lead with its zero near 6 ns) by 77 ns
+after a monotone fall, with ``ready`` at 79 ns for both. The lag-lead also gave ``ready``
+at 76 ns at tt, code 7, qscale 1 and at 97 ns at ss_cold, code 7, qscale 0.7. The filter
+starts each wake near ``vdd``, from sleep, and the target's 10 uA sink is its only path
+down before the kick, so the loop trims the tail as soon as it is released; the larger
+capacitor holds it there for longer. Joining the 0.1 pF filter to the emptied hold in place
+of the target, so that the loop starts released, brought ``ready`` at ss_hot, code 7,
+qscale 0.7 from 51.2 to 41.7 ns but stretched the wake settling to 62.1 ns at ss_cold,
+code 0, qscale 1 and 69.7 ns at tt, code 7, qscale 1, past the 60 ns limit, since the
+filter then reaches the target only some nanoseconds after the envelope has passed it.
+Both crossings stay in ``signoff/pending``.
+
+Device voltage on the extracted core
+------------------------------------
+
+Taken over every device of the five blocks, with the extracted core, the highest voltage
+at ff_hot was 2.37 V, across the qualifier stack fixed above, and then 2.30 V (``signoff
+sim signoff/sialo.toml stop --corner ff_hot``, code 0, 100 C). The highest pairs there
+are the core's coupled NMOS gates to ground, 2.30 V at 8.5 ns, while the fast start holds
+the gates at ``vdd`` and the growing swing couples them past it; the inner nodes of the
+divider's stop gate (2.25 V) and TSPC stages (2.23 to 2.25 V); the detector comparator's
+tail nodes (2.20 V) and the buffer's gate node (2.20 V). Each is a node that a clock or
+tank edge couples 0.2 to 0.3 V past a rail while it floats. The earlier attempts on this
+row are in "Off switch nodes pulled below ground at wake" and "Device voltage at ff_hot"
+above, and the amplitude loop and the stiff kick plate of the changed core; the tank
+nodes no longer set the figure. Holding each floating node, as the qualifier stack now
+is, is a change to most of the digital cells, and the row stays in ``signoff/pending``.
+
+Mismatch at ss_hot
+------------------
+
+Eight mismatch samples at ss_hot, code 7, qscale 0.7, run once outside CI on the extracted
+core (``signoff sim signoff/sialo.toml wake --corner ss_hot --at code=7 --at qscale=0.7
+--samples 8``): ``ready`` came 48.5 to 61.5 ns after ``en`` (sigma 4.0 ns) with no divided
+edge missed, the settled swing was 0.69 to 0.78 V and the running current 3.76 to
+4.15 mA. The same run at tt gave ``ready`` at 30.7 to 34.9 ns.

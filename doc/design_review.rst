@@ -111,5 +111,5 @@ faults below were each shown with numbers from those runs.
      - ``device_voltage`` at ff_hot, 0 and 100 C; the amplitude loop's rows
    * - The coupled NMOS gates start from about 0.26 V in sleep, so each coupling MIM needs about 0.8 pC at wake; through 20 kohm from a 50 uA bias they took about 90 ns at ss_cold and ``ready`` came at 107 ns.
      - blocks ``ready_time``
-     - The fast start drives the coupled gates to their bias at wake.
-     - ``ready_time`` and ``bias_ns`` at ss_cold and ss_hot, code 7
+     - The fast start holds the coupled gates at ``vdd`` while the tank falls to its common mode, and they then settle to a 200 uA bias through 10 kohm.
+     - ``ready_time`` at ss_cold and ss_hot, code 7, on the extracted core

@@ -273,18 +273,45 @@ def test_device_voltage_missing_net(tmp_path):
         stop.device_voltage({"time": time, "top_p": time}, found)
 
 
-def test_save_list_is_current():
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "stop.py"), "--nets"],
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    assert done.stdout == (ROOT / "benches" / "stop_save.spice").read_text()
-
-
-def test_save_list_covers_every_block():
+def test_schematic_deck_covers_every_block():
     nets = stop.nets_of(stop.checked_devices(ROOT / "benches" / "stop.sp"))
     for block in stop.BLOCKS:
         assert any(net.startswith(block + ".") for net in nets)
     assert "outp" in nets and "outn" in nets and "0" not in nets
+
+
+def test_deck_saves_every_node():
+    lines = [line.split() for line in (ROOT / "benches" / "stop.sp").read_text().splitlines()]
+    assert [".save", "all"] in lines
+
+
+RUN = """\
+* run
+.include {kit}
+.include cells.spice
+.subckt sialo_core p n vdd vss
+XM9 p n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends sialo_core
+XDUT top_p top_n vdd 0 wrapper
+.subckt wrapper p n vdd vss
+XCORE p n vdd vss sialo_core
+XKICK p n vdd vss sialo_kick
+.ends wrapper
+"""
+
+
+@pytest.mark.parametrize("kit_present", [True, False])
+def test_run_netlist_keeps_first_definition_and_skips_kit(tmp_path, monkeypatch, kit_present):
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    model = kit / "models.spice"
+    if kit_present:
+        model.write_text(".subckt sialo_kick p n vdd vss\nXBAD p n vss sky130_fd_pr__res_high_po w=1 l=1\n.ends\n")
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    (tmp_path / "run.sp").write_text(RUN.format(kit=model))
+    found = stop.checked_devices(tmp_path / "run.sp", blocks=("xdut.xcore", "xdut.xkick"))
+    assert [path for path, _, _ in found] == ["xdut.xcore.xpair.xm1", "xdut.xcore.xpair.xc1", "xdut.xkick.xr1"]
 
 
 def test_main_fails_without_runs(tmp_path, capsys):

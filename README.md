@@ -33,51 +33,77 @@ probing a 2 GHz pin.
 
 ## Results
 
-Every figure below is from the schematic (no extracted layout yet), made by
-`signoff sim signoff/sialo.toml BENCH --corner CORNER`, and is the worst over `qscale`
-1 and 0.7 and the codes that the row names. The specification's limit is in the last
-column. Rows that aren't met are listed in `signoff/pending`.
+The whole-circuit benches (wake, tune, sleep, count, stop) simulate the drawn core as
+Magic extracts it from `layout/sialo_core.tcl`, with its wiring capacitance, and the
+other four blocks as schematics with the top level's wire loads. The divider and
+threshold benches simulate schematic blocks only (buffer, divider and detector, which are
+not drawn). Every figure is the worst over `qscale` 1 and 0.7 and the codes that the row
+names, from `signoff sim signoff/sialo.toml BENCH --corner CORNER` on this commit's
+circuits and benches (the wake bench with `--samples 0`, its mismatch rows with
+`--at code=7 --at qscale=0.7 --samples 8`). The specification's limit and the status are
+in the last columns; rows that aren't met are listed in `signoff/pending`.
 
-| Row | tt | ss_cold | ss_hot | ff_hot | Limit |
-|---|---|---|---|---|---|
-| Enable to ready (wake) | 26.7 ns | no ready at code 7, qscale 0.7 | 37.5 ns | 20.2 ns | 100 ns at most |
-| Enable to ready, 8 mismatch samples (wake) | 26.8 ns | no ready | 37.6 ns | 24.4 ns | 100 ns at most |
-| Divided edges missed after ready (wake) | 0 | 0 at code 0, none judged at code 7, qscale 0.7 | 0 | 0 | 0 |
-| Start-up to 90% of steady amplitude (wake, stretch) | 7.9 ns | | | | 50 ns at most |
-| Running current (wake) | 3.94 mA | | | | 8 mA at most |
-| Differential swing, peak (tune) | 1.54 V | 0 V at code 7, qscale 0.7 | 0.83 V | 1.62 V | 0.6 V at least |
-| Frequency at code 0 (tune) | 2.393 GHz | 2.304 GHz | 2.294 GHz | 2.475 GHz | 2.0 GHz at least |
-| Frequency at code 7 (tune) | 1.810 GHz | 1.718 GHz | 1.714 GHz | 1.903 GHz | 2.0 GHz at most |
-| Sleep current, reference off (sleep) | 0.0071 uA | | | 2.53 uA | 5 uA at most, ff_hot |
-| 8-period count against the tank frequency (count) | 0.06 counts | 0.95 counts | 0.05 counts | 0.24 counts | 1 count at most |
-| Divider ratio, buffer and divider alone (divider) | 7.99996 | 7.9975 | 8.0014 | 8.0002 | 7.99 to 8.01 |
-| Highest device voltage, wake and sleep entry (stop) | 1.91 V | | | 2.14 V | 1.98 V at most |
-| Shortest `clk_div` high pulse at a stop (stop) | 0.515 periods | | | 0.516 periods | 0.45 at least |
-| Lead of `ready` on the last `clk_div` edge (stop) | 0.35 ns | | | 0.36 ns | 0 ns at least |
+| Row | tt | ss_cold | ss_hot | ff_hot | Limit | Source | Status |
+|---|---|---|---|---|---|---|---|
+| Enable to ready (wake) | 31.2 ns | 40.2 ns | 51.2 ns | 24.5 ns | 100 ns at most | extracted | met |
+| Enable to ready, 8 mismatch samples, code 7, qscale 0.7 (wake) | 34.9 ns | | 61.5 ns, outside CI | | 100 ns at most | extracted | met |
+| Divided edges missed after ready (wake), also over the mismatch samples | 0 | 0 | 0 | 0 | 0 | extracted | met |
+| Start-up to 90% of steady amplitude (wake, stretch) | 14.3 ns | 23.8 ns | 30.4 ns | 10.0 ns | 50 ns at most, tt | extracted | met |
+| Running current (wake) | 3.07 mA | 3.10 mA | 3.88 mA | 3.38 mA | 8 mA at most, tt | extracted | met |
+| Differential swing, peak (tune) | 0.925 V | 0.800 V | 0.723 V | 0.996 V | 0.6 V at least | extracted | met |
+| Frequency at code 0 (tune) | 2.291 GHz | 2.165 GHz | 2.151 GHz | 2.384 GHz | 2.0 GHz at least | extracted | met |
+| Frequency at code 7 (tune) | 1.754 GHz | 1.649 GHz | 1.641 GHz | 1.847 GHz | 2.0 GHz at most | extracted | met |
+| Sleep current, reference off (sleep) | 0.0082 uA | | | 2.78 uA | 5 uA at most, ff_hot | extracted | met |
+| 8-period count against the tank frequency (count) | 0.122 counts | 0.705 counts | 0.600 counts | 0.187 counts | 1 count at most | extracted | met |
+| Divider ratio, buffer and divider alone (divider) | 7.9999 | 8.0000 | 7.9998 | 8.0000 | 7.99 to 8.01 | schematic | met |
+| Detector threshold over the lowest clean swing (threshold) | 2.77 times | 1.55 times | 1.99 times | 2.61 times | 1.3 at least | schematic | met |
+| Detector threshold (threshold) | 0.410 V | 0.366 V | 0.387 V | 0.461 V | 0.48 V at most | schematic | met |
+| Highest device voltage, five blocks (stop) | | | | 2.30 V | 1.98 V at most, ff_hot | extracted | pending |
+| Shortest `clk_div` high pulse at a stop (stop) | 0.513 periods | 0.516 periods | | 0.513 periods | 0.45 at least | extracted | met |
+| Lead of `ready` on the last `clk_div` edge (stop) | 0.65 ns | 0.26 ns | | 0.34 ns | 0 ns at least | extracted | met |
+| Stops that leave `clk_div` or `run` high (stop) | 0 | 0 | | 0 | 0 | extracted | met |
+| Widest gap between stop phases (stop) | 0.200 periods | 0.243 periods | | 0.198 periods | 0.25 at most | extracted | met |
+| `run` to `run_late` at sleep entry (stop) | 14.3 ns | 15.7 ns | | 11.7 ns | 10 ns at least | extracted | met |
+| Code steps that slip through while running (stop) | 0 | 0 | | 0 | 0 | extracted | met |
+| Amplitude loop: overshoot after a wake (wake) | 47.3% | 54.6% | 35.0% | 29.3% | 20% at most | extracted | pending |
+| Amplitude loop: settling after a wake (wake) | 53.5 ns | 54.0 ns | 46.9 ns | 40.1 ns | 60 ns at most | extracted | met |
+| Amplitude loop: overshoot after a 20% step of `iref` (wake) | 5.8% | 6.5% | 4.2% | 4.4% | 20% at most | extracted | met |
+| Amplitude loop: settling after the step (wake) | 8.2 ns | 9.3 ns | 0.6 ns | 0.5 ns | 40 ns at most | extracted | met |
 
-At ss_cold (1.62 V, 0 C) the balanced core stack passes only 0.32 mA (an operating point
-of the core at that corner), so at code 7 the pair's small-signal transconductance barely
-covers the tank loss, and the tank that the kick starts decays at the derated Q. At
-ff_hot, code 0, the voltage-limited tank swings each node past the 1.98 V supply, to
-2.10 V in steady running and 2.14 V just after `en` falls (stop bench). Both are open,
-with the causes in `doc/design_notes.rst`.
+The device-voltage row takes ff_hot at 0 and 100 C and codes 0 and 7; the figures at tt
+(2.09 V) and ss_cold (1.98 V) come from the same bench there and are not judged. The
+highest voltages are from the core's coupled NMOS gates to ground early in a wake, where
+the fast start holds them at `vdd` and the growing swing couples them past it, and across
+inner nodes of the divider's stop gate and TSPC stages, the detector's comparator and the
+buffer, which clock edges couple 0.2 to 0.3 V past a rail. The
+wake overshoot follows from a full-current start that the loop cannot cut within the
+2 ns of growth. Both are in `doc/design_notes.rst` with the attempts made. The ss_hot
+mismatch figure and the crossings of the ranges (ss at 0 C and 1.98 V, ff at 100 C and
+1.62 V, and the passives against the transistors) were run once outside CI and are in
+the design notes; every locked row holds at the crossings, and the loop's rows miss at
+two of them.
 
-CPU time of each bench's run at tt, all its runs together, taken by `/usr/bin/time`
-around `signoff sim signoff/sialo.toml BENCH --corner tt` (for wake, around `make wake`):
+The drawn core, `signoff run signoff/sialo_core.toml`, passes KLayout's and Magic's DRC
+and LVS against `cells/sialo_core.spice`, and its own bench gives the tank frequency at
+code 0 at every corner; its area is 30153 um2. The layout, drawn by `make layout` and
+pictured by `klayout -zz -r layout/plot.py`:
 
-| Bench | Runs | CPU time | Wall time, 8 cores |
+![sialo_core layout](doc/sialo_core.png)
+
+CPU time of each bench at tt, all its runs together, taken by `/usr/bin/time` around
+`signoff sim signoff/sialo.toml BENCH --corner tt`, with up to eight runs at once on 8
+cores:
+
+| Bench | Runs at tt | CPU time | Wall time |
 |---|---|---|---|
-| wake | 4, and 8 mismatch samples | 1441 s | 250 s |
-| tune | 4 | 157 s | 42 s |
-| sleep | 2 | 18 s | 9 s |
-| count | 2 | 269 s | 135 s |
-| stop | 1, with the reference and eight stops in turn | 525 s | 544 s |
-| divider | 1 | 22 s | 22 s |
-
-The clean-clone run of `.ci/run` at commit 0f3f045 took 1001 s of wall time and 86 CPU
-minutes on 8 cores, of which `signoff run` took 989 s. It runs the mismatch rows at tt
-alone, and the other corners' mismatch figures above are from `signoff sim` at those
-corners.
+| wake | 4, with `--samples 0` | 583 s | 289 s |
+| wake, mismatch | 1 and 8 samples | 1169 s | 397 s |
+| tune | 4 | 374 s | 190 s |
+| sleep | 2 | 33 s | 19 s |
+| count | 2 | 334 s | 176 s |
+| stop | 1, nine wakes and stops in one transient | 443 s | 450 s |
+| threshold | 1 | 92 s | 92 s |
+| divider | 1 | 37 s | 37 s |
 
 ## Ports
 
@@ -110,21 +136,23 @@ The test logic (`rtl/sialo_test.sv`) has these ports:
 | `cells/` | one SPICE subcircuit a block, and the top level `sialo.spice` with the inter-block wire loads |
 | `spiral/spiral.py` | the spiral's inductance, series resistance and oxide capacitance; writes `spiral/sialo_spiral.spice` |
 | `rtl/` | the test logic and its one-vector wrapper for d_cosim |
+| `layout/` | `sialo_core.tcl`, the Magic script that draws the core, and `plot.py`, which pictures it |
 | `benches/` | ngspice decks and the scripts that measure their waveforms |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `signoff/once/` | configurations of the runs made once outside CI: the crossings of the ranges and the core's operating point |
 | `tests/` | pytest tests, the Icarus test of the test logic, and the cosimulation smoke deck |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and the layout picture |
 
 ## Use
 
-The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog,
-Python 3 with numpy and pytest, the SKY130 kit under `PDK_ROOT`, and the sign-off
-command `signoff`. Only a last line of SIGNOFF PASS from `signoff run` is signed off;
+The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Magic,
+Netgen, KLayout, Python 3 with numpy and pytest, the SKY130 kit under `PDK_ROOT`, and the
+sign-off command `signoff`. Only a last line of SIGNOFF PASS from `signoff run` is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine, two commands do all the set-up and work:
 
-    make wake      # builds the spiral model and runs a wake at the typical corner
+    make wake      # builds the spiral model and the drawn core, and runs a wake at the typical corner
     .ci/run        # installs the packages, then make check: tests and signoff run
 
 `make check` runs pytest, the Icarus test of the test logic, the cosimulation smoke deck,
