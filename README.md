@@ -91,8 +91,8 @@ pictured by `klayout -zz -r layout/plot.py`:
 ![sialo_core layout](doc/sialo_core.png)
 
 CPU time of each bench at tt, all its runs together, taken by `/usr/bin/time` around
-`signoff sim signoff/sialo.toml BENCH --corner tt`, with up to eight runs at once on 8
-cores:
+`signoff sim signoff/sialo.toml BENCH --corner tt` on 8 cores, while other benches ran
+beside it:
 
 | Bench | Runs at tt | CPU time | Wall time |
 |---|---|---|---|
@@ -104,6 +104,15 @@ cores:
 | stop | 1, nine wakes and stops in one transient | 443 s | 450 s |
 | threshold | 1 | 92 s | 92 s |
 | divider | 1 | 37 s | 37 s |
+
+The clean-clone run of `.ci/run` at commit 4054b92, with an empty `HOME`, took 1498 s of
+wall time and 181 CPU minutes on 8 cores (`/usr/bin/time -v`), and ended SIGNOFF OPEN for
+`signoff/sialo.toml`, with exactly the `sialo:spec` rows of `signoff/pending` failing, and
+SIGNOFF PASS for `signoff/sialo_core.toml`. Its spec check took 1350 s; it runs the
+device-voltage row at ff_hot alone, the stop rows at three corners and the mismatch rows
+at tt alone, and each of its worst figures equals the worst of the table above. Its
+planted faults were caught: the divider's wrong phase by `divider_ratio`, and a unit of
+bank bit 1 wired to bit 2 by lvs.
 
 ## Ports
 
