@@ -1,4 +1,5 @@
-# writes doc/sialo_core.png, a picture of build/gds/sialo_core.gds from make layout
+# writes doc/sialo_core.png, a picture of build/gds/sialo_core.gds from make layout, and names
+# this script inside it
 # run from the project root: klayout -zz -r layout/plot.py
 
 import pya
@@ -36,3 +37,16 @@ view.select_cell(layout.cell("sialo_core").cell_index(), 0)
 view.max_hier()
 view.zoom_fit()
 view.save_image("doc/sialo_core.png", 1600, 520)
+
+# name the generator inside the picture, as a PNG text chunk after the header chunk
+import struct
+import zlib
+
+PNG = "doc/sialo_core.png"
+NOTE = b"Comment\0made by klayout -zz -r layout/plot.py from build/gds/sialo_core.gds, which make layout draws"
+with open(PNG, "rb") as handle:
+    content = handle.read()
+header_end = 8 + 8 + struct.unpack(">I", content[8:12])[0] + 4
+chunk = struct.pack(">I", len(NOTE)) + b"tEXt" + NOTE + struct.pack(">I", zlib.crc32(b"tEXt" + NOTE) & 0xffffffff)
+with open(PNG, "wb") as handle:
+    handle.write(content[:header_end] + chunk + content[header_end:])
