@@ -52,6 +52,7 @@ XR2 vb2 vb vss sky130_fd_pr__res_high_po w=0.69 l=5.44
 XRO vb vf vss sky130_fd_pr__res_high_po w=0.69 l=4.96
 XRB vf bottom vss sky130_fd_pr__res_high_po w=0.69 l=63.6
 * the divider floats in sleep, because the gates' resistors reach it from the tank at vdd
+* 2 um foot switch, a few hundred ohms against the divider's 50 kohm
 XMN52 bottom run vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tank coupling
@@ -73,6 +74,7 @@ XMSNN outn run_b gn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.
 XMN5 vdd gp hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN6 vdd gn hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN7 hold vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2 um clear switches in series, so the hold empties in the few nanoseconds from run to the kick
 XMN8 hold rst hclear vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN51 hclear run vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCH hold vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
@@ -82,6 +84,7 @@ XCH hold vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XMN9 vdd vb rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN10 vdd vb rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN11 rep vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the replica is cleared by the same pair of switches as the hold
 XMN12 rep rst rclear vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN53 rclear run vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCR rep vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7

@@ -31,6 +31,8 @@ XMP6 q out vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 nf=1 ad=0.7 as=0.7 pd=5.
 
 * code latch, transparent while hold is low
 .subckt sialo_divider_latch d q hold hold_b vdd vss
+* minimum size: it changes at most once a wake and drives only its own gates; the pmos that
+* sit off with vdd across them in sleep are l 0.18 for their leakage at ff_hot
 XMINN d hold_b s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMINP d hold s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMI1N sb s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -8,6 +8,7 @@ XMCLN outn run vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=1.16 p
 * late run
 * rises with run and falls once the tank has rung down and the clamps have lifted it to vdd
 * 95 kohm into 0.16 pF holds it at least 10 ns after run falls at every corner
+* small run inverter, it drives only the two switches of the delay
 XMRUNP run_b run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMRUNN run_b run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XMLATEP late run_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
@@ -28,18 +29,21 @@ XMCHG top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 XMDIS top en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XRDLY top ramp vss sky130_fd_pr__res_high_po w=0.35 l=95
 XCDLY ramp vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+* small en inverter, it drives only the ramp's two switches
 XMENP en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMENN en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
 * squaring, long first stage limits crowbar current on the slow ramp
 XMSQ1P fire_b ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMSQ1N fire_b ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* the second and third stages drive only the toggle's minimum gates
 XMSQ2P fire fire_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMSQ2N fire fire_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XMSQ3P fire_n fire vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMSQ3N fire_n fire vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
 * toggle on each rise of fire
+* minimum size; the pmos that sit off with vdd across them in sleep are l 0.18
 * the plate is never re-armed: each wake kicks it to the other rail, so it stays
 * driven through the ring-down, the clamps' lift and any length of sleep
 XMT1N toggle fire_n m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
