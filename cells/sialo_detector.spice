@@ -84,7 +84,7 @@ XCH hold vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XMN9 vdd vb rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN10 vdd vb rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN11 rep vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the replica is cleared by the same pair of switches as the hold
+* the replica is cleared by a pair of switches matched to the hold's
 XMN12 rep rst rclear vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN53 rclear run vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCR rep vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
