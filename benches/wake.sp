@@ -4,7 +4,7 @@
 .param vdd=1.8 code=0 qscale=1
 .param met5_rs=0.0275 met5_ca=6.32 met5_cf=38.85
 .param t_en=2n
-* t_step must match waveform.py's --step in the configuration
+* t_step must match waveform.py's --step in the configuration, which tests/test_waveform.py checks
 .param t_step=130n
 
 * supplies

@@ -292,3 +292,18 @@ def test_read_raw_refuses_garbled_file(tmp_path, case):
         path.write_text("Title: test\nValues:\n0 0 1\n")
     with pytest.raises(ValueError):
         waveform.read_raw(path)
+
+
+def test_reference_step_agrees_between_deck_configuration_and_script():
+    import re as regex
+    import tomllib
+    deck = (ROOT / "benches" / "wake.sp").read_text()
+    t_step = float(regex.search(r"^\.param t_step=([\d.]+)n$", deck, regex.M).group(1)) * 1e-9
+    config = tomllib.loads((ROOT / "signoff" / "sialo.toml").read_text())
+    post = next(bench["post"] for bench in config["bench"] if bench["name"] == "wake")
+    step = float(regex.search(r"--step (\S+)", post).group(1))
+    parser_step = float(regex.search(r'"--step", type=float, default=([\d.e-]+)',
+                                     (ROOT / "benches" / "waveform.py").read_text()).group(1))
+    # the script takes the middle of the deck's 100 ps ramp
+    assert step == pytest.approx(t_step + 50e-12, abs=1e-15)
+    assert parser_step == pytest.approx(step, abs=1e-15)
