@@ -196,7 +196,11 @@ and ``stop.py`` takes its devices from the netlist that was simulated, the run's
 definition of a subcircuit as ngspice does. The same run at code 7 stopped with fewer
 than three divided periods after ``ready`` in the first wake, since ``ready`` comes later
 on the extracted core (about 34 ns at ss_cold, code 0). Each wake now lasts 48 ns in place
-of 34 ns.
+of 34 ns. The deck's phase steps were an eighth of a divided period at the schematic's
+2.39 GHz; the extracted core runs at 2.29 GHz at tt and 2.17 GHz at ss_cold, where the
+eight phases would have covered only about 91% of the period. The steps now follow the
+tune bench at tt on the extracted core, and the widest gap at ss_cold is 0.243 periods
+(``signoff sim signoff/sialo.toml stop --corner ss_cold``).
 
 Qualifier stack pulled below ground at reset
 --------------------------------------------
