@@ -105,10 +105,10 @@ beside it:
 | threshold | 1 | 92 s | 92 s |
 | divider | 1 | 37 s | 37 s |
 
-The clean-clone run of `.ci/run` at commit 4054b92, with an empty `HOME`, took 1498 s of
-wall time and 181 CPU minutes on 8 cores (`/usr/bin/time -v`), and ended SIGNOFF OPEN for
+The clean-clone run of `.ci/run` at commit 2e8c8cb, with an empty `HOME`, took 1536 s of
+wall time and 186 CPU minutes on 8 cores (`/usr/bin/time -v`), and ended SIGNOFF OPEN for
 `signoff/sialo.toml`, with exactly the `sialo:spec` rows of `signoff/pending` failing, and
-SIGNOFF PASS for `signoff/sialo_core.toml`. Its spec check took 1350 s; it runs the
+SIGNOFF PASS for `signoff/sialo_core.toml`. It runs the
 device-voltage row at ff_hot alone, the stop rows at three corners and the mismatch rows
 at tt alone, and each of its worst figures equals the worst of the table above. Its
 planted faults were caught: the divider's wrong phase by `divider_ratio`, and a unit of
