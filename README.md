@@ -70,7 +70,7 @@ in the last columns; rows that aren't met are listed in `signoff/pending`.
 | Amplitude loop: overshoot after a 20% step of `iref` (wake) | 5.8% | 6.5% | 4.2% | 4.4% | 20% at most | extracted | met |
 | Amplitude loop: settling after the step (wake) | 8.2 ns | 9.3 ns | 0.6 ns | 0.5 ns | 40 ns at most | extracted | met |
 
-The device-voltage row takes ff_hot at 0 and 100 C and codes 0 and 7; the figures at tt
+The device-voltage rows take ff_hot at 100 C (`device_voltage`) and 0 C (`device_voltage_cold`), each at codes 0 and 7; the figures at tt
 (2.09 V) and ss_cold (1.98 V) come from the same bench there and are not judged. The
 highest voltages are from the core's coupled NMOS gates to ground early in a wake, where
 the fast start holds them at `vdd` and the growing swing couples them past it, and across
