@@ -1,6 +1,9 @@
 `timescale 1ns / 1ps
 
-module sialo_test_tb;
+// standalone is cleared where the logic bench runs these cases beside its own
+module sialo_test_tb #(
+  parameter bit standalone = 1'b1
+);
 
   localparam real RefPeriod = 10.0;
   localparam real DivPeriod = 3.49;
@@ -23,6 +26,7 @@ module sialo_test_tb;
   int   failed = 0;
   int   unknown_samples = 0;
   bit   reset_seen = 1'b0;
+  bit   finished = 1'b0;
 
   sialo_test dut (.*);
 
@@ -390,8 +394,11 @@ module sialo_test_tb;
            $sformatf("%0d clk_ref periods with an unknown output", unknown_samples));
 
     $display("%0d passed, %0d failed", passed, failed);
-    if (failed > 0) $fatal(1, "sialo_test_tb: %0d cases failed", failed);
-    $finish;
+    finished = 1'b1;
+    if (standalone) begin
+      if (failed > 0) $fatal(1, "sialo_test_tb: %0d cases failed", failed);
+      $finish;
+    end
   end
 
 endmodule
