@@ -83,6 +83,26 @@ mismatch figure and the crossings of the ranges (ss at 0 C and 1.98 V, ff at 100
 the design notes; every locked row holds at the crossings, and the loop's rows miss at
 two of them.
 
+The test logic is judged by two command benches with no corner, from `signoff sim
+signoff/sialo.toml flow --corner tt` and `signoff sim signoff/sialo.toml logic --corner
+tt` at commit 394fe39, the logic bench with the model and corner files of commit 3a15d00.
+The flow runs the stock OpenROAD flow on sky130hd with `clk_div` at 3.0 ns and `clk_ref`
+at 10 ns, and times the routed layout once at each corner with a 5% derate. The logic
+bench runs `sialo_test` around the model at the ss_hot and ff_hot parameters and codes 0
+and 7, and beside it the directed cases of `tests/rtl/sialo_test_tb.sv` with ideal clocks.
+
+| Row | Figure | Limit | Source | Status |
+|---|---|---|---|---|
+| Routing, antenna and DRC violations (flow) | 0 | 0 | routed layout | met |
+| Worst setup slack, ss 100 C 1.60 V with the maximum RC (flow) | 0.547 ns | 0 ns at least | routed layout | met |
+| Worst hold slack, ff -40 C 1.95 V with the minimum RC (flow) | 0.082 ns | 0 ns at least | routed layout | met |
+| Failed cases of the logic bench (logic) | 0 | 0 | model and RTL | met |
+| Output bits unknown after reset (logic) | 0 | 0 | RTL | met |
+
+The other corner's slacks are larger (hold 0.288 ns at the slow corner, setup 2.121 ns at
+the fast one). The planted fault `gate_long_inverted`, applied to a scratch copy, gives 34
+failed cases in the same bench.
+
 The drawn core, `signoff run signoff/sialo_core.toml`, passes KLayout's and Magic's DRC
 and LVS against `cells/sialo_core.spice`, and its own bench gives the tank frequency at
 code 0 at every corner; its area is 30153 um2. The layout, drawn by `make layout` and
@@ -104,6 +124,8 @@ beside it:
 | stop | 1, nine wakes and stops in one transient | 443 s | 450 s |
 | threshold | 1 | 92 s | 92 s |
 | divider | 1 | 37 s | 37 s |
+| flow | 1, both corners | 162 s | 111 s |
+| logic | 1 | 10 s | 10 s |
 
 The clean-clone run of `.ci/run` at commit 2e8c8cb, with an empty `HOME`, took 1536 s of
 wall time and 186 CPU minutes on 8 cores (`/usr/bin/time -v`), and ended SIGNOFF OPEN for
@@ -146,7 +168,8 @@ The test logic (`rtl/sialo_test.sv`) has these ports:
 | `spiral/spiral.py` | the spiral's inductance, series resistance and oxide capacitance; writes `spiral/sialo_spiral.spice` |
 | `rtl/` | the test logic and its one-vector wrapper for d_cosim |
 | `layout/` | `sialo_core.tcl`, the Magic script that draws the core, and `plot.py`, which pictures it |
-| `benches/` | ngspice decks and the scripts that measure their waveforms |
+| `flow/` | the OpenROAD flow's configuration and constraints for the test logic, and `flow.py`, which runs the flow, times each corner and reads the reports |
+| `benches/` | ngspice decks and the scripts that measure their waveforms, and the Icarus bench of the test logic |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `signoff/once/` | configurations of the runs made once outside CI: the crossings of the ranges and the core's operating point |
 | `tests/` | pytest tests, the Icarus test of the test logic, and the cosimulation smoke deck |
@@ -155,9 +178,10 @@ The test logic (`rtl/sialo_test.sv`) has these ports:
 ## Use
 
 The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Magic,
-Netgen, KLayout, Python 3 with numpy and pytest, the SKY130 kit under `PDK_ROOT`, and the
-sign-off command `signoff`. Only a last line of SIGNOFF PASS from `signoff run` is signed off;
-SIGNOFF OPEN means that everything that failed is on the pending list.
+Netgen, KLayout, OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy and pytest,
+the SKY130 kit under `PDK_ROOT`, and the sign-off command `signoff`. Only a last line of
+SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that
+failed is on the pending list.
 
 On a fresh machine, two commands do all the set-up and work:
 
