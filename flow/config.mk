@@ -8,7 +8,8 @@ export VERILOG_FILES = $(FLOW_DIR)../rtl/sialo_test.sv
 export SDC_FILE = $(FLOW_DIR)sialo_test.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# the platform's half-adder ripple is too slow for the 12-bit count at 3.0 ns
+# with the platform's half-adder ripple the count missed setup by 0.55 ns at the
+# slow corner, so yosys and abc map the adders
 export ADDER_MAP_FILE :=
 
 # slow and fast corners, repaired together

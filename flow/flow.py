@@ -36,8 +36,8 @@ puts $out "end of check_setup"
 puts $out "setup_slack_ns = [sta::time_sta_ui [sta::worst_slack_cmd max]]"
 puts $out "hold_slack_ns = [sta::time_sta_ui [sta::worst_slack_cmd min]]"
 close $out
-report_checks -path_delay max -group_path_count 5 -digits 3 >> {report}
-report_checks -path_delay min -group_path_count 5 -digits 3 >> {report}
+report_checks -path_delay max -sort_by_slack -group_path_count 5 -digits 3 >> {report}
+report_checks -path_delay min -sort_by_slack -group_path_count 5 -digits 3 >> {report}
 """
 
 
@@ -144,7 +144,10 @@ def run_flow(work, cores):
     with open(work / "flow.log", "w") as log:
         if subprocess.run(make, stdout=log, stderr=subprocess.STDOUT).returncode != 0:
             raise SystemExit(f"flow failed, see {work / 'flow.log'}")
+    time_corners(work, pdk_root)
 
+
+def time_corners(work, pdk_root):
     for name, (liberty, rules) in CORNERS.items():
         script = work / f"timing_{name}.tcl"
         script.write_text(CORNER_TCL.format(

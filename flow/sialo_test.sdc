@@ -1,6 +1,8 @@
 current_design sialo_test
 
 # clocks
+# clk_div is timed at 3.0 ns, 10% under the fastest divided clock (2.38 GHz
+# over eight at ff_hot, code 0, 3.36 ns).
 create_clock -name clk_ref -period 10.0 [get_ports clk_ref]
 create_clock -name clk_div -period 3.0 [get_ports clk_div]
 set_clock_uncertainty 0.1 [all_clocks]
@@ -15,33 +17,34 @@ set_output_delay -clock clk_ref -max 2.0 [all_outputs]
 set_output_delay -clock clk_ref -min 0.0 [all_outputs]
 
 # asynchronous inputs
-# Each is given the clock of its source so that every input has a delay, and
-# the maximum delays below then replace the paths that the clocks would time.
+# Each takes the clock of its source so that every input has a delay. The
+# maximum delays below replace the paths that these clocks would time.
 set_input_delay 0.0 -clock clk_ref [get_ports {test gate_long}]
 set_input_delay 0.0 -clock clk_div [get_ports ready]
 
-# test and ready reach only asynchronous resets and sets, which the two-flop
-# synchronisers release. The bound keeps
-# their arrival at every flop within one divided period.
+# test and ready drive only asynchronous resets and sets, which the reset
+# and ready synchronisers release, so they have no hold relation. The bound
+# keeps their arrival at every flop within one divided period.
 set_max_delay 3.0 -ignore_clock_latency -from [get_ports {test ready}]
 set_false_path -hold -from [get_ports {test ready}]
 
-# gate_long is held by the tester while test is low and is loaded into the
-# timer only when the gate opens, several clk_ref periods after test rises.
+# The tester holds gate_long from before test rises until the gate opens,
+# at least four clk_ref periods later, so one period bounds it.
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports gate_long]
 set_false_path -hold -from [get_ports gate_long]
 
-# The gate is taken into clk_div by the three-flop gate synchroniser, so its
-# path is bounded by one divided period and has no hold relation.
+# clock crossings
+# The gate enters clk_div through the two-flop gate synchroniser, bounded by
+# one divided period so that the count stays within one.
 set_max_delay 3.0 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_pins {gate_sync[0]*/D}]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_pins {gate_sync[0]*/D}]
 
-# The done flag is taken into clk_ref by the two-flop done synchroniser.
+# The done flag enters clk_ref through the two-flop done synchroniser.
 set_max_delay 3.0 -ignore_clock_latency -from [get_pins {count_done*/CLK}] -to [get_pins {done_sync[0]*/D}]
 set_false_path -hold -from [get_pins {count_done*/CLK}] -to [get_pins {done_sync[0]*/D}]
 
-# The count stops a divided period before its flag rises, and clk_ref takes it
-# two periods after the flag is synchronised, so one clk_ref period bounds
-# every bit and the bus needs no hold check.
+# The count is still from a divided period before its flag rises until
+# clk_ref takes it, more than two clk_ref periods after. One period bounds
+# every bit, and the bus needs no hold check.
 set_max_delay 10.0 -ignore_clock_latency -from [get_pins {count_div*/CLK}] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_pins {count_div*/CLK}] -to [get_clocks clk_ref]

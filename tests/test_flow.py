@@ -88,3 +88,21 @@ def test_missing_report_fails(tmp_path, name):
 def test_garbled_report_fails(tmp_path, name, text):
     with pytest.raises(ValueError):
         flow.figures(work_folder(tmp_path, **{name: text}))
+
+
+def test_work_folder_must_be_absolute(monkeypatch, tmp_path):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "orfs"))
+    with pytest.raises(SystemExit, match="absolute"):
+        flow.run_flow(Path("build/orfs"), 1)
+
+
+def test_work_folder_outside_the_flow(monkeypatch, tmp_path):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "orfs"))
+    with pytest.raises(SystemExit, match="inside"):
+        flow.run_flow(tmp_path / "orfs" / "work", 1)
+
+
+def test_flow_home_needed(monkeypatch, tmp_path):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(SystemExit, match="FLOW_HOME"):
+        flow.run_flow(tmp_path / "work", 1)
