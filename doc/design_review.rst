@@ -44,7 +44,7 @@ plan without easing a limit. A second read of the plan added the last two rows.
    * - With ``test`` high, ``en`` falling mid-gate leaves a stale gate that closes at the next wake and reports a short count as valid.
      - wrong count reported valid
      - A measurement is abandoned when the synchronised ``ready`` falls while the gate is open, and the ``clk_div`` domain is reset asynchronously.
-     - ``tests/rtl/sialo_test_tb.sv`` cases for ``ready`` and ``test`` dropped mid-count and reset with ``clk_div`` stopped
+     - ``tests/rtl/sialo_test_tb.sv`` cases for ``ready`` and ``test`` dropped mid-count and reset with ``clk_div`` stopped, and the same cases around the model in ``benches/logic.sv``, all under ``logic_bench``
    * - ``en`` falling 0.3 ns after a ``clk_div`` rising edge cut the high phase to 0.5 ns while ``ready`` was high.
      - clock glitch
      - ``ready`` clears at once, ``clk_div`` is held low from its next falling edge, and ``run`` falls only after that.
@@ -60,7 +60,7 @@ plan without easing a limit. A second read of the plan added the last two rows.
    * - ``ready`` falling during the count hand-back cleared the count asynchronously while the reference domain still saw ``ready`` high, so a count of zero was reported with ``done``.
      - wrong count reported valid
      - The count register and its done flag are reset only by ``test`` low.
-     - ``tests/rtl/sialo_test_tb.sv`` case with ``ready`` falling in each reference period of the hand-back
+     - ``tests/rtl/sialo_test_tb.sv`` case with ``ready`` falling in each reference period of the hand-back, under ``logic_bench``
 
 First circuit and changed core
 ------------------------------
