@@ -78,6 +78,11 @@ def klayout_drc_items(lyrdb):
     return len(items.findall("item"))
 
 
+# an SDC pattern that matches nothing drops its exception with only a warning
+def timing_log_problems(log):
+    return [line for line in log.splitlines() if line.startswith(("[WARNING STA", "[ERROR"))]
+
+
 def corner_slacks(report):
     """Worst setup and hold slack in ns from one corner's report."""
     head, marker, _ = report.partition("end of check_setup")
@@ -157,10 +162,14 @@ def time_corners(work, pdk_root):
             rules=Path(pdk_root) / RC_RULES.format(rules),
             report=work / f"timing_{name}.rpt",
         ))
-        with open(work / f"timing_{name}.log", "w") as log:
+        log = work / f"timing_{name}.log"
+        with open(log, "w") as output:
             command = ["openroad", "-no_init", "-no_splash", "-exit", str(script)]
-            if subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode != 0:
-                raise SystemExit(f"timing at the {name} corner failed, see {log.name}")
+            if subprocess.run(command, stdout=output, stderr=subprocess.STDOUT).returncode != 0:
+                raise SystemExit(f"timing at the {name} corner failed, see {log}")
+        problems = timing_log_problems(log.read_text())
+        if problems:
+            raise SystemExit(f"timing at the {name} corner: {problems[0]}")
 
 
 def main():

@@ -106,3 +106,9 @@ def test_flow_home_needed(monkeypatch, tmp_path):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     with pytest.raises(SystemExit, match="FLOW_HOME"):
         flow.run_flow(tmp_path / "work", 1)
+
+
+def test_dropped_exception_is_a_problem():
+    log = "[INFO RCX-0045] Extract 330 nets\n[WARNING STA-0363] pin 'gate_sync\\[0\\]*/D' not found.\n"
+    assert flow.timing_log_problems(log) == ["[WARNING STA-0363] pin 'gate_sync\\[0\\]*/D' not found."]
+    assert flow.timing_log_problems("[INFO RCX-0045] Extract 330 nets\n") == []
