@@ -85,7 +85,7 @@ two of them.
 
 The test logic is judged by two command benches with no corner, from `signoff sim
 signoff/sialo.toml flow --corner tt` and `signoff sim signoff/sialo.toml logic --corner
-tt` at commit 394fe39, the logic bench with the model and corner files of commit 3a15d00.
+tt` at commit 8f6b622, the logic bench with the model and corner files of commit 7a7a42d.
 The flow runs the stock OpenROAD flow on sky130hd with `clk_div` at 3.0 ns and `clk_ref`
 at 10 ns, and times the routed layout once at each corner with a 5% derate. The logic
 bench runs `sialo_test` around the model at the ss_hot and ff_hot parameters and codes 0
@@ -124,8 +124,8 @@ beside it:
 | stop | 1, nine wakes and stops in one transient | 443 s | 450 s |
 | threshold | 1 | 92 s | 92 s |
 | divider | 1 | 37 s | 37 s |
-| flow | 1, both corners | 162 s | 111 s |
-| logic | 1 | 10 s | 10 s |
+| flow | 1, both corners | 161 s | 112 s |
+| logic | 1 | 11 s | 11 s |
 
 The clean-clone run of `.ci/run` at commit 2e8c8cb, with an empty `HOME`, took 1536 s of
 wall time and 186 CPU minutes on 8 cores (`/usr/bin/time -v`), and ended SIGNOFF OPEN for
