@@ -333,6 +333,6 @@ Count adder of the test logic
 With the platform's adder map, which builds the count's increment as a ripple of half
 adders, the 12-bit count of ``sialo_test`` missed setup at the slow corner by 0.550 ns
 against the 3.0 ns ``clk_div`` (``flow/flow.py`` on a copy of ``flow/config.mk`` without
-``ADDER_MAP_FILE :=``, with the constraints of commit 55fd932). With the adder map emptied, synthesis maps the
-increment itself, and the worst setup slack at that corner is 0.547 ns (``signoff sim
-signoff/sialo.toml flow --corner tt``).
+``ADDER_MAP_FILE :=``, with the constraints of commit 55fd932). With the adder map
+emptied, synthesis maps the increment itself, and the worst setup slack at that corner
+is 0.547 ns (``signoff sim signoff/sialo.toml flow --corner tt``).
