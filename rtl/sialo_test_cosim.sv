@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 // d_cosim lists the bits of a vector from the MSB down, so the instance's
 // node lists follow the order of the concatenations below.
 module sialo_test_cosim (
