@@ -326,3 +326,90 @@ core (``signoff sim signoff/sialo.toml wake --corner ss_hot --at code=7 --at qsc
 --samples 8``): ``ready`` came 48.5 to 61.5 ns after ``en`` (sigma 4.0 ns) with no divided
 edge missed, the settled swing was 0.69 to 0.78 V and the running current 3.76 to
 4.15 mA. The same run at tt gave ``ready`` at 30.7 to 34.9 ns.
+
+Phase noise estimate
+--------------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+stretch row ``phase_noise`` is a Leeson estimate built on ``.noise``, and
+``benches/noise.py`` prints it as one. The deck holds the tank with its loads: the
+extracted core, the spiral model, the kick, buffer and detector, and the divider's first
+stage as the buffer's load. It runs at code 0, which has the least tank capacitance and
+the highest estimate. A 70 ns transient from sleep gives the settled differential swing
+A over the last 20 tank periods and the amplitude loop's mean trim current over the last
+10 ns. That current is then held at ``trim`` by a source, so the operating point has the
+trimmed tail. An AC sweep of a differential test current gives the zero-susceptance
+frequency f0 and the differential capacitance C (half the susceptance slope), and
+``.noise`` between the tank nodes, referred to that current, gives the noise current
+density S_i across the tank at f0 - 1 MHz and f0 + 1 MHz. A second sweep with the tail
+mirror's gate grounded gives the idle tank's loss resistance R_p at f0.
+
+The figure is Leeson's expression in the form given in "Oscillator Phase Noise: A
+Tutorial" (Lee and Hajimiri), section II, without its flicker term:
+L = 10 log10(2 F k T / Ps (1 + (f0 / (2 Q df))^2)), with Q = 2 pi f0 C R_p,
+Ps = A^2 / (2 R_p) and F = S_i R_p / (4 k T). R_p cancels out of L, which is close to
+S_i / (4 C^2 A^2 (2 pi df)^2), so the choice of the idle tank for the loss moves only the
+printed Q, carrier power and noise factor. The deck selects the Sparse solver because KLU
+gives no ``.noise`` result, and the script fails unless the log shows Sparse and every
+res_high_po instance that the deck reaches makes noise of its own. ngspice writes the
+swept frequencies of a ``noise`` command to six digits, so the first run's sidebands fell
+about 1 kHz from the computed zero and the script found no point there. The script now
+takes the carrier and both sidebands from the noise result itself.
+
+Runs on the extracted core at commit ff3a719, ``signoff sim signoff/sialo.toml noise
+--corner tt``, and with ``--at code=7`` once outside CI, each of 40 to 55 CPU seconds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code, qscale
+     - Estimate at 1 MHz
+     - Tank frequency
+     - Q
+     - Carrier power
+     - Noise factor
+     - Swing
+   * - 0, 1
+     - -122.8 dBc/Hz
+     - 2.274 GHz
+     - 13.3
+     - -1.3 dBm
+     - 6.5
+     - 1.135 V
+   * - 0, 0.7
+     - -121.3 dBc/Hz
+     - 2.268 GHz
+     - 9.6
+     - -0.3 dBm
+     - 5.9
+     - 1.075 V
+   * - 7, 1
+     - -124.6 dBc/Hz
+     - 1.741 GHz
+     - 9.3
+     - 0.6 dBm
+     - 5.5
+     - 1.037 V
+   * - 7, 0.7
+     - -122.8 dBc/Hz
+     - 1.733 GHz
+     - 6.8
+     - 1.1 dBm
+     - 5.0
+     - 0.939 V
+
+At code 0 and qscale 1 the core gives 86% of the noise at the tank, nearly all of it from
+the fingers of the NMOS pair, the spiral 14% and the poly resistors 1.3% (the
+per-device noise of the same run). The estimate leaves out:
+
+- The cyclostationary noise of the pair. It is taken at the pair's balanced bias and
+  full transconductance over the whole period, while in the running oscillator each
+  device switches and is noisy for part of it.
+- Flicker noise and its up-conversion. The sidebands carry only the devices' noise near
+  f0, so the figure holds only where the 1/f^2 slope still holds at 1 MHz.
+- The tail's noise near 2 f0, which the switching pair folds onto the carrier. It is
+  common mode at the balanced operating point.
+- AM-to-PM conversion through the voltage-dependent capacitance of the pairs, the bank
+  switches and the junctions.
+- The noise of the supply, ``iref`` and the amplitude loop, which are ideal sources in
+  the deck, and the jitter that the buffer and divider add after the tank.

@@ -69,6 +69,7 @@ in the last columns; rows that aren't met are listed in `signoff/pending`.
 | Amplitude loop: settling after a wake (wake) | 53.5 ns | 54.0 ns | 46.9 ns | 40.1 ns | 60 ns at most | extracted | met |
 | Amplitude loop: overshoot after a 20% step of `iref` (wake) | 5.8% | 6.5% | 4.2% | 4.4% | 20% at most | extracted | met |
 | Amplitude loop: settling after the step (wake) | 8.2 ns | 9.3 ns | 0.6 ns | 0.5 ns | 40 ns at most | extracted | met |
+| Phase noise at 1 MHz offset, Leeson estimate (noise, stretch) | -121.3 dBc/Hz | | | | -110 dBc/Hz at most, tt | extracted | met |
 
 The device-voltage row takes ff_hot at 0 and 100 C and codes 0 and 7; the figures at tt
 (2.09 V) and ss_cold (1.98 V) come from the same bench there and are not judged. The
@@ -82,6 +83,10 @@ mismatch figure and the crossings of the ranges (ss at 0 C and 1.98 V, ff at 100
 1.62 V, and the passives against the transistors) were run once outside CI and are in
 the design notes; every locked row holds at the crossings, and the loop's rows miss at
 two of them.
+
+The phase-noise figure is an estimate, because ngspice has no periodic noise analysis. It is
+Leeson's expression on `.noise` of the running tank at code 0, which gives the higher figure
+of codes 0 and 7. Its method, its parts and what it leaves out are in `doc/design_notes.rst`.
 
 The drawn core, `signoff run signoff/sialo_core.toml`, passes KLayout's and Magic's DRC
 and LVS against `cells/sialo_core.spice`, and its own bench gives the tank frequency at
@@ -104,6 +109,7 @@ beside it:
 | stop | 1, nine wakes and stops in one transient | 443 s | 450 s |
 | threshold | 1 | 92 s | 92 s |
 | divider | 1 | 37 s | 37 s |
+| noise | 2 | 109 s | 109 s |
 
 The clean-clone run of `.ci/run` at commit 2e8c8cb, with an empty `HOME`, took 1536 s of
 wall time and 186 CPU minutes on 8 cores (`/usr/bin/time -v`), and ended SIGNOFF OPEN for
@@ -150,13 +156,14 @@ The test logic (`rtl/sialo_test.sv`) has these ports:
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `signoff/once/` | configurations of the runs made once outside CI: the crossings of the ranges and the core's operating point |
 | `tests/` | pytest tests, the Icarus test of the test logic, and the cosimulation smoke deck |
-| `doc/` | design review, design notes and the layout picture |
+| `doc/` | design review, design notes, the layout picture, and the datasheet plots with `plots.py`, which draws them, and its data file `plots.csv` |
 
 ## Use
 
 The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Magic,
 Netgen, KLayout, Python 3 with numpy and pytest, the SKY130 kit under `PDK_ROOT`, and the
-sign-off command `signoff`. Only a last line of SIGNOFF PASS from `signoff run` is signed off;
+sign-off command `signoff`. Redrawing the datasheet plots also needs matplotlib
+(`apt-get install -y python3-matplotlib`), which neither the tests nor CI use. Only a last line of SIGNOFF PASS from `signoff run` is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine, two commands do all the set-up and work:
