@@ -120,6 +120,43 @@ at tt alone, and each of its worst figures equals the worst of the table above. 
 planted faults were caught: the divider's wrong phase by `divider_ratio`, and a unit of
 bank bit 1 wired to bit 2 by lvs.
 
+## Datasheet plots
+
+The plots are drawn from `doc/plots.csv` and from the waveform of one wake run by
+`/usr/bin/python3 doc/plots.py plot --wake WAKE_TXT`, and `doc/plots.py collect` writes
+`doc/plots.csv` from the runs' `spec/values.csv`. The runs were made on the extracted core
+at commit ccfd9a1, one corner at a time, outside CI:
+`signoff sim signoff/sialo.toml tune --corner CORNER --at code=0,1,2,3,4,5,6,7 --at qscale=1`,
+the same with `--at code=0,7 --at qscale=0.7`, and `signoff sim signoff/sialo.toml wake
+--corner tt --at code=0 --at qscale=1 --samples 0`. Each tune run at eight codes took 730 to
+960 CPU seconds, each at two codes 170 to 215, and the wake 145.
+
+![Frequency against code](doc/frequency.png)
+
+Tank frequency in GHz against code, tune bench, qscale 1:
+
+| Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.293 | 2.186 | 2.092 | 2.009 | 1.935 | 1.869 | 1.809 | 1.754 |
+| ss_cold | 2.172 | 2.066 | 1.974 | 1.894 | 1.823 | 1.759 | 1.702 | 1.649 |
+| ss_hot | 2.163 | 2.059 | 1.967 | 1.886 | 1.816 | 1.752 | 1.694 | 1.641 |
+| ff_hot | 2.386 | 2.280 | 2.186 | 2.103 | 2.030 | 1.963 | 1.902 | 1.847 |
+
+![Swing across corners](doc/swing.png)
+
+Differential swing (peak, V) and frequency (GHz) at codes 0 and 7, tune bench:
+
+| Corner | Swing, code 0, qscale 1 | Swing, code 7, qscale 1 | Swing, code 0, qscale 0.7 | Swing, code 7, qscale 0.7 | Frequency, code 0, qscale 0.7 | Frequency, code 7, qscale 0.7 |
+|---|---|---|---|---|---|---|
+| tt | 1.132 | 0.994 | 1.056 | 0.925 | 2.291 | 1.746 |
+| ss_cold | 1.032 | 0.890 | 0.961 | 0.800 | 2.165 | 1.639 |
+| ss_hot | 0.983 | 0.822 | 0.911 | 0.723 | 2.151 | 1.623 |
+| ff_hot | 1.179 | 1.069 | 1.128 | 0.996 | 2.384 | 1.841 |
+
+A wake at tt, code 0, qscale 1, with `ready` 22.3 ns after `en`:
+
+![Wake at tt](doc/wake.png)
+
 ## Ports
 
 | Port | Direction | Description |
