@@ -169,7 +169,7 @@ def deck(header, netlist, root, stop_ns):
 * supplies
 Vdd vdd 0 {{vdd}}
 
-* enable, run and reference rise together for the transient; their dc values hold the running state
+* enable, run and reference rise together in the transient, and their dc values hold the running state
 Ven en_src 0 dc {{vdd}} pwl(0 0 1n 0 1.1n {{vdd}})
 Ren en_src en 50
 Vrun run_src 0 dc {{vdd}} pwl(0 0 1n 0 1.1n {{vdd}})
@@ -190,6 +190,8 @@ XKICK outp outn en run kicked run_late vdd 0 sialo_kick
 XBUFFER outp outn iref run clk vdd 0 sialo_buffer
 XDETECTOR outp outn iref en run kicked clk_div trim_loop ready vdd 0 sialo_detector
 XSTAGE clk stage_out stage_q run vdd 0 sialo_divider_stage
+
+* wires of the top level, and the second divider stage's clock
 CWTAPP outp 0 15f
 CWTAPN outn 0 15f
 CWIREF iref 0 20f
@@ -200,8 +202,8 @@ CWTRIM trim 0 10f
 CWRUNLATE run_late 0 20f
 CSTAGEQ stage_q 0 10f
 
-* trim, sensed in the transient and held at its settled value for the small-signal runs
-* the tail is turned off through Rtail for the idle tank
+* trim is sensed in the transient and held at its settled value for the small-signal runs,
+* and Rtail grounds it to turn the tail off for the idle tank
 Vtrim trim_loop trim 0
 Itrim trim 0 dc 0
 Rtail trim 0 1e12
