@@ -69,6 +69,7 @@ in the last columns; rows that aren't met are listed in `signoff/pending`.
 | Amplitude loop: settling after a wake (wake) | 53.5 ns | 54.0 ns | 46.9 ns | 40.1 ns | 60 ns at most | extracted | met |
 | Amplitude loop: overshoot after a 20% step of `iref` (wake) | 5.8% | 6.5% | 4.2% | 4.4% | 20% at most | extracted | met |
 | Amplitude loop: settling after the step (wake) | 8.2 ns | 9.3 ns | 0.6 ns | 0.5 ns | 40 ns at most | extracted | met |
+| Phase noise at 1 MHz offset, Leeson estimate (noise, stretch) | -121.3 dBc/Hz | | | | -110 dBc/Hz at most, tt | extracted | met |
 
 The device-voltage rows take ff_hot at 100 C (`device_voltage`) and 0 C (`device_voltage_cold`), each at codes 0 and 7; the figures at tt
 (2.09 V) and ss_cold (1.98 V) come from the same bench there and are not judged. The
@@ -103,6 +104,10 @@ The other corner's slacks are larger (hold 0.288 ns at the slow corner, setup 2.
 the fast one). The planted fault `gate_long_inverted`, applied to a scratch copy, gives 34
 failed cases in the same bench.
 
+The phase-noise figure is an estimate, because ngspice has no periodic noise analysis. It is
+Leeson's expression on `.noise` of the running tank at code 0, which gives the higher figure
+of codes 0 and 7. Its method, its parts and what it leaves out are in `doc/design_notes.rst`.
+
 The drawn core, `signoff run signoff/sialo_core.toml`, passes KLayout's and Magic's DRC
 and LVS against `cells/sialo_core.spice`, and its own bench gives the tank frequency at
 code 0 at every corner; its area is 30153 um2. The layout, drawn by `make layout` and
@@ -126,6 +131,7 @@ beside it:
 | divider | 1 | 37 s | 37 s |
 | flow | 1, both corners | 161 s | 112 s |
 | logic | 1 | 11 s | 11 s |
+| noise | 2 | 109 s | 109 s |
 
 The clean-clone run of `.ci/run` at commit 2e8c8cb, with an empty `HOME`, took 1536 s of
 wall time and 186 CPU minutes on 8 cores (`/usr/bin/time -v`), and ended SIGNOFF OPEN for
@@ -135,6 +141,43 @@ device-voltage row at ff_hot alone, the stop rows at three corners and the misma
 at tt alone, and each of its worst figures equals the worst of the table above. Its
 planted faults were caught: the divider's wrong phase by `divider_ratio`, and a unit of
 bank bit 1 wired to bit 2 by lvs.
+
+## Datasheet plots
+
+The plots are drawn from `doc/plots.csv` and from the waveform of one wake run by
+`/usr/bin/python3 doc/plots.py plot --wake WAKE_TXT`, and `doc/plots.py collect` writes
+`doc/plots.csv` from the runs' `spec/values.csv`. The runs were made on the extracted core
+at commit ccfd9a1, one corner at a time, outside CI:
+`signoff sim signoff/sialo.toml tune --corner CORNER --at code=0,1,2,3,4,5,6,7 --at qscale=1`,
+the same with `--at code=0,7 --at qscale=0.7`, and `signoff sim signoff/sialo.toml wake
+--corner tt --at code=0 --at qscale=1 --samples 0`. Each tune run at eight codes took 730 to
+960 CPU seconds, each at two codes 170 to 215, and the wake 145.
+
+![Frequency against code](doc/frequency.png)
+
+Tank frequency in GHz against code, tune bench, qscale 1:
+
+| Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.293 | 2.186 | 2.092 | 2.009 | 1.935 | 1.869 | 1.809 | 1.754 |
+| ss_cold | 2.172 | 2.066 | 1.974 | 1.894 | 1.823 | 1.759 | 1.702 | 1.649 |
+| ss_hot | 2.163 | 2.059 | 1.967 | 1.886 | 1.816 | 1.752 | 1.694 | 1.641 |
+| ff_hot | 2.386 | 2.280 | 2.186 | 2.103 | 2.030 | 1.963 | 1.902 | 1.847 |
+
+![Swing across corners](doc/swing.png)
+
+Differential swing (peak, V) and frequency (GHz) at codes 0 and 7, tune bench:
+
+| Corner | Swing, code 0, qscale 1 | Swing, code 7, qscale 1 | Swing, code 0, qscale 0.7 | Swing, code 7, qscale 0.7 | Frequency, code 0, qscale 0.7 | Frequency, code 7, qscale 0.7 |
+|---|---|---|---|---|---|---|
+| tt | 1.132 | 0.994 | 1.056 | 0.925 | 2.291 | 1.746 |
+| ss_cold | 1.032 | 0.890 | 0.961 | 0.800 | 2.165 | 1.639 |
+| ss_hot | 0.983 | 0.822 | 0.911 | 0.723 | 2.151 | 1.623 |
+| ff_hot | 1.179 | 1.069 | 1.128 | 0.996 | 2.384 | 1.841 |
+
+A wake at tt, code 0, qscale 1, with `ready` 22.3 ns after `en`:
+
+![Wake at tt](doc/wake.png)
 
 ## Ports
 
@@ -173,15 +216,16 @@ The test logic (`rtl/sialo_test.sv`) has these ports:
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `signoff/once/` | configurations of the runs made once outside CI: the crossings of the ranges and the core's operating point |
 | `tests/` | pytest tests, the Icarus test of the test logic, and the cosimulation smoke deck |
-| `doc/` | design review, design notes and the layout picture |
+| `doc/` | design review, design notes, the layout picture, and the datasheet plots with `plots.py`, which draws them, and its data file `plots.csv` |
 
 ## Use
 
 The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Magic,
 Netgen, KLayout, OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy and pytest,
-the SKY130 kit under `PDK_ROOT`, and the sign-off command `signoff`. Only a last line of
-SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that
-failed is on the pending list.
+the SKY130 kit under `PDK_ROOT`, and the sign-off command `signoff`. Redrawing the
+datasheet plots also needs matplotlib (`apt-get install -y python3-matplotlib`), which
+neither the tests nor CI use. Only a last line of SIGNOFF PASS from `signoff run` is
+signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine, two commands do all the set-up and work:
 
