@@ -4,7 +4,7 @@ COSIM := build/cosim/sialo_test_cosim.so
 
 .DELETE_ON_ERROR:
 
-.PHONY: all wake check test-python test-rtl test-cosim cosim signoff pending spiral layout clean
+.PHONY: all wake check test-python test-rtl test-model test-cosim cosim signoff pending spiral layout clean
 
 all: spiral cosim
 
@@ -13,7 +13,7 @@ wake: spiral layout
 	signoff sim signoff/sialo.toml wake --corner tt
 
 # the pending list is printed even when a configuration fails, and the failure is kept
-check: test-python test-rtl test-cosim cosim
+check: test-python test-rtl test-model test-cosim cosim
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
@@ -26,6 +26,21 @@ test-rtl: build/rtl/sialo_test_tb
 build/rtl/sialo_test_tb: rtl/sialo_test.sv tests/rtl/sialo_test_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ rtl/sialo_test.sv tests/rtl/sialo_test_tb.sv
+
+# the model's known answers, and every corner file read by Icarus and Verilator
+test-model: build/model/sialo_model_tb build/model/sialo_model_corners
+	vvp -n build/model/sialo_model_tb
+	vvp -n build/model/sialo_model_corners
+	verilator --lint-only --timing -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY -I. \
+	  tests/model/sialo_model_corners.sv model/sialo_model.sv
+
+build/model/sialo_model_tb: model/sialo_model.sv tests/model/sialo_model_tb.sv
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ model/sialo_model.sv tests/model/sialo_model_tb.sv
+
+build/model/sialo_model_corners: model/sialo_model.sv tests/model/sialo_model_corners.sv $(wildcard model/corners/*.svh)
+	mkdir -p build/model
+	iverilog -g2012 -Wall -I. -o $@ model/sialo_model.sv tests/model/sialo_model_corners.sv
 
 spiral: spiral/sialo_spiral.spice
 
