@@ -101,7 +101,7 @@ module sialo_model #(
 
   // envelope, tank nodes and divided clock
   always begin : tank
-    int  seen = 0;
+    static int seen = 0;
     int  sample;
     int  first_edge;
     int  rises;
