@@ -4,7 +4,7 @@ COSIM := build/cosim/sialo_test_cosim.so
 
 .DELETE_ON_ERROR:
 
-.PHONY: all wake check test-python test-rtl test-model test-cosim cosim signoff pending spiral layout clean
+.PHONY: all wake check test-python test-rtl test-model model-corner test-cosim cosim signoff pending spiral layout clean
 
 all: spiral cosim
 
@@ -41,6 +41,14 @@ build/model/sialo_model_tb: model/sialo_model.sv tests/model/sialo_model_tb.sv
 build/model/sialo_model_corners: model/sialo_model.sv tests/model/sialo_model_corners.sv $(wildcard model/corners/*.svh)
 	mkdir -p build/model
 	iverilog -g2012 -Wall -I. -o $@ model/sialo_model.sv tests/model/sialo_model_corners.sv
+
+# copy the corner file of a model bench run at qscale 1 into model/corners, for example
+# make model-corner RUN=/tmp/runs/tt/spec/model/tt_qscale_1.0
+model-corner:
+	@test -n "$(RUN)" || { echo "name the run folder: make model-corner RUN=..."; exit 1; }
+	@set -- $(RUN)/*.svh; test $$# -eq 1 -a -f "$$1" || { echo "no single corner file in $(RUN)"; exit 1; }; \
+	head -n 1 "$$1" | grep -q ' at qscale 1, ' || { echo "$$1 is not from a run at qscale 1"; exit 1; }; \
+	cp "$$1" model/corners/ && echo "copied $$1 to model/corners"
 
 spiral: spiral/sialo_spiral.spice
 

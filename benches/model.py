@@ -40,9 +40,7 @@ THRESHOLD = 0.41
 # drive of the tank nodes with the spiral's series branch removed
 # the frequency is fixed because the tank capacitance moves by about 0.1% over 400 MHz
 DRIVE_FREQUENCY = 2.2e9
-SMALL_START = 7e-9
-SMALL_PERIODS = 12
-SMALL_AMPLITUDE = 0.02
+DRIVE_START = 3e-9
 DRIVE_END = 32e-9
 DRIVE_PERIODS = 8
 
@@ -135,12 +133,10 @@ def tank_deck(vdd, codes=CODES):
 
 def drive_deck(vdd, amplitude, trim):
     """Codes 0 and 1 side by side, each with its tank nodes driven across and its tail held at trim."""
-    small_end = SMALL_START + SMALL_PERIODS / DRIVE_FREQUENCY
     lines = [
         "* sialo tank driven across its nodes, spiral series branch removed",
         ".include drive_cells.spice",
-        f".param fd={DRIVE_FREQUENCY:g} t1={SMALL_START:g} t2={small_end:.12g} small={SMALL_AMPLITUDE:g}"
-        f" large={amplitude:.6g}",
+        f".param fd={DRIVE_FREQUENCY:g} start={DRIVE_START:g} swing={amplitude:.6g}",
         "",
         "* supplies",
         "Vdd vdd 0 {vdd}",
@@ -163,9 +159,7 @@ def drive_deck(vdd, amplitude, trim):
             f"Vtrim{code} trim{code} 0 {trim:.6g}",
             f"XLOADCLK{code} clk_div{code} 0 0 vload vload clk_div_b{code} sky130_fd_sc_hd__inv_1",
             f"XLOADREADY{code} ready{code} 0 0 vload vload ready_b{code} sky130_fd_sc_hd__inv_1",
-            # sine starts at t1 and steps from small to large at a zero crossing, t2 being whole periods on
-            f"Bdrive{code} outp{code} mid{code} v = (time > t1) * (time < t2 ? small : large)"
-            " * sin(2*pi*fd*(time - t1))",
+            f"Bdrive{code} outp{code} mid{code} v = (time > start) * swing * sin(2*pi*fd*(time - start))",
             f"Vsense{code} mid{code} outn{code} 0",
         ]
     vectors = " ".join(f"v(outp{code}) v(outn{code}) i(vsense{code})" for code in (0, 1))
@@ -184,6 +178,62 @@ def drive_deck(vdd, amplitude, trim):
         "",
     ]
     return "\n".join(lines)
+
+
+def operating_deck(vdd):
+    """Small-signal differential admittance of the tank at code 0 with en high and the tail at its full start-up current."""
+    lines = [
+        "* sialo tank admittance at the start-up bias, spiral series branch removed",
+        ".include operating_cells.spice",
+        "",
+        "Vdd vdd 0 {vdd}",
+        "Vload vload 0 {vdd}",
+        "Ven en 0 {vdd}",
+        "Iref 0 iref 100u",
+        "Riref iref 0 1meg",
+        "Vcode code 0 0",
+        "XDUT vdd 0 iref en code code code outp outn clk_div ready sialo",
+        "XLOADCLK clk_div 0 0 vload vload clk_div_b sky130_fd_sc_hd__inv_1",
+        "XLOADREADY ready 0 0 vload vload ready_b sky130_fd_sc_hd__inv_1",
+        "",
+        "* one ampere in at outp and out at outn",
+        "Iacp 0 outp dc 0 ac 1",
+        "Iacn outn 0 dc 0 ac 1",
+        "",
+        "* the code latches hold while run is high, so the operating point is steered to code 0",
+        ".nodeset " + " ".join(f"v(xdut.xdivider.xl{bit}.s)=0" for bit in range(3)),
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let latched = v(xdut.code0_l) + v(xdut.code1_l) + v(xdut.code2_l)",
+        'echo "latched = $&latched"',
+        f"ac lin 1 {DRIVE_FREQUENCY:g} {DRIVE_FREQUENCY:g}",
+        "let y = 1 / (v(outp) - v(outn))",
+        "let conductance = real(y)",
+        "let susceptance = imag(y)",
+        'echo "conductance = $&conductance"',
+        'echo "susceptance = $&susceptance"',
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def operating_figures(log, vdd):
+    """Differential conductance of the operating point run, refused unless the bank sat at code 0."""
+    values = {}
+    for name in ("latched", "conductance", "susceptance"):
+        found = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", log, re.M)
+        if len(found) != 1:
+            raise ValueError(f"the operating point run printed {len(found)} values of {name}")
+        values[name] = float(found[0])
+    if values["latched"] > 0.1 * vdd:
+        raise ValueError(f"the bank's code latches sum to {values['latched']:.3f} V at the operating point, not code 0")
+    if values["susceptance"] <= 0:
+        raise ValueError(f"the tank susceptance {values['susceptance']:g} S at the operating point is not capacitive")
+    return values["conductance"]
 
 
 def tank_figures(vectors, vdd, periods=PERIODS):
@@ -234,7 +284,7 @@ def admittance(time, voltage, current, frequency, start, stop):
 
 
 def drive_figures(vectors):
-    """Node capacitance at codes 0 and 1 under the large drive, and the differential conductance under the small one."""
+    """Node capacitance at codes 0 and 1 over the last whole periods of the drive."""
     time = vectors["time"]
     figures = {}
     for code in (0, 1):
@@ -244,16 +294,13 @@ def drive_figures(vectors):
         voltage = vectors[f"outp{code}"] - vectors[f"outn{code}"]
         # the sense source carries the current from the outp side of the tank to the outn side
         current = -vectors[f"i(vsense{code})"]
-        small_end = SMALL_START + SMALL_PERIODS / DRIVE_FREQUENCY
-        periods = int((time[-1] - SMALL_START) * DRIVE_FREQUENCY + 1e-6)
-        large_end = SMALL_START + periods / DRIVE_FREQUENCY
-        if large_end - DRIVE_PERIODS / DRIVE_FREQUENCY < small_end:
-            raise ValueError("the large drive is shorter than its measuring window")
-        large = admittance(time, voltage, current, DRIVE_FREQUENCY, large_end - DRIVE_PERIODS / DRIVE_FREQUENCY, large_end)
-        small = admittance(time, voltage, current, DRIVE_FREQUENCY, small_end - DRIVE_PERIODS / DRIVE_FREQUENCY, small_end)
+        end = DRIVE_START + int((time[-1] - DRIVE_START) * DRIVE_FREQUENCY + 1e-6) / DRIVE_FREQUENCY
+        start = end - DRIVE_PERIODS / DRIVE_FREQUENCY
+        if start < DRIVE_START:
+            raise ValueError("the drive is shorter than its measuring window")
+        value = admittance(time, voltage, current, DRIVE_FREQUENCY, start, end)
         # the differential capacitance is half of each node's
-        figures[f"capacitance{code}"] = 2 * large.imag / (2 * np.pi * DRIVE_FREQUENCY)
-        figures[f"conductance{code}"] = small.real
+        figures[f"capacitance{code}"] = 2 * value.imag / (2 * np.pi * DRIVE_FREQUENCY)
     if figures["capacitance0"] <= 0:
         raise ValueError(f"tank capacitance {figures['capacitance0']:g} F at code 0 is not positive")
     return figures
@@ -337,7 +384,13 @@ def main():
         spiral_text = (ROOT / "spiral" / "sialo_spiral.spice").read_text()
         includes = f".include {setting('HEADER')}\n.include {setting('NETLIST')}\n"
         (directory / "tank_cells.spice").write_text(includes + spiral_text + top)
-        (directory / "drive_cells.spice").write_text(includes + without_series_branch(spiral_text) + forced_top(top))
+        oxide = without_series_branch(spiral_text)
+        (directory / "drive_cells.spice").write_text(includes + oxide + forced_top(top))
+        (directory / "operating_cells.spice").write_text(includes + oxide + top)
+
+        # core at its start-up operating point
+        simulate(operating_deck(vdd), directory, "operating")
+        conductance = operating_figures((directory / "operating.log").read_text(errors="replace"), vdd)
 
         # transistor tank
         simulate(tank_deck(vdd), directory, "tank")
@@ -352,7 +405,7 @@ def main():
             "series_resistance": resistance,
             "capacitance": drive["capacitance0"],
             "unit_capacitance": drive["capacitance1"] - drive["capacitance0"],
-            "negative_conductance": -drive["conductance0"],
+            "negative_conductance": -conductance,
             "bias_delay": (tank[0]["kick_time"] - EN_TIME) * 1e9,
             "kick_amplitude": tank[0]["kick"],
             "held_amplitude": float(np.mean([tank[code]["held"] for code in CODES])),

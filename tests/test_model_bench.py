@@ -137,18 +137,17 @@ def test_admittance_window_outside_run():
         model.admittance(time, np.sin(time), np.sin(time), model.DRIVE_FREQUENCY, 5e-9, 15e-9)
 
 
-def drive_run(capacitance0=2.1e-12, capacitance1=2.32e-12, conductance=-3.3e-3):
+def drive_run(capacitance0=2.1e-12, capacitance1=2.32e-12, conductance=-1.1e-3):
     time = np.arange(0, model.DRIVE_END, 10e-12)
     omega = 2 * np.pi * model.DRIVE_FREQUENCY
-    small_end = model.SMALL_START + model.SMALL_PERIODS / model.DRIVE_FREQUENCY
-    amplitude = np.where(time < small_end, model.SMALL_AMPLITUDE, 1.0) * (time > model.SMALL_START)
-    phase = omega * (time - model.SMALL_START)
-    voltage = amplitude * np.sin(phase)
+    on = time > model.DRIVE_START
+    phase = omega * (time - model.DRIVE_START)
+    voltage = on * np.sin(phase)
     vectors = {"time": time}
     for code, capacitance in ((0, capacitance0), (1, capacitance1)):
         # the differential capacitance is half of each node's; the sense source carries the current
         # from outp to outn, which is the tank current with its sign reversed
-        into_outp = conductance * voltage + capacitance / 2 * amplitude * omega * np.cos(phase)
+        into_outp = conductance * voltage + capacitance / 2 * on * omega * np.cos(phase)
         vectors[f"outp{code}"] = 1.1 + voltage / 2
         vectors[f"outn{code}"] = 1.1 - voltage / 2
         vectors[f"i(vsense{code})"] = -into_outp
@@ -159,7 +158,6 @@ def test_drive_figures_known_answer():
     figures = model.drive_figures(drive_run())
     assert figures["capacitance0"] == pytest.approx(2.1e-12, rel=1e-3)
     assert figures["capacitance1"] - figures["capacitance0"] == pytest.approx(0.22e-12, rel=1e-2)
-    assert figures["conductance0"] == pytest.approx(-3.3e-3, rel=1e-2)
 
 
 def test_drive_figures_reversed_current():
@@ -174,6 +172,42 @@ def test_drive_figures_missing_vector():
     del vectors["i(vsense1)"]
     with pytest.raises(ValueError, match="vsense1"):
         model.drive_figures(vectors)
+
+
+def test_drive_figures_short_run():
+    vectors = {name: values[:600] for name, values in drive_run().items()}
+    with pytest.raises(ValueError, match="shorter"):
+        model.drive_figures(vectors)
+
+
+OPERATING_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+latched = 9.29761E-09
+conductance = -0.00964449
+susceptance = 0.01499
+"""
+
+
+def test_operating_figures_known_log():
+    assert model.operating_figures(OPERATING_LOG, VDD) == pytest.approx(-0.00964449)
+
+
+def test_operating_figures_wrong_code():
+    log = OPERATING_LOG.replace("latched = 9.29761E-09", "latched = 1.8")
+    with pytest.raises(ValueError, match="not code 0"):
+        model.operating_figures(log, VDD)
+
+
+def test_operating_figures_missing_value():
+    log = OPERATING_LOG.replace("conductance = -0.00964449", "conductance = ")
+    with pytest.raises(ValueError, match="conductance"):
+        model.operating_figures(log, VDD)
+
+
+def test_operating_deck_steers_the_latches():
+    deck = model.operating_deck(VDD)
+    assert deck.startswith("* ")
+    assert ".nodeset v(xdut.xdivider.xl0.s)=0 v(xdut.xdivider.xl1.s)=0 v(xdut.xdivider.xl2.s)=0" in deck
+    assert "set num_threads=1" in deck
 
 
 @pytest.mark.parametrize("model_frequencies, worst", [
