@@ -396,8 +396,11 @@ def main():
         simulate(tank_deck(vdd), directory, "tank")
         tank = {code: tank_figures(read_run(directory / f"tank_code{code}.txt"), vdd) for code in CODES}
 
-        # capacitance and conductance at the running bias and swing of code 0
-        simulate(drive_deck(vdd, tank[0]["held"], tank[0]["trim"]), directory, "drive")
+        # capacitance at the corner's running bias and swing, the means over the three codes,
+        # since the amplitude loop sets the tail a little higher at each higher code
+        held = float(np.mean([tank[code]["held"] for code in CODES]))
+        trim = float(np.mean([tank[code]["trim"] for code in CODES]))
+        simulate(drive_deck(vdd, held, trim), directory, "drive")
         drive = drive_figures(read_run(directory / "drive.txt"))
 
         parameters = {
@@ -408,7 +411,7 @@ def main():
             "negative_conductance": -conductance,
             "bias_delay": (tank[0]["kick_time"] - EN_TIME) * 1e9,
             "kick_amplitude": tank[0]["kick"],
-            "held_amplitude": float(np.mean([tank[code]["held"] for code in CODES])),
+            "held_amplitude": held,
             "threshold": THRESHOLD,
         }
         source = (f"signoff sim signoff/sialo.toml model --corner {corner} at qscale {qscale:g}, "
@@ -429,7 +432,7 @@ def main():
     print(f"capacitance_pf = {parameters['capacitance'] * 1e12:.5f}")
     print(f"unit_capacitance_pf = {parameters['unit_capacitance'] * 1e12:.5f}")
     print(f"negative_conductance_ms = {parameters['negative_conductance'] * 1e3:.4f}")
-    print(f"held_trim_v = {tank[0]['trim']:.4f}")
+    print(f"held_trim_v = {trim:.4f}")
     print(f"bias_delay_ns = {parameters['bias_delay']:.3f}")
     print(f"kick_amplitude_v = {parameters['kick_amplitude']:.4f}")
     print(f"held_amplitude_v = {parameters['held_amplitude']:.4f}")
