@@ -159,7 +159,7 @@ def drive_deck(vdd, amplitude, trim):
             f"Vtrim{code} trim{code} 0 {trim:.6g}",
             f"XLOADCLK{code} clk_div{code} 0 0 vload vload clk_div_b{code} sky130_fd_sc_hd__inv_1",
             f"XLOADREADY{code} ready{code} 0 0 vload vload ready_b{code} sky130_fd_sc_hd__inv_1",
-            f"Bdrive{code} outp{code} mid{code} v = (time > start) * swing * sin(2*pi*fd*(time - start))",
+            f"Vdrive{code} outp{code} mid{code} sin(0 {{swing}} {{fd}} {{start}})",
             f"Vsense{code} mid{code} outn{code} 0",
         ]
     vectors = " ".join(f"v(outp{code}) v(outn{code}) i(vsense{code})" for code in (0, 1))
