@@ -326,3 +326,54 @@ core (``signoff sim signoff/sialo.toml wake --corner ss_hot --at code=7 --at qsc
 --samples 8``): ``ready`` came 48.5 to 61.5 ns after ``en`` (sigma 4.0 ns) with no divided
 edge missed, the settled swing was 0.69 to 0.78 V and the running current 3.76 to
 4.15 mA. The same run at tt gave ``ready`` at 30.7 to 34.9 ns.
+
+Model capacitance at the DC operating point
+-------------------------------------------
+
+The model bench first took the tank capacitance from an AC analysis of the macro with the
+spiral's series branch removed, at the DC operating point with ``en`` high (a scratch deck
+of the model bench at tt, qscale 1). Two things went wrong. The divider's code latches
+hold while ``run`` is high, so the DC solution left them in any state: all three read 1 at
+code 0 until a nodeset steered them, and a nodeset for a mixed code did not hold. And the
+small-signal capacitance at code 0, 2.167 pF a node, put the model at 2.271 GHz against
+2.2927 GHz from the tune bench, 0.95% low, because the full-current start-up bias and the
+small swing give more capacitance than the running tank. The bench now drives the tank
+nodes in a transient with a sine across them at the held swing, lets ``en`` latch the code
+as in a wake, and takes the capacitance from the fundamental current over the last eight
+periods. The operating point is kept for the negative conductance at code 0 alone, where
+the nodeset steers the latches to 0 and the bench refuses a run in which they read
+otherwise.
+
+Model drive with the amplitude loop free
+----------------------------------------
+
+Driven at a fixed swing, the amplitude loop no longer sees its own effect, and it wound the
+tail down: the capacitance at code 0 fell from 2.200 to 2.116 pF between 16 and 40 ns
+while ``trim`` fell from 0.746 to 0.718 V, with no sign of settling (a scratch deck at tt,
+qscale 1). The drive now holds the tail mirror's gate at the corner's running bias through
+a source in series with the core's ``trim`` pin, in a copy of the top level that the bench
+writes. Held at code 0's own ``trim`` and driven at code 0's swing, the model ran 0.73% high
+at ss_hot, code 7, qscale 0.7, where the loop holds ``trim`` at 0.707 V at code 0 and
+0.780 V at code 7. The bench now holds the mean ``trim`` of the transistor runs at codes 0,
+4 and 7 over their last 20 periods and drives at the mean of their swings, the corner's
+held amplitude, which gave 0.50% there and moved tt, qscale 0.7 from 0.45 to 0.62%.
+
+Negative conductance at the running bias
+-----------------------------------------
+
+The model's negative conductance first came from a 20 mV phase of the same drive, at 7 to
+12.5 ns with the tail held at the running bias. At ss_hot, qscale 0.7 it gave 3.26 mS,
+under the 3.36 mS tank loss at code 4, and the model stopped as it must for a tank that
+cannot start. A wake starts with the tail at full current, and the model's growth rate
+belongs to that start, so the conductance now comes from the DC operating point above,
+with the tail free (9.64 mS at tt). It sets only the model's start-up, and the model's
+growth is faster than the transistors', whose coupled NMOS gates are held by the fast start
+while the tank first grows.
+
+Time step of the model bench
+----------------------------
+
+The model bench runs its tank and its drive at 10 ps, as the wake and count benches do. A
+5 ps copy of the tank run at tt, qscale 1 (135 s) raised the transistor frequency by
+0.131% at code 0, 0.093% at code 4 and 0.076% at code 7. Against the 5 ps frequencies the
+model's error at tt, qscale 1 would be 0.20%, 0.05% and 0.18% at codes 0, 4 and 7.

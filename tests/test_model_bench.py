@@ -305,3 +305,24 @@ def test_main_without_settings(monkeypatch, capsys):
             monkeypatch.delenv(name)
     assert model.main() == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_drive_deck_holds_the_bias():
+    deck = model.drive_deck(VDD, 0.95, 0.7)
+    assert deck.startswith("* ")
+    assert ".param fd=2.2e+09 start=3e-09 swing=0.95" in deck
+    for code in (0, 1):
+        assert f"Vtrim{code} trim{code} 0 0.7" in deck
+        assert f"Vdrive{code} outp{code} mid{code} sin(0 {{swing}} {{fd}} {{start}})" in deck
+    assert "XDUT1 vdd 0 iref1 en code0_1 code1_1 code2_1" in deck
+    assert "Vcode0_1 code0_1 0 1.8" in deck and "Vcode1_1 code1_1 0 0" in deck
+
+
+def test_tank_deck_wakes_each_code():
+    deck = model.tank_deck(VDD)
+    assert deck.count("tran 10p 40n 0 10p") == 3
+    # code 4 is bit 2 alone, code 7 every bit
+    after_code0 = deck.index("wrdata tank_code0.txt")
+    assert "alter vcode2 dc=1.8" in deck[after_code0:deck.index("wrdata tank_code4.txt")]
+    assert "alter vcode0 dc=0" in deck[after_code0:deck.index("wrdata tank_code4.txt")]
+    assert "alter vcode0 dc=1.8" in deck[deck.index("wrdata tank_code4.txt"):]
