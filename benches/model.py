@@ -372,6 +372,7 @@ def setting(name):
 
 
 def main():
+    commit = revision()
     try:
         directory = Path(setting("DIR"))
         corner = setting("CORNER")
@@ -415,7 +416,7 @@ def main():
             "threshold": THRESHOLD,
         }
         source = (f"signoff sim signoff/sialo.toml model --corner {corner} at qscale {qscale:g}, "
-                  f"commit {revision()}, run {directory}")
+                  f"commit {commit}, run {directory}")
         corner_file = directory / f"{corner}.svh"
         corner_file.write_text(corner_text(parameters, source))
         model = model_frequencies(corner_file, directory)

@@ -138,6 +138,63 @@ The test logic (`rtl/sialo_test.sv`) has these ports:
 | done | output | count valid |
 | sdo, sdo_valid | output | serial count, MSB first, one bit per `clk_ref` period while `sdo_valid` is high |
 
+## Model
+
+`model/sialo_model.sv` is a real-number model of the macro for chip simulation. It runs in
+Icarus (`iverilog -g2012`) and in Verilator with `--timing`, has the macro's ports with
+`iref` as a real input and `outp`, `outn` as real outputs, and holds the tank frequency of
+the latched code in `frequency` (Hz), which a testbench can read hierarchically. When `en`
+rises the model latches the code and sets
+
+    f = (1 / 2 pi) sqrt(2 / (L (C0 + code dC)) - (R / L)^2)
+
+with the designed binary weights, code being 4 `code2` + 2 `code1` + `code0`. After the bias
+delay, and once `iref` is at least 50 uA, the differential envelope starts at the kick
+amplitude and grows at (G_neg - 1/R_p) / (2 C_diff), with C_diff = (C0 + code dC) / 2 and
+R_p = L / (R C_diff), up to the held amplitude. `clk_div` runs at f/8, rising on tank zero
+crossings, from the first divided edge after the envelope passes the threshold, and
+`ready` rises four divided periods later. `en` low drops `ready` at once, lets `clk_div`
+finish its high phase and holds it low, and the envelope rings down with the time constant
+2 R_p C_diff. The tank nodes sit at 1.8 V in sleep and swing about a 1.1 V common mode while
+running, since `vdd` and `vss` are logic inputs. A zero or negative inductance, capacitance, kick
+or held amplitude, a negative unit capacitance, resistance or bias delay, a code bit that
+is unknown when `en` rises, and a tank that cannot oscillate at the latched code
+(2/(L C) <= (R/L)^2, or G_neg <= 1/R_p) stop the simulation with `$fatal` and a message.
+
+| Parameter | Unit | Taken by the model bench from |
+|---|---|---|
+| inductance | H | `spiral/spiral.py`, the spiral terminal to terminal |
+| series_resistance | ohm | `spiral/spiral.py` at the corner's `met5_rs`, the run temperature (the kit's met5 tc1 and tc2) and `qscale` |
+| capacitance | F | the tank nodes at code 0, every load included, driven by a sine across them with the spiral's series branch removed (below) |
+| unit_capacitance | F | the same drive at code 1, less code 0 |
+| negative_conductance | S | minus the differential conductance at 2.2 GHz at the DC operating point, code 0, `en` high, the tail at its full start-up current and the spiral's series branch removed |
+| bias_delay | ns | `en` to the kick, from the transistor tank at code 0 |
+| kick_amplitude | V | differential peak of the first whole tank period after the kick, same run |
+| held_amplitude | V | mean differential peak over the last 20 periods, averaged over codes 0, 4 and 7 |
+| threshold | V | the detector's designed 0.41 V, not measured, since it sets only the model's `ready` time |
+
+The model bench (`benches/model.py`, bench `model`) runs three simulations at the corner on
+the extracted core and the schematic blocks. The transistor tank is the whole macro as in
+the tune bench, woken at codes 0, 4 and 7 for 40 ns each at a 10 ps step, and its
+frequency is taken over the last 20 periods. The drive runs codes 0 and 1 side by side for
+32 ns: a sine of the held amplitude at 2.2 GHz is driven across the tank nodes from 3 ns,
+the tail mirror's gate (`trim`) is held at its mean over the three transistor runs, and
+the capacitance of each node is twice the imaginary part of the fundamental current over
+the voltage, taken over the last eight periods, divided by omega. The operating point run gives the negative
+conductance. The bench then writes the corner file, runs the model in Icarus at the three
+codes and prints `error_pct`, the worst |f_model - f_transistor| / f_transistor in percent,
+with the parameters and the frequency pairs. Nothing that the model takes comes from the
+transistor frequencies.
+
+Each `model/corners/CORNER.svh` is a parameter-assignment list written by the model bench at
+qscale 1, whose first line names the run and commit. `make model-corner RUN=DIR` copies the
+file of the run folder DIR (for example `/tmp/runs/tt/spec/model/tt_qscale_1.0`) into
+`model/corners`. A testbench includes a corner file inside the parameter list:
+
+    sialo_model #(
+    `include "model/corners/tt.svh"
+    ) dut (...);
+
 ## Files
 
 | Path | Contents |
@@ -145,11 +202,12 @@ The test logic (`rtl/sialo_test.sv`) has these ports:
 | `cells/` | one SPICE subcircuit a block, and the top level `sialo.spice` with the inter-block wire loads |
 | `spiral/spiral.py` | the spiral's inductance, series resistance and oxide capacitance; writes `spiral/sialo_spiral.spice` |
 | `rtl/` | the test logic and its one-vector wrapper for d_cosim |
+| `model/` | the real-number model and its corner files |
 | `layout/` | `sialo_core.tcl`, the Magic script that draws the core, and `plot.py`, which pictures it |
 | `benches/` | ngspice decks and the scripts that measure their waveforms |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `signoff/once/` | configurations of the runs made once outside CI: the crossings of the ranges and the core's operating point |
-| `tests/` | pytest tests, the Icarus test of the test logic, and the cosimulation smoke deck |
+| `tests/` | pytest tests, the Icarus tests of the test logic and the model, the cosimulation smoke deck and the planted faults |
 | `doc/` | design review, design notes and the layout picture |
 
 ## Use
@@ -164,5 +222,6 @@ On a fresh machine, two commands do all the set-up and work:
     make wake      # builds the spiral model and the drawn core, and runs a wake at the typical corner
     .ci/run        # installs the packages, then make check: tests and signoff run
 
-`make check` runs pytest, the Icarus test of the test logic, the cosimulation smoke deck,
+`make check` runs pytest, the Icarus tests of the test logic and of the model, a Verilator read
+of the model with every corner file, the cosimulation smoke deck,
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
