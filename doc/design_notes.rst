@@ -374,6 +374,8 @@ Time step of the model bench
 ----------------------------
 
 The model bench runs its tank and its drive at 10 ps, as the wake and count benches do. A
-5 ps copy of the tank run at tt, qscale 1 (135 s) raised the transistor frequency by
-0.131% at code 0, 0.093% at code 4 and 0.076% at code 7. Against the 5 ps frequencies the
-model's error at tt, qscale 1 would be 0.20%, 0.05% and 0.18% at codes 0, 4 and 7.
+5 ps copy of the tank run at tt, qscale 1 took 135 s of CPU time and raised the transistor
+frequency by 0.131% at code 0, 0.093% at code 4 and 0.076% at code 7. Against those 5 ps
+frequencies the model's error at tt, qscale 1 is 0.43%, 0.09% and 0.08% at codes 0, 4 and
+7, where the 10 ps run gives 0.56%, 0.18% and 0.01% (``signoff sim signoff/sialo.toml
+model --corner tt``, commit 4dd8098).
