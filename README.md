@@ -69,6 +69,7 @@ in the last columns; rows that aren't met are listed in `signoff/pending`.
 | Amplitude loop: settling after a wake (wake) | 53.5 ns | 54.0 ns | 46.9 ns | 40.1 ns | 60 ns at most | extracted | met |
 | Amplitude loop: overshoot after a 20% step of `iref` (wake) | 5.8% | 6.5% | 4.2% | 4.4% | 20% at most | extracted | met |
 | Amplitude loop: settling after the step (wake) | 8.2 ns | 9.3 ns | 0.6 ns | 0.5 ns | 40 ns at most | extracted | met |
+| Model frequency against the transistors, codes 0, 4 and 7 (model) | 0.625% | 0.460% | 0.499% | 0.660% | 1% at most | model | met |
 
 The device-voltage row takes ff_hot at 0 and 100 C and codes 0 and 7; the figures at tt
 (2.09 V) and ss_cold (1.98 V) come from the same bench there and are not judged. The
@@ -104,6 +105,12 @@ beside it:
 | stop | 1, nine wakes and stops in one transient | 443 s | 450 s |
 | threshold | 1 | 92 s | 92 s |
 | divider | 1 | 37 s | 37 s |
+| model | 2, with `-j 1` | 273 s | 272 s |
+
+A model run took 132 to 153 s of CPU time at the four corners, of which the drive takes
+about 70 s and the three tank runs about 80 s. CI runs the row at four corners and two
+values of `qscale`, and the planted fault reruns it, so the model bench adds about 37 CPU
+minutes to CI. This has not been measured in a CI run.
 
 The clean-clone run of `.ci/run` at commit 2e8c8cb, with an empty `HOME`, took 1536 s of
 wall time and 186 CPU minutes on 8 cores (`/usr/bin/time -v`), and ended SIGNOFF OPEN for
@@ -155,9 +162,9 @@ R_p = L / (R C_diff), up to the held amplitude. `clk_div` runs at f/8, rising on
 crossings, from the first divided edge after the envelope passes the threshold, and
 `ready` rises four divided periods later. `en` low drops `ready` at once, lets `clk_div`
 finish its high phase and holds it low, and the envelope rings down with the time constant
-2 R_p C_diff. The tank nodes sit at 1.8 V in sleep and swing about a 1.1 V common mode while
-running, since `vdd` and `vss` are logic inputs. A zero or negative inductance, capacitance, kick
-or held amplitude, a negative unit capacitance, resistance or bias delay, a code bit that
+2 R_p C_diff. The tank nodes sit at 1.8 V in sleep and swing about a 1.1 V common mode
+while running, since `vdd` and `vss` are logic inputs. A zero or negative inductance,
+capacitance, kick or held amplitude, a negative unit capacitance, resistance or bias delay, a code bit that
 is unknown when `en` rises, and a tank that cannot oscillate at the latched code
 (2/(L C) <= (R/L)^2, or G_neg <= 1/R_p) stop the simulation with `$fatal` and a message.
 
@@ -180,11 +187,41 @@ frequency is taken over the last 20 periods. The drive runs codes 0 and 1 side b
 32 ns: a sine of the held amplitude at 2.2 GHz is driven across the tank nodes from 3 ns,
 the tail mirror's gate (`trim`) is held at its mean over the three transistor runs, and
 the capacitance of each node is twice the imaginary part of the fundamental current over
-the voltage, taken over the last eight periods, divided by omega. The operating point run gives the negative
-conductance. The bench then writes the corner file, runs the model in Icarus at the three
+the voltage, taken over the last eight periods, divided by omega. The operating point run
+gives the negative conductance. The bench then writes the corner file, runs the model in Icarus at the three
 codes and prints `error_pct`, the worst |f_model - f_transistor| / f_transistor in percent,
 with the parameters and the frequency pairs. Nothing that the model takes comes from the
 transistor frequencies.
+
+The model row's figures come from `signoff sim signoff/sialo.toml model --corner CORNER
+--at qscale=1,0.7` at commits 27fbe96 (ss_cold, ss_hot) and 5045b16 (tt, ff_hot). The
+planted fault that builds bank bit 2 from three units, applied to a copy at 27fbe96 and
+built with `make layout`, gives 3.50% at tt, qscale 1, at code 4.
+
+| Corner | qscale 1 | qscale 0.7 | Worst code |
+|---|---|---|---|
+| tt | 0.558% | 0.625% | 0 |
+| ss_cold | 0.460% | 0.348% | 4 |
+| ss_hot | 0.221% | 0.499% | 0 and 7 |
+| ff_hot | 0.660% | 0.655% | 0 |
+
+The model's frequency lies above the transistors' at code 0 at every corner. Part of that
+is the 10 ps step, which lowers the transistors' frequency by about 0.13% at code 0
+("Time step of the model bench" in the design notes).
+
+The corner files at qscale 1 hold these values:
+
+| Parameter | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| L (nH) | 4.512 | 4.512 | 4.512 | 4.512 |
+| R (ohm) | 4.305 | 4.527 | 6.284 | 4.320 |
+| C0 (pF) | 2.1058 | 2.3715 | 2.3857 | 1.9464 |
+| dC (pF) | 0.2186 | 0.2486 | 0.2479 | 0.1907 |
+| G_neg (mS) | 9.64 | 9.46 | 8.68 | 8.31 |
+| bias delay (ns) | 4.09 | 5.77 | 5.72 | 3.12 |
+| kick (V) | 0.0510 | 0.0983 | 0.0087 | 0.2112 |
+| held amplitude (V) | 0.933 | 0.984 | 0.977 | 1.136 |
+| threshold (V) | 0.41 | 0.41 | 0.41 | 0.41 |
 
 Each `model/corners/CORNER.svh` is a parameter-assignment list written by the model bench at
 qscale 1, whose first line names the run and commit. `make model-corner RUN=DIR` copies the
