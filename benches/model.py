@@ -34,7 +34,7 @@ STEP = "10p"
 TANK_END = "40n"
 EN_TIME = 1e-9
 
-# the detector's designed threshold; the model takes it for its ready time alone
+# the detector's designed threshold, which sets only the model's ready time
 THRESHOLD = 0.41
 
 # drive of the tank nodes with the spiral's series branch removed

@@ -1,4 +1,6 @@
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -326,3 +328,25 @@ def test_tank_deck_wakes_each_code():
     assert "alter vcode2 dc=1.8" in deck[after_code0:deck.index("wrdata tank_code4.txt")]
     assert "alter vcode0 dc=0" in deck[after_code0:deck.index("wrdata tank_code4.txt")]
     assert "alter vcode0 dc=1.8" in deck[deck.index("wrdata tank_code4.txt"):]
+
+
+def test_spiral_branch_matches_ngspice(tmp_path):
+    # the written spiral at 100 C, qscale 0.7, as ngspice sees it at dc
+    deck = tmp_path / "spiral.sp"
+    deck.write_text(f"""* spiral series resistance at 100 C
+.include {ROOT / 'spiral' / 'sialo_spiral.spice'}
+.param met5_rs=0.032 met5_ca=7.76 met5_cf=44.91 qscale=0.7
+.temp 100
+Vtest a 0 1
+X1 a 0 0 sialo_spiral
+.control
+op
+let resistance = -1 / i(vtest)
+echo "resistance = $&resistance"
+.endc
+.end
+""")
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60)
+    found = re.findall(r"^resistance = (\S+)", run.stdout, re.M)
+    assert run.returncode == 0 and len(found) == 1, run.stdout + run.stderr
+    assert float(found[0]) == pytest.approx(model.spiral_branch(0.032, 100.0, 0.7)[1], rel=1e-4)
