@@ -69,6 +69,7 @@ in the last columns; rows that aren't met are listed in `signoff/pending`.
 | Amplitude loop: settling after a wake (wake) | 53.5 ns | 54.0 ns | 46.9 ns | 40.1 ns | 60 ns at most | extracted | met |
 | Amplitude loop: overshoot after a 20% step of `iref` (wake) | 5.8% | 6.5% | 4.2% | 4.4% | 20% at most | extracted | met |
 | Amplitude loop: settling after the step (wake) | 8.2 ns | 9.3 ns | 0.6 ns | 0.5 ns | 40 ns at most | extracted | met |
+| Model frequency against the transistors, codes 0, 4 and 7 (model) | 0.625% | 0.460% | 0.499% | 0.660% | 1% at most | model | met |
 | Phase noise at 1 MHz offset, Leeson estimate (noise, stretch) | -121.3 dBc/Hz | | | | -110 dBc/Hz at most, tt | extracted | met |
 
 The device-voltage rows take ff_hot at 100 C (`device_voltage`) and 0 C (`device_voltage_cold`), each at codes 0 and 7; the figures at tt
@@ -132,6 +133,12 @@ beside it:
 | flow | 1, both corners | 161 s | 112 s |
 | logic | 1 | 11 s | 11 s |
 | noise | 2 | 109 s | 109 s |
+| model | 2, with `-j 1` | 273 s | 272 s |
+
+A model run took 132 to 153 s of CPU time at the four corners, of which the drive takes
+about 70 s and the three tank runs about 80 s. CI runs the row at four corners and two
+values of `qscale`, and the planted fault reruns it, so the model bench adds about 37 CPU
+minutes to CI. This has not been measured in a CI run.
 
 The clean-clone run of `.ci/run` at commit 2e8c8cb, with an empty `HOME`, took 1536 s of
 wall time and 186 CPU minutes on 8 cores (`/usr/bin/time -v`), and ended SIGNOFF OPEN for
@@ -203,6 +210,93 @@ The test logic (`rtl/sialo_test.sv`) has these ports:
 | done | output | count valid |
 | sdo, sdo_valid | output | serial count, MSB first, one bit per `clk_ref` period while `sdo_valid` is high |
 
+## Model
+
+`model/sialo_model.sv` is a real-number model of the macro for chip simulation. It runs in
+Icarus (`iverilog -g2012`) and in Verilator with `--timing`, has the macro's ports with
+`iref` as a real input and `outp`, `outn` as real outputs, and holds the tank frequency of
+the latched code in `frequency` (Hz), which a testbench can read hierarchically. When `en`
+rises the model latches the code and sets
+
+    f = (1 / 2 pi) sqrt(2 / (L (C0 + code dC)) - (R / L)^2)
+
+with the designed binary weights, code being 4 `code2` + 2 `code1` + `code0`. After the bias
+delay, and once `iref` is at least 50 uA, the differential envelope starts at the kick
+amplitude and grows at (G_neg - 1/R_p) / (2 C_diff), with C_diff = (C0 + code dC) / 2 and
+R_p = L / (R C_diff), up to the held amplitude. `clk_div` runs at f/8, rising on tank zero
+crossings, from the first divided edge after the envelope passes the threshold, and
+`ready` rises four divided periods later. `en` low drops `ready` at once, lets `clk_div`
+finish its high phase and holds it low, and the envelope rings down with the time constant
+2 R_p C_diff. The tank nodes sit at 1.8 V in sleep and swing about a 1.1 V common mode
+while running, since `vdd` and `vss` are logic inputs. A zero or negative inductance,
+capacitance, kick or held amplitude, a negative unit capacitance, resistance or bias delay, a code bit that
+is unknown when `en` rises, and a tank that cannot oscillate at the latched code
+(2/(L C) <= (R/L)^2, or G_neg <= 1/R_p) stop the simulation with `$fatal` and a message.
+
+| Parameter | Unit | Taken by the model bench from |
+|---|---|---|
+| inductance | H | `spiral/spiral.py`, the spiral terminal to terminal |
+| series_resistance | ohm | `spiral/spiral.py` at the corner's `met5_rs`, the run temperature (the kit's met5 tc1 and tc2) and `qscale` |
+| capacitance | F | the tank nodes at code 0, every load included, driven by a sine across them with the spiral's series branch removed (below) |
+| unit_capacitance | F | the same drive at code 1, less code 0 |
+| negative_conductance | S | minus the differential conductance at 2.2 GHz at the DC operating point, code 0, `en` high, the tail at its full start-up current and the spiral's series branch removed |
+| bias_delay | ns | `en` to the kick, from the transistor tank at code 0 |
+| kick_amplitude | V | differential peak of the first whole tank period after the kick, same run |
+| held_amplitude | V | mean differential peak over the last 20 periods, averaged over codes 0, 4 and 7 |
+| threshold | V | the detector's designed 0.41 V, not measured, since it sets only the model's `ready` time |
+
+The model bench (`benches/model.py`, bench `model`) runs three simulations at the corner on
+the extracted core and the schematic blocks. The transistor tank is the whole macro as in
+the tune bench, woken at codes 0, 4 and 7 for 40 ns each at a 10 ps step, and its
+frequency is taken over the last 20 periods. The drive runs codes 0 and 1 side by side for
+32 ns: a sine of the held amplitude at 2.2 GHz is driven across the tank nodes from 3 ns,
+the tail mirror's gate (`trim`) is held at its mean over the three transistor runs, and
+the capacitance of each node is twice the imaginary part of the fundamental current over
+the voltage, taken over the last eight periods, divided by omega. The operating point run
+gives the negative conductance. The bench then writes the corner file, runs the model in Icarus at the three
+codes and prints `error_pct`, the worst |f_model - f_transistor| / f_transistor in percent,
+with the parameters and the frequency pairs. Nothing that the model takes comes from the
+transistor frequencies.
+
+The model row's figures come from `signoff sim signoff/sialo.toml model --corner CORNER
+--at qscale=1,0.7` at commits 27fbe96 (ss_cold, ss_hot) and 5045b16 (tt, ff_hot). The
+planted fault that builds bank bit 2 from three units, applied to a copy at 27fbe96 and
+built with `make layout`, gives 3.50% at tt, qscale 1, at code 4.
+
+| Corner | qscale 1 | qscale 0.7 | Worst code |
+|---|---|---|---|
+| tt | 0.558% | 0.625% | 0 |
+| ss_cold | 0.460% | 0.348% | 4 |
+| ss_hot | 0.221% | 0.499% | 0 and 7 |
+| ff_hot | 0.660% | 0.655% | 0 |
+
+The model's frequency lies above the transistors' at code 0 at every corner. Part of that
+is the 10 ps step, which lowers the transistors' frequency by about 0.13% at code 0
+("Time step of the model bench" in the design notes).
+
+The corner files at qscale 1 hold these values:
+
+| Parameter | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| L (nH) | 4.512 | 4.512 | 4.512 | 4.512 |
+| R (ohm) | 4.305 | 4.527 | 6.284 | 4.320 |
+| C0 (pF) | 2.1058 | 2.3715 | 2.3857 | 1.9464 |
+| dC (pF) | 0.2186 | 0.2486 | 0.2479 | 0.1907 |
+| G_neg (mS) | 9.64 | 9.46 | 8.68 | 8.31 |
+| bias delay (ns) | 4.09 | 5.77 | 5.72 | 3.12 |
+| kick (V) | 0.0510 | 0.0983 | 0.0087 | 0.2112 |
+| held amplitude (V) | 0.933 | 0.984 | 0.977 | 1.136 |
+| threshold (V) | 0.41 | 0.41 | 0.41 | 0.41 |
+
+Each `model/corners/CORNER.svh` is a parameter-assignment list written by the model bench at
+qscale 1, whose first line names the run and commit. `make model-corner RUN=DIR` copies the
+file of the run folder DIR (for example `/tmp/runs/tt/spec/model/tt_qscale_1.0`) into
+`model/corners`. A testbench includes a corner file inside the parameter list:
+
+    sialo_model #(
+    `include "model/corners/tt.svh"
+    ) dut (...);
+
 ## Files
 
 | Path | Contents |
@@ -210,12 +304,13 @@ The test logic (`rtl/sialo_test.sv`) has these ports:
 | `cells/` | one SPICE subcircuit a block, and the top level `sialo.spice` with the inter-block wire loads |
 | `spiral/spiral.py` | the spiral's inductance, series resistance and oxide capacitance; writes `spiral/sialo_spiral.spice` |
 | `rtl/` | the test logic and its one-vector wrapper for d_cosim |
+| `model/` | the real-number model and its corner files |
 | `layout/` | `sialo_core.tcl`, the Magic script that draws the core, and `plot.py`, which pictures it |
 | `flow/` | the OpenROAD flow's configuration and constraints for the test logic, and `flow.py`, which runs the flow, times each corner and reads the reports |
 | `benches/` | ngspice decks and the scripts that measure their waveforms, and the Icarus bench of the test logic |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `signoff/once/` | configurations of the runs made once outside CI: the crossings of the ranges and the core's operating point |
-| `tests/` | pytest tests, the Icarus test of the test logic, and the cosimulation smoke deck |
+| `tests/` | pytest tests, the Icarus tests of the test logic and the model, the cosimulation smoke deck and the planted faults |
 | `doc/` | design review, design notes, the layout picture, and the datasheet plots with `plots.py`, which draws them, and its data file `plots.csv` |
 
 ## Use
@@ -232,5 +327,6 @@ On a fresh machine, two commands do all the set-up and work:
     make wake      # builds the spiral model and the drawn core, and runs a wake at the typical corner
     .ci/run        # installs the packages, then make check: tests and signoff run
 
-`make check` runs pytest, the Icarus test of the test logic, the cosimulation smoke deck,
+`make check` runs pytest, the Icarus tests of the test logic and of the model, a Verilator read
+of the model with every corner file, the cosimulation smoke deck,
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
