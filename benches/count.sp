@@ -52,6 +52,7 @@ abridge_out [d_count11 d_count10 d_count9 d_count8 d_count7 d_count6 d_count5 d_
 .model sialo_test_logic d_cosim(simulation="$ROOT/build/cosim/sialo_test_cosim.so" delay=10p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
 
+.option klu
 .control
 set num_threads=1
 set wr_vecnames

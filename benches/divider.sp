@@ -56,6 +56,7 @@ CWCLKDIV clk_div 0 10f
 .save v(vdd) v(outp) v(outn) v(clk_div) i(Vdd)
 .tran 5p 60n 0 5p
 
+.option klu
 .control
 set num_threads=1
 set wr_vecnames

@@ -29,6 +29,7 @@ XLOADREADY ready 0 0 vload vload ready_b sky130_fd_sc_hd__inv_1
 .save i(Vdd) v(clk_div) v(ready)
 .tran 100p 400n
 
+.option klu
 .control
 set num_threads=1
 run

@@ -69,6 +69,7 @@ XLOADREADY ready 0 0 vload vload ready_b sky130_fd_sc_hd__inv_1
 .save v(vdd) v(en) v(clk_div) v(ready) v(code0) v(xdut.run) v(xdut.run_late)
 .tran 10p {t_end} 0 10p
 
+.option klu
 .control
 set num_threads=1
 set filetype=binary

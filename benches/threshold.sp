@@ -54,6 +54,7 @@ XLOADREADY ready 0 0 vload vload ready_b sky130_fd_sc_hd__inv_1
 .save v(vdd) v(outp) v(outn) v(clk_div) v(ready)
 .tran 5p {t_end} 0 5p
 
+.option klu
 .control
 set num_threads=1
 set wr_vecnames

@@ -30,8 +30,9 @@ XLOADCLK clk_div 0 0 vload vload clk_div_b sky130_fd_sc_hd__inv_1
 XLOADREADY ready 0 0 vload vload ready_b sky130_fd_sc_hd__inv_1
 
 .save v(vdd) v(outp) v(outn) v(clk_div) v(ready) v(en) i(Vdd) v(xdut.trim)
-.tran 5p 80n 0 5p
+.tran 10p 80n 0 10p
 
+.option klu
 .control
 set num_threads=1
 run

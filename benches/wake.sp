@@ -36,6 +36,7 @@ XLOADREADY ready 0 0 vload vload ready_b sky130_fd_sc_hd__inv_1
 * moved ready by 0.03 ns, the swing by 0.1% and the wake overshoot by 0.9 points
 .tran 10p 200n 0 10p
 
+.option klu
 .control
 set num_threads=1
 run

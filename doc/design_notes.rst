@@ -476,3 +476,20 @@ frequency by 0.131% at code 0, 0.093% at code 4 and 0.076% at code 7. Against th
 frequencies the model's error at tt, qscale 1 is 0.43%, 0.09% and 0.08% at codes 0, 4 and
 7, where the 10 ps run gives 0.56%, 0.18% and 0.01% (``signoff sim signoff/sialo.toml
 model --corner tt``, commit 4dd8098).
+
+Solver and the tune bench's step
+--------------------------------
+
+The whole-circuit decks and the model bench's decks select KLU in place of ngspice's
+default Sparse solver, to keep CI within its CPU budget once the model bench and its
+planted fault were added. On copies of the tt decks at commit 31cd828, KLU gave the same
+waveforms (the largest difference over the 2150 vectors of 120 ns of the stop bench was
+0.8 mV, and the tune bench's frequency over the last 20 periods of 30 ns agreed to eight
+digits) in 15 to 17% less CPU time. The noise bench keeps Sparse, because KLU gives no
+``.noise`` result.
+
+The tune bench moved from a 5 ps to a 10 ps step, as the wake, count and model benches
+had. At tt, qscale 1 (``signoff sim signoff/sialo.toml tune --corner tt --at code=0,7
+--at qscale=1``, commit 31cd828 with the 10 ps step) the frequency fell from 2.2927 to
+2.2897 GHz at code 0 and from 1.7540 to 1.7525 GHz at code 7, against the 5 ps runs at
+commit ccfd9a1, that is by 0.13% and 0.09%, close to the model bench's own comparison.
