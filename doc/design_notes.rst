@@ -491,5 +491,5 @@ digits) in 15 to 17% less CPU time. The noise bench keeps Sparse, because KLU gi
 The tune bench moved from a 5 ps to a 10 ps step, as the wake, count and model benches
 had. At tt, qscale 1 (``signoff sim signoff/sialo.toml tune --corner tt --at code=0,7
 --at qscale=1``, commit 31cd828 with the 10 ps step) the frequency fell from 2.2927 to
-2.2897 GHz at code 0 and from 1.7540 to 1.7525 GHz at code 7, against the 5 ps runs at
-commit ccfd9a1, that is by 0.13% and 0.09%, close to the model bench's own comparison.
+2.2897 GHz at code 0 and from 1.7538 to 1.7525 GHz at code 7, against the 5 ps runs at
+commit ccfd9a1, that is by 0.13% and 0.07%, close to the model bench's own comparison.
