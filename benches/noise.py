@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from waveform import tune
+from waveform import read_raw, tune
 
 BOLTZMANN = 1.380649e-23
 OFFSET = 1e6
@@ -61,35 +61,6 @@ def tank(frequency, admittance_on, admittance_off):
     if slope <= 0 or conductance <= 0:
         raise ValueError(f"capacitance slope {slope:.4g} F or idle conductance {conductance:.4g} S is not positive")
     return zero, slope / 2, 1 / conductance
-
-
-def read_raw(path):
-    """A binary ngspice raw file of real vectors (one plot), as a dict of vectors by name."""
-    try:
-        content = Path(path).read_bytes()
-    except OSError as error:
-        raise ValueError(f"cannot read {path}: {error}") from None
-    marker = content.find(b"Binary:\n")
-    if marker < 0:
-        raise ValueError(f"{path}: not a binary raw file")
-    lines = content[:marker].decode("ascii", "replace").splitlines()
-    fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith("\t"))
-    try:
-        count = int(fields["No. Variables"])
-        points = int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise ValueError(f"{path}: no variable or point count in the header") from None
-    if fields.get("Flags", "").strip() != "real":
-        raise ValueError(f"{path}: only real vectors are read")
-    start = next((index for index, line in enumerate(lines) if line.startswith("Variables:")), None)
-    names = [line.split()[1].lower() for line in lines[start + 1:start + 1 + count]] if start is not None else []
-    data = np.frombuffer(content, dtype="<f8", offset=marker + len(b"Binary:\n"))
-    if len(names) != count or data.size != count * points or points < 1:
-        raise ValueError(f"{path}: {len(names)} names, {data.size} values for {count} vectors of {points} points")
-    data = data.reshape(points, count)
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: a value is not finite")
-    return {name: data[:, index] for index, name in enumerate(names)}
 
 
 def noise_current(vectors, frequency, offset):
@@ -297,7 +268,7 @@ def estimate(folder, netlist, temperature, offset):
     if not np.array_equal(frequency, idle_frequency):
         raise ValueError("the running and idle ac sweeps differ")
     zero, capacitance, resistance = tank(frequency, running, idle)
-    noise = read_raw(folder / RAW)
+    noise = read_raw(folder / RAW, scale="frequency", least_points=3)
     current, carrier = noise_current(noise, zero, offset)
     poly, bodies = poly_noise(noise, poly_instances(netlist, (folder / DECK).read_text()))
     output = noise["onoise_spectrum"] ** 2

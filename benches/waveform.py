@@ -52,8 +52,8 @@ def read_run(path):
     return vectors
 
 
-def read_raw(path):
-    """A binary ngspice raw file of real vectors, as a dict of vectors by name."""
+def read_raw(path, scale="time", least_points=100):
+    """A binary ngspice raw file of real vectors, as a dict of vectors by name, its first vector the rising scale."""
     try:
         with open(path, "rb") as handle:
             content = handle.read()
@@ -74,11 +74,11 @@ def read_raw(path):
     start = next((index for index, line in enumerate(lines) if line.startswith("Variables:")), None)
     names = [line.split()[1].lower() for line in lines[start + 1:start + 1 + count]] if start is not None else []
     data = np.frombuffer(content, dtype="<f8", offset=marker + len(b"Binary:\n"))
-    if len(names) != count or names[:1] != ["time"] or data.size != count * points or points < 100:
+    if len(names) != count or names[:1] != [scale] or data.size != count * points or points < least_points:
         raise ValueError(f"{path}: {len(names)} names, {data.size} values for {count} vectors of {points} points")
     data = data.reshape(points, count)
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise ValueError(f"{path}: a value is not finite or time goes back")
+        raise ValueError(f"{path}: a value is not finite or {scale} goes back")
     return {re.sub(r"^v\((.*)\)$", r"\1", name): data[:, index] for index, name in enumerate(names)}
 
 
