@@ -486,7 +486,13 @@ planted fault were added. On copies of the tt decks at commit 31cd828, KLU gave 
 waveforms (the largest difference over the 2150 vectors of 120 ns of the stop bench was
 0.8 mV, and the tune bench's frequency over the last 20 periods of 30 ns agreed to eight
 digits) in 15 to 17% less CPU time. The noise bench keeps Sparse, because KLU gives no
-``.noise`` result.
+``.noise`` result. Over the longer runs the small differences move the oscillator's
+phase, and two figures of the CI run at commit ff1ac0e moved within their limits against
+the run at 2e8c8cb: the lead of ``ready`` on the last ``clk_div`` edge at tt fell from
+0.65 to 0.20 ns, because the eight stops land at other phases of the divided period, and
+the threshold margin at ff_hot fell from 2.61 to 2.15 times, because the threshold
+bench's search found a higher lowest clean swing there. The worst lead, at ss_cold, is
+0.26 ns in both runs.
 
 The tune bench moved from a 5 ps to a 10 ps step, as the wake, count and model benches
 had. At tt, qscale 1 (``signoff sim signoff/sialo.toml tune --corner tt --at code=0,7

@@ -1,0 +1,755 @@
+SIALO datasheet
+===============
+
+SIALO is a 2 GHz LC oscillator hard macro in SKY130 at 1.8 V. It is the clock source of
+a processor that gates its PLL off between bursts of work. When ``en`` rises it starts
+from sleep, and it raises ``ready`` once its divided clock ``clk_div`` (the tank
+frequency divided by 8) runs without a missing edge, within 100 ns at every corner. A
+3-bit code sets the frequency, and a test block counts divided edges against a 100 MHz
+tester clock, so that a production tester reads a count in place of probing a 2 GHz pin.
+
+Design
+------
+
+A complementary cross-coupled core drives a tank made of an off-core spiral and a 3-bit
+binary MIM bank. The PMOS pair is cross-coupled directly and sets the tank's common
+mode. The NMOS pair's gates are coupled from the opposite tank node through MIM and are
+biased on their own, so that the NMOS gate-source voltage is not stacked with the PMOS
+one across the 1.62 V supply. The tail starts at its full current for the fastest
+start, and an amplitude loop from the peak detector then trims it, so the swing stays
+above 0.6 V at the lowest Q and below the current-limited ceiling at the highest.
+
+When ``en`` rises, a one-shot charges the tail mirror and the NMOS gate bias, and a kick
+unbalances the tank so that oscillation grows from a known amplitude. A
+differential-to-CMOS buffer drives a TSPC divide-by-eight. A peak detector, whose
+StrongARM comparator is clocked by ``clk_div``, raises ``ready`` once the amplitude has
+held above its threshold for four divided periods. Because the comparator runs on
+``clk_div``, ``ready`` can't rise before the divider runs.
+
+::
+
+            iref   en  code[2:0]
+              |     |     |
+      +-------v-----v-----v------------------------------+
+      | sialo_core (drawn)                                |
+      |   sialo_gm: PMOS pair, MIM-coupled NMOS pair,     |
+      |             NMOS tail mirror, fast start, gating  |<-- amplitude trim
+      |   sialo_bank: 3-bit binary MIM bank, NMOS switches|    from sialo_detector
+      +-------+-------------------------+-----------------+
+              | outp              outn  |
+              +---[ spiral, 4.51 nH ]---+     (outside the drawn core)
+              |                         |
+   sialo_kick +                         +--> sialo_buffer --> sialo_divider (TSPC /8) --> clk_div
+              |                         |                              |
+              +-------------------------+--> sialo_detector <---------+  --> ready
+                                             (peak detector, comparator, four-period
+                                              qualifier, ready latch, amplitude loop)
+
+   sialo_test: clk_ref, test, gate_long, clk_div, ready -> count, done, sdo, sdo_valid
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Description
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.62 to 1.98 V
+   * - ``iref``
+     - input
+     - reference current into the macro, 100 uA nominal
+   * - ``en``
+     - input
+     - 1 runs, 0 sleeps
+   * - ``code0``, ``code1``, ``code2``
+     - input
+     - bank code, 0 is the highest frequency; latched while the macro runs, so a change
+       takes effect at the next wake
+   * - ``outp``, ``outn``
+     - inout
+     - tank nodes, to the spiral terminals
+   * - ``clk_div``
+     - output
+     - tank frequency divided by 8, held low in sleep
+   * - ``ready``
+     - output
+     - high once the clock is clean, cleared at once by ``en`` low
+
+The test logic, ``sialo_test``, is synthesised with the chip's logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Description
+   * - ``clk_ref``
+     - input
+     - 100 MHz tester clock
+   * - ``test``
+     - input
+     - 1 runs one count, 0 holds the logic in reset
+   * - ``gate_long``
+     - input
+     - 0 gates over 8 ``clk_ref`` periods, 1 over 1024; sampled when the gate opens
+   * - ``clk_div``, ``ready``
+     - input
+     - from the macro
+   * - ``count[11:0]``
+     - output
+     - last count, saturating at 4095
+   * - ``done``
+     - output
+     - count valid, until ``test`` falls
+   * - ``sdo``, ``sdo_valid``
+     - output
+     - serial count, MSB first, one bit per ``clk_ref`` period while ``sdo_valid`` is high
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - 0 to 100 C
+   * - Reference current
+     - 100 uA into ``iref``, off in sleep
+   * - Tank spiral
+     - four turns on met5 (W 20 um, S 2 um, inner 120 um, outer 292 um), 4.51 nH, 4.35 ohm
+       at 27 C and nominal met5, Q 13.0 at 2 GHz
+   * - ``clk_div`` and ``ready`` loads
+     - one sky130_fd_sc_hd__inv_1 each
+   * - Input drive
+     - 50 ohm source, 100 ps edges
+
+Every figure is measured at four corners, each with the spiral at its computed Q
+(``qscale`` 1) and at a Q 30% lower (``qscale`` 0.7, the series resistance divided by
+0.7), because the closed-form spiral expressions bound Q from above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 15 15 40
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Passives and met5
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - nominal
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - 0 C
+     - high resistance and capacitance (the headroom corner)
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 100 C
+     - high resistance and capacitance (the lowest Q and gm)
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 100 C
+     - low resistance and capacitance (the highest frequency and leakage)
+
+Electrical characteristics
+--------------------------
+
+Each figure is the worst over the codes that its row names and both values of
+``qscale``, from the ``signoff run signoff/sialo.toml`` of the clean-clone CI run at commit
+ff1ac0e. Source: extracted means the drawn core as Magic extracts it, with the other
+blocks as schematics; schematic means schematic blocks only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 12 10
+
+   * - Characteristic
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Limit
+     - Source
+   * - Tank frequency, code 0
+     - 2.288 GHz
+     - 2.162 GHz
+     - 2.148 GHz
+     - 2.381 GHz
+     - 2.0 GHz at least
+     - extracted
+   * - Tank frequency, code 7
+     - 1.752 GHz
+     - 1.648 GHz
+     - 1.640 GHz
+     - 1.845 GHz
+     - 2.0 GHz at most
+     - extracted
+   * - Differential swing, peak, codes 0 and 7
+     - 0.925 V
+     - 0.800 V
+     - 0.722 V
+     - 0.996 V
+     - 0.6 V at least
+     - extracted
+   * - ``en`` to ``ready``
+     - 31.2 ns
+     - 40.2 ns
+     - 50.9 ns
+     - 24.5 ns
+     - 100 ns at most
+     - extracted
+   * - Running current, 1.8 V, 27 C
+     - 3.07 mA
+     - 
+     - 
+     - 
+     - 8 mA at most
+     - extracted
+   * - Sleep current, reference off
+     - 
+     - 
+     - 
+     - 2.78 uA
+     - 5 uA at most
+     - extracted
+   * - 8-period count against the tank frequency
+     - 0.122 counts
+     - 0.705 counts
+     - 0.600 counts
+     - 0.187 counts
+     - 1 at most
+     - extracted
+   * - Model frequency error, codes 0, 4 and 7
+     - 0.625%
+     - 0.422%
+     - 0.459%
+     - 0.665%
+     - 1% at most
+     - model
+   * - Divider ratio
+     - 7.9999
+     - 8.0000
+     - 7.9998
+     - 8.0000
+     - 7.99 to 8.01
+     - schematic
+   * - Detector threshold, differential peak
+     - 0.410 V
+     - 0.366 V
+     - 0.387 V
+     - 0.462 V
+     - 0.48 V at most
+     - schematic
+   * - Threshold over the lowest clean swing
+     - 2.77
+     - 1.55
+     - 1.99
+     - 2.15
+     - 1.3 at least
+     - schematic
+   * - Phase noise at 1 MHz, estimate
+     - -121.3 dBc/Hz
+     - 
+     - 
+     - 
+     - -110 dBc/Hz at most
+     - extracted
+   * - Highest device voltage, 100 C
+     - 
+     - 
+     - 
+     - 2.30 V
+     - 1.98 V at most
+     - extracted
+   * - Highest device voltage, 0 C
+     - 
+     - 
+     - 
+     - 2.29 V
+     - 1.98 V at most
+     - extracted
+
+The running current is judged at tt and the sleep current at ff_hot alone, as the
+specification gives them. The two device-voltage rows are not met and are listed under
+open items below.
+
+Frequency and tuning
+--------------------
+
+The bank adds one unit (about 0.22 pF a side at tt) for each step of ``code``, with the
+designed binary weights, so the frequency falls by 3 to 5% a step. Codes 0 to 7 span
+2.0 GHz at every corner with either Q. 2.0 GHz falls between codes 1 and 2 at the slow
+corners, 3 and 4 at tt, and 4 and 5 at ff_hot. ``code`` is latched while the macro runs,
+because a step of the bank while running would raise the swing for a few cycles, so a
+new code takes effect at the next wake.
+
+.. image:: frequency.png
+   :alt: frequency against code at each corner
+
+.. image:: swing.png
+   :alt: differential swing at codes 0 and 7 across corners
+
+Tank frequency in GHz, tune bench, extracted core, qscale 1, from the runs named in
+``doc/plots.csv`` (commit 2a49e69):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 1
+     - Code 2
+     - Code 3
+     - Code 4
+     - Code 5
+     - Code 6
+     - Code 7
+   * - tt
+     - 2.289
+     - 2.183
+     - 2.089
+     - 2.006
+     - 1.933
+     - 1.867
+     - 1.807
+     - 1.752
+   * - ss_cold
+     - 2.170
+     - 2.064
+     - 1.973
+     - 1.893
+     - 1.822
+     - 1.758
+     - 1.700
+     - 1.648
+   * - ss_hot
+     - 2.161
+     - 2.056
+     - 1.965
+     - 1.885
+     - 1.814
+     - 1.750
+     - 1.693
+     - 1.640
+   * - ff_hot
+     - 2.383
+     - 2.277
+     - 2.184
+     - 2.101
+     - 2.028
+     - 1.961
+     - 1.901
+     - 1.845
+
+Wake and stop timing
+--------------------
+
+``code`` must be set before ``en`` rises. When ``en`` rises, the tail and the NMOS gate
+bias are charged by a one-shot, and the kick fires about 4 ns later at tt. The tank then
+grows from the kick's amplitude, the divider starts once the buffer sees enough swing,
+and the detector's comparator, clocked by ``clk_div``, compares the held peak with the
+threshold. ``ready`` rises after four divided periods above the threshold. The amplitude
+loop starts at full tail current and trims the tail once the peak passes its target.
+
+.. image:: wake.png
+   :alt: one wake at tt, code 0, qscale 1
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Wake figure (codes 0 and 7, qscale 1 and 0.7)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Limit
+   * - ``en`` to ``ready``
+     - 31.2 ns
+     - 40.2 ns
+     - 50.9 ns
+     - 24.5 ns
+     - 100 ns
+   * - ``en`` to 90% of the steady amplitude
+     - 14.3 ns
+     - 
+     - 
+     - 
+     - 50 ns at tt
+   * - Divided edges missed in the 16 after ``ready``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Envelope settled within 5%, after ``en``
+     - 53.5 ns
+     - 54.0 ns
+     - 46.9 ns
+     - 40.1 ns
+     - 60 ns
+   * - Envelope overshoot after a wake
+     - 47.3%
+     - 54.6%
+     - 35.2%
+     - 29.3%
+     - 20%
+   * - Envelope overshoot after a 20% step of ``iref``
+     - 5.8%
+     - 6.5%
+     - 4.1%
+     - 4.4%
+     - 20%
+   * - Envelope settled within 5% after the step
+     - 8.2 ns
+     - 9.3 ns
+     - 0.7 ns
+     - 0.5 ns
+     - 40 ns
+
+A divided period counts as missed when it differs from eight mean tank periods by more
+than half a tank period. Under mismatch (eight fixed seeds at tt, code 7, qscale 0.7),
+``ready`` rose within 34.6 ns with no missed edge. The overshoot row is not
+met, because the full-current start grows the tank in about 2 ns, faster than the
+loop's trim node can follow. The envelope has settled within 5% by 54 ns at every
+corner.
+
+When ``en`` falls, ``ready`` falls at once, ``clk_div`` finishes its high phase and is
+then held low, and only then is the bias released. The kick re-arms, and the coupled
+gates are released, on ``run_late``, which follows ``run`` by at least 10 ns, so that the
+tank has rung down first. The next wake starts from the same state after 20 ns of
+sleep. Over eight stops at phases spread across a divided period:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 14 12
+
+   * - Stop figure (code 0, qscale 1)
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Shortest ``clk_div`` high pulse, share of a period
+     - 0.513
+     - 0.516
+     - 0.513
+     - 0.45 at least
+   * - Lead of ``ready``'s fall on the last ``clk_div`` edge
+     - 0.20 ns
+     - 0.26 ns
+     - 0.34 ns
+     - 0 at least
+   * - Stops that leave ``clk_div`` or ``run`` high
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Widest gap between the eight stop phases, share of a period
+     - 0.198
+     - 0.243
+     - 0.198
+     - 0.25 at most
+   * - ``run`` to ``run_late`` at sleep entry
+     - 14.3 ns
+     - 15.7 ns
+     - 11.7 ns
+     - 10 ns at least
+   * - Code steps that reach the bank while running
+     - 0
+     - 0
+     - 0
+     - 0
+
+Test mode
+---------
+
+With ``test`` high and ``ready`` high, the test logic opens a gate of 8 ``clk_ref`` periods
+(``gate_long`` low) or 1024 (``gate_long`` high), counts ``clk_div`` rising edges while it
+is open, and shifts the count out. ``gate_long`` is sampled when the gate opens, so a
+change during a count takes effect at the next one. One measurement runs for each rise
+of ``test``. The count is the gate time times the divided frequency, within 1, because
+the gate reaches the ``clk_div`` domain through a two-flop synchroniser at each edge.
+At 2.29 GHz (tt, code 0) the short gate gives about 23 and the long gate about 2930.
+The count saturates at 4095.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Event, ``clk_ref`` at 100 MHz
+     - Time
+   * - ``test`` rising (``ready`` high) to the gate opening
+     - 4 to 5 ``clk_ref`` periods
+   * - Gate
+     - 8 or 1024 ``clk_ref`` periods
+   * - Gate closing to ``done``
+     - 3 ``clk_ref`` periods
+   * - ``done`` to the end of ``sdo_valid``
+     - 12 ``clk_ref`` periods
+   * - ``test`` rising to ``done``, short and long gate
+     - about 153 ns and 10.32 us
+
+``count`` and ``done`` are set on the same ``clk_ref`` rising edge, and ``sdo_valid`` rises
+with them, carrying bit 11 on ``sdo``. Each later rising edge of ``clk_ref`` shifts the
+next bit out, MSB first, so bit 11 - k is on ``sdo`` in the k-th period after ``done``. A
+tester samples ``sdo`` on the falling edge of ``clk_ref``. ``count`` and ``done`` hold
+until ``test`` falls, which resets the logic.
+
+If ``ready`` falls while the gate is open or the count is pending, the measurement is
+abandoned and ``done`` stays low until ``test`` falls and rises again. ``test`` low
+resets every register, with ``clk_div`` stopped too, because the ``clk_div`` domain is
+reset asynchronously and released synchronously.
+
+The timing above was read from a scratch Icarus testbench of ``rtl/sialo_test.sv`` (not
+kept) with a 3.49 ns ``clk_div``, at commit ff1ac0e. The logic bench (``signoff sim signoff/sialo.toml logic``) checks both gates,
+the shift-out, ``ready`` and ``test`` dropped mid-count and ``gate_long`` changed
+mid-count against the model at the ss_hot and ff_hot parameters, codes 0 and 7, and a
+reset with ``clk_div`` stopped. In the CI run at commit ff1ac0e it gave 0 failures and
+0 unknown outputs.
+
+Model
+-----
+
+``model/sialo_model.sv`` is a real-number model of the macro for chip simulation. It runs
+in Icarus (``iverilog -g2012``) and in Verilator with ``--timing``. It has the macro's
+ports, with ``iref`` a real input in amperes and ``outp`` and ``outn`` real outputs in
+volts, and it holds the tank frequency of the latched code in ``frequency`` (Hz), which a
+testbench can read hierarchically. When ``en`` rises the model latches the code and sets
+
+::
+
+    f = (1 / 2 pi) sqrt(2 / (L (C0 + code dC)) - (R / L)^2)
+
+with code = 4 ``code2`` + 2 ``code1`` + ``code0``. After the bias delay, and once ``iref`` is
+at least 50 uA, the differential envelope starts at the kick amplitude and grows at the
+rate (G_neg - 1/R_p) / (2 C_diff), with C_diff = (C0 + code dC) / 2 and
+R_p = L / (R C_diff), up to the held amplitude. ``clk_div`` runs at f/8 from the first
+divided edge after the envelope passes the threshold, and ``ready`` rises four divided
+periods later. ``en`` low drops ``ready`` at once, lets ``clk_div`` finish its high phase
+and holds it low, and the envelope rings down with the time constant 2 R_p C_diff. The
+tank nodes sit at 1.8 V in sleep and swing about 1.1 V while running.
+
+The model stops the simulation with ``$fatal`` and a message on a zero or negative
+inductance, capacitance, kick or held amplitude, a negative unit capacitance, resistance
+or bias delay, a code bit that is unknown when ``en`` rises, and a tank that can't
+oscillate at the latched code (2/(L C) <= (R/L)^2, or G_neg <= 1/R_p).
+
+A corner's parameters are included from its corner file inside the parameter list:
+
+::
+
+    sialo_model #(
+    `include "model/corners/tt.svh"
+    ) oscillator (
+      .vdd(vdd), .vss(vss), .iref(iref), .en(en),
+      .code0(code[0]), .code1(code[1]), .code2(code[2]),
+      .outp(outp), .outn(outn), .clk_div(clk_div), .ready(ready)
+    );
+
+The model bench (``benches/model.py``) writes each corner file at qscale 1 from block
+simulations at that corner, and ``make model-corner RUN=DIR`` copies one into
+``model/corners``. The first line of each file names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 70
+
+   * - Parameter
+     - Unit
+     - Taken by the model bench from
+   * - ``inductance``
+     - H
+     - ``spiral/spiral.py``, terminal to terminal
+   * - ``series_resistance``
+     - ohm
+     - ``spiral/spiral.py`` at the corner's met5 sheet resistance, the run temperature and
+       ``qscale``
+   * - ``capacitance``
+     - F
+     - each tank node at code 0, every load included, from a sine of the held amplitude
+       driven across the tank nodes with the spiral's series branch removed and the tail
+       at its running bias
+   * - ``unit_capacitance``
+     - F
+     - the same drive at code 1, less code 0
+   * - ``negative_conductance``
+     - S
+     - minus the differential conductance at 2.2 GHz at the DC operating point, code 0,
+       tail at its full start-up current
+   * - ``bias_delay``
+     - ns
+     - ``en`` to the kick, from the transistor tank at code 0
+   * - ``kick_amplitude``
+     - V
+     - differential peak of the first tank period after the kick, same run
+   * - ``held_amplitude``
+     - V
+     - mean differential peak over the last 20 periods, averaged over codes 0, 4 and 7
+   * - ``threshold``
+     - V
+     - the detector's designed 0.41 V, which sets only the model's ``ready`` time
+
+The corner files at qscale 1 hold these values, each from the model bench run that its
+first line names:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - L (nH)
+     - 4.512
+     - 4.512
+     - 4.512
+     - 4.512
+   * - R (ohm)
+     - 4.305
+     - 4.527
+     - 6.284
+     - 4.320
+   * - C0 (pF)
+     - 2.1058
+     - 2.3715
+     - 2.3857
+     - 1.9464
+   * - dC (pF)
+     - 0.2186
+     - 0.2486
+     - 0.2479
+     - 0.1907
+   * - G_neg (mS)
+     - 9.64
+     - 9.46
+     - 8.68
+     - 8.31
+   * - bias delay (ns)
+     - 4.09
+     - 5.77
+     - 5.72
+     - 3.12
+   * - kick (V)
+     - 0.051
+     - 0.098
+     - 0.009
+     - 0.211
+   * - held amplitude (V)
+     - 0.933
+     - 0.984
+     - 0.977
+     - 1.136
+   * - threshold (V)
+     - 0.41
+     - 0.41
+     - 0.41
+     - 0.41
+
+Against the whole macro's tank frequency at codes 0, 4 and 7, the model's worst error
+in the CI run at commit ff1ac0e was 0.62% at tt, 0.42% at ss_cold,
+0.46% at ss_hot and 0.67% at ff_hot, over qscale 1 and 0.7 (limit 1%).
+Its start-up is faster than the transistors' (the envelope and ``ready`` are first-order
+estimates), so a chip simulation that depends on the wake time should use the
+electrical characteristics above.
+
+Phase noise
+-----------
+
+The phase noise is an estimate, because ngspice has no periodic noise analysis and its
+devices are silent in transient. The noise bench (``benches/noise.py``) settles the
+macro at code 0 in a transient, holds the amplitude loop's trim current at its mean for
+the small-signal runs, takes the tank's frequency, capacitance and loss resistance from AC
+sweeps and the noise current across the tank from ``.noise``, and applies Leeson's
+expression L = 10 log10(2 F k T / Ps (1 + (f0 / (2 Q df))^2)) in the form given in
+"Oscillator Phase Noise: A Tutorial" (Lee and Hajimiri), without its flicker term. It
+leaves out cyclostationary noise, flicker up-conversion, the tail's noise near 2 f0,
+AM-to-PM conversion, and the noise of the supply, ``iref``, the buffer and the divider.
+
+In the CI run at commit ff1ac0e (tt, code 0):
+
+.. list-table::
+   :header-rows: 1
+
+   * - qscale
+     - Estimate at 1 MHz
+     - Tank frequency
+     - Q
+     - Carrier power
+     - Noise factor
+   * - 1
+     - -122.8 dBc/Hz
+     - 2.274 GHz
+     - 13.3
+     - -1.3 dBm
+     - 6.5
+   * - 0.7
+     - -121.3 dBc/Hz
+     - 2.268 GHz
+     - 9.6
+     - -0.3 dBm
+     - 5.9
+
+Layout
+------
+
+The drawn core (``sialo_core``: the cross-coupled pairs, the tail mirror and the bank)
+is 328.1 um by 91.9 um (30153 um2), drawn in Magic from the kit's device generators by
+``layout/sialo_core.tcl``. The cross-coupled pairs are unit devices in cross-quads, the
+tail mirror's slices are interleaved with the reference and end dummies, and the bank's
+fourteen units are placed in a common-centroid array with dummies. The tank pins
+``outp`` and ``outn`` are on met5 and the other pins on met4. The spiral, kick, buffer,
+divider and detector are outside the drawn core and are simulated as schematics. In the
+CI run the core passed KLayout's and Magic's DRC and LVS against its schematic, and
+its own bench gave 2.144 GHz at code 0 at the worst corner.
+
+.. image:: sialo_core.png
+   :alt: sialo_core layout
+
+Open items
+----------
+
+These rows, and two crossings of the specification's ranges, are not met. Each is
+listed in ``signoff/pending`` with its best figure, and the design notes record the
+attempts made. The overshoot row is one of the specification's locked rows; the
+device-voltage rows and the crossings are the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Row
+     - Worst figure
+     - Cause
+   * - Envelope overshoot after a wake
+     - 54.6% (limit 20%)
+     - the full-current start grows the tank in about 2 ns, faster than the amplitude
+       loop's trim node can follow
+   * - Highest device voltage at ff_hot
+     - 2.30 V at 100 C, 2.29 V at 0 C (limit 1.98 V)
+     - the core's coupled NMOS gates to ground early in a wake, and inner nodes of the
+       divider, the detector's comparator and the buffer, which clock edges couple 0.2 to
+       0.3 V past a rail
+   * - Amplitude loop at ss, 1.98 V, 0 C (run once outside CI)
+     - wake settling 127.8 ns, step overshoot 20.5%, step settling 41.8 ns
+     - the loop rings at the crossing of the slow process with the high supply
+   * - Amplitude loop at ss, 1.8 V, 27 C with low passives (run once outside CI)
+     - wake settling 87.4 ns at code 7
+     - slow settling at the crossing of slow transistors with low passives
