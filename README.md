@@ -163,6 +163,7 @@ the file's first line. The committed plots come from runs at commit 2a49e69: the
 bench at codes 0 to 7 with qscale 1 and at codes 0 and 7 with qscale 0.7 at each corner,
 and a wake at tt, code 0, qscale 1. Drawing needs matplotlib
 (`apt-get install -y python3-matplotlib`), which neither the tests nor CI use.
+
 ## Files
 
 | Path | Contents |
