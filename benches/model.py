@@ -333,7 +333,7 @@ def model_frequencies(corner_file, directory, codes=CODES):
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise ValueError(f"iverilog failed: {build.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=120)
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
     (Path(directory) / "model_tb.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise ValueError(f"the model run failed: {(run.stdout + run.stderr).strip()[-400:]}")

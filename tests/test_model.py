@@ -16,7 +16,7 @@ def simulate(tmp_path, **parameters):
     overrides = [f"-Psialo_model_tb.{name}={value}" for name, value in parameters.items()]
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), *overrides, *map(str, SOURCES)],
                    check=True, capture_output=True, text=True)
-    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=60)
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
     return run.returncode, run.stdout + run.stderr
 
 

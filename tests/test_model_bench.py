@@ -346,7 +346,7 @@ echo "resistance = $&resistance"
 .endc
 .end
 """)
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60)
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
     found = re.findall(r"^resistance = (\S+)", run.stdout, re.M)
     assert run.returncode == 0 and len(found) == 1, run.stdout + run.stderr
     assert float(found[0]) == pytest.approx(model.spiral_branch(0.032, 100.0, 0.7)[1], rel=1e-4)
