@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from waveform import read_raw, tune
+from waveform import read_raw, read_run, tune
 
 BOLTZMANN = 1.380649e-23
 OFFSET = 1e6
@@ -239,29 +239,25 @@ def simulate(folder, text):
     return output
 
 
-def read_table(path, names):
-    """A wrdata file written with wr_vecnames and wr_singlescale, as a dict of the named vectors."""
-    try:
-        with open(path) as handle:
-            header = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in handle.readline().split()]
-            data = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ValueError(f"cannot read {path}: {error}") from None
-    if data.shape[1] != len(header) or len(data) < 10 or any(name not in header for name in names):
-        raise ValueError(f"{path}: header {header} and data of shape {data.shape} do not hold {names}")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: a value is not finite or the scale does not rise")
-    return {name: data[:, header.index(name)] for name in names}
+def read_table(path, names, scale):
+    """The named vectors of a wrdata file, whose scale must rise strictly."""
+    vectors = read_run(path, scale=scale, least_points=10)
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    if np.any(np.diff(vectors[scale]) <= 0):
+        raise ValueError(f"{path}: the scale does not rise")
+    return {name: vectors[name] for name in names}
 
 
 def admittance(path):
-    vectors = read_table(path, ["frequency", "y_re", "y_im"])
+    vectors = read_table(path, ["frequency", "y_re", "y_im"], "frequency")
     return vectors["frequency"], vectors["y_re"] + 1j * vectors["y_im"]
 
 
 def estimate(folder, netlist, temperature, offset):
     """The figures of a finished run in folder, whose deck is read back for its poly resistors."""
-    vectors = read_table(folder / "tank.txt", ["time", "outp", "outn"])
+    vectors = read_table(folder / "tank.txt", ["time", "outp", "outn"], "time")
     carrier_ghz, swing = tune(vectors["time"], vectors["outp"] - vectors["outn"])
     frequency, running = admittance(folder / "ac_running.txt")
     idle_frequency, idle = admittance(folder / "ac_idle.txt")

@@ -34,7 +34,7 @@ def read(path):
     return time, data[:, 1], data[:, 3], data[:, 5], data[:, 7], data[:, 9]
 
 
-def read_run(path):
+def read_run(path, scale="time", least_points=100):
     """A wrdata file written with wr_vecnames and wr_singlescale, as a dict of vectors by name."""
     try:
         with open(path) as handle:
@@ -42,10 +42,10 @@ def read_run(path):
             data = np.loadtxt(handle, ndmin=2)
     except (OSError, ValueError) as error:
         raise ValueError(f"cannot read {path}: {error}") from None
-    if len(header) < 2 or header[0] != "time" or data.shape[1] != len(header) or len(data) < 100:
+    if len(header) < 2 or header[0] != scale or data.shape[1] != len(header) or len(data) < least_points:
         raise ValueError(f"{path}: header of {len(header)} names and data of shape {data.shape} do not match")
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise ValueError(f"{path}: a value is not finite or time goes back")
+        raise ValueError(f"{path}: a value is not finite or {scale} goes back")
     vectors = {}
     for index, name in enumerate(header):
         vectors.setdefault(re.sub(r"^v\((.*)\)$", r"\1", name.lower()), data[:, index])
