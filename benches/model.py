@@ -46,6 +46,9 @@ DRIVE_PERIODS = 8
 
 MODEL_TESTBENCH = ROOT / "benches" / "model_tb.sv"
 
+# head of the control block of the tank and drive runs, whose wrdata files read_run reads
+TRANSIENT_CONTROL = [".option klu", ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
+
 
 def spiral_branch(sheet, temperature, qscale, pdk_root=None):
     """Inductance and series resistance of the tank spiral at the corner's met5, temperature and qscale."""
@@ -118,11 +121,7 @@ def tank_deck(vdd, codes=CODES):
         "",
         ".save v(outp) v(outn) v(xdut.trim) v(xdut.kicked)",
         "",
-        ".option klu",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set wr_singlescale",
+        *TRANSIENT_CONTROL,
     ]
     for code in codes:
         lines += [f"alter vcode{bit} dc={level:g}" for bit, level in enumerate(code_levels(code, vdd))]
@@ -168,11 +167,7 @@ def drive_deck(vdd, amplitude, trim):
         "",
         f".save {vectors}",
         "",
-        ".option klu",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set wr_singlescale",
+        *TRANSIENT_CONTROL,
         f"tran {STEP} {DRIVE_END:g} 0 {STEP}",
         f"wrdata drive.txt {vectors}",
         ".endc",
