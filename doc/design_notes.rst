@@ -499,3 +499,22 @@ had. At tt, qscale 1 (``signoff sim signoff/sialo.toml tune --corner tt --at cod
 --at qscale=1``, commit 31cd828 with the 10 ps step) the frequency fell from 2.2927 to
 2.2897 GHz at code 0 and from 1.7538 to 1.7525 GHz at code 7, against the 5 ps runs at
 commit ccfd9a1, that is by 0.13% and 0.07%, close to the model bench's own comparison.
+
+Length of the model bench's drive
+---------------------------------
+
+A shorter drive was tried to cut the model bench's CPU time. With the drive ending at 16
+and 20 ns in place of 32 ns (copies of the model bench at commit 31cd828, ``signoff sim
+signoff/sialo.toml model --corner tt --at qscale=1``), the capacitance at code 0 read
+2.1485 and 2.1208 pF against 2.1058 pF, because the bias of the held tank is still
+settling, and the error moved from 0.56% to 0.59% and 0.21%. The drive stays at 32 ns,
+and the CPU budget was met with the solver instead.
+
+Icarus traps in the test benches
+--------------------------------
+
+Icarus 13 crashed at start-up on a string concatenation inside a conditional operator in
+the logic bench, and reported ``$isunknown`` true for known bits, of a concatenation of
+the test logic's outputs and of the model's code pins when ``en`` rose. The logic bench
+builds its messages without such a concatenation and tests each output bit alone, and the
+model tests an unknown code as ``(code2 ^ code1 ^ code0) === 1'bx``.
