@@ -173,7 +173,7 @@ Electrical characteristics
 
 Each figure is the worst over the codes that its row names and both values of
 ``qscale``, from the ``signoff run signoff/sialo.toml`` of the clean-clone CI run at commit
-6c328f1. Source: extracted means the drawn core as Magic extracts it, with the other
+4b31373. Source: extracted means the drawn core as Magic extracts it, with the other
 blocks as schematics; schematic means schematic blocks only.
 
 .. list-table::
@@ -522,7 +522,7 @@ kept) with a 3.49 ns ``clk_div``, at commit ff1ac0e. The logic bench (``signoff 
 signoff/sialo.toml logic``) checks both gates,
 the shift-out, ``ready`` and ``test`` dropped mid-count and ``gate_long`` changed
 mid-count against the model at the ss_hot and ff_hot parameters, codes 0 and 7, and a
-reset with ``clk_div`` stopped. In the CI run at commit 6c328f1 it gave 0 failures and
+reset with ``clk_div`` stopped. In the CI run at commit 4b31373 it gave 0 failures and
 0 unknown outputs.
 
 Model
@@ -665,7 +665,7 @@ first line names:
      - 0.41
 
 Against the whole macro's tank frequency at codes 0, 4 and 7, the model's worst error
-in the CI run at commit 6c328f1 was 0.62% at tt, 0.42% at ss_cold,
+in the CI run at commit 4b31373 was 0.62% at tt, 0.42% at ss_cold,
 0.46% at ss_hot and 0.67% at ff_hot, over qscale 1 and 0.7 (limit 1%).
 Its start-up is faster than the transistors' (the envelope and ``ready`` are first-order
 estimates), so a chip simulation that depends on the wake time should use the
@@ -684,7 +684,7 @@ expression L = 10 log10(2 F k T / Ps (1 + (f0 / (2 Q df))^2)) in the form given 
 leaves out cyclostationary noise, flicker up-conversion, the tail's noise near 2 f0,
 AM-to-PM conversion, and the noise of the supply, ``iref``, the buffer and the divider.
 
-In the CI run at commit 6c328f1 (tt, code 0):
+In the CI run at commit 4b31373 (tt, code 0):
 
 .. list-table::
    :header-rows: 1

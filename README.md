@@ -44,7 +44,7 @@ detector, which are not drawn). signoff's own table marks every row "on the sche
 because four of the five blocks are schematics; the core in those runs is the extracted
 netlist. Every figure is the worst over `qscale` 1 and 0.7 and the codes that the row
 names, from `signoff run signoff/sialo.toml` in the clean-clone run of `.ci/run` at
-commit 6c328f1 (`build/signoff/sialo/spec/values.csv`). The specification's limit and
+commit 4b31373 (`build/signoff/sialo/spec/values.csv`). The specification's limit and
 the status are in the last columns; rows that aren't met are listed in `signoff/pending`.
 
 | Row | tt | ss_cold | ss_hot | ff_hot | Limit | Source | Status |
@@ -148,12 +148,12 @@ noise, logic and flow runs at the commits that added those benches (ff3a719 and
 | logic | 11 s | 2, one for its planted fault |
 | flow | 161 s, with `NUM_CORES=3` | 1 |
 
-The clean-clone run of `.ci/run` at commit 6c328f1, with an empty `HOME`, took 1377 s of
-wall time and 138 CPU minutes on 8 cores (`/usr/bin/time -v`), and ended SIGNOFF OPEN
+The clean-clone run of `.ci/run` at commit 4b31373, with an empty `HOME`, took 1391 s of
+wall time and 140 CPU minutes on 8 cores (`/usr/bin/time -v`), and ended SIGNOFF OPEN
 for `signoff/sialo.toml`, with exactly the `sialo:spec` rows of `signoff/pending`
-failing, and SIGNOFF PASS for `signoff/sialo_core.toml`. The run at ff1ac0e, before the
-wall-clock time-outs came off the model's subprocess runs, gave the same figures in
-1445 s.
+failing, and SIGNOFF PASS for `signoff/sialo_core.toml`. The runs at ff1ac0e and 6c328f1,
+before the last changes to the bench scripts' readers, gave the same figures in 1445 and
+1377 s.
 
 ## Datasheet plots
 
