@@ -6,7 +6,7 @@
 .include ../cells/sialo_detector.spice
 .include ../spiral/sialo_spiral.spice
 
-.param vdd=1.8 code=0 qscale=1
+.param vdd=1.8 code=0 range=0 qscale=1
 .param met5_rs=0.0275 met5_ca=6.32 met5_cf=38.85
 .param t_en=1n
 
@@ -27,13 +27,15 @@ Vcode2 code2_src 0 {vdd*floor(code/4)}
 Rcode0 code0_src code0 50
 Rcode1 code1_src code1 50
 Rcode2 code2_src code2 50
+Vrange range_src 0 {vdd*range}
+Rrange range_src range 50
 
 * the drawn core with the spiral outside it, the kick, and its loads
-XCORE outp outn iref trim run code0_l code1_l code2_l vdd 0 sialo_core
+XCORE outp outn iref trim run code0_l code1_l code2_l range_l vdd 0 sialo_core
 XSPIRAL outp outn 0 sialo_spiral
 XKICK outp outn en run kicked run_late vdd 0 sialo_kick
 XBUFFER outp outn iref run clk vdd 0 sialo_buffer
-XDIVIDER clk en code0 code1 code2 clk_div run code0_l code1_l code2_l vdd 0 sialo_divider
+XDIVIDER clk en code0 code1 code2 range clk_div run code0_l code1_l code2_l range_l vdd 0 sialo_divider
 XDETECTOR outp outn iref en run kicked clk_div trim ready vdd 0 sialo_detector
 
 * wires between the blocks, as in the top level
@@ -48,6 +50,7 @@ CWRUNLATE run_late 0 20f
 CWCODE0 code0_l 0 10f
 CWCODE1 code1_l 0 10f
 CWCODE2 code2_l 0 10f
+CWRANGE range_l 0 10f
 CWCLKDIV clk_div 0 10f
 
 * output loads

@@ -27,7 +27,7 @@ Vsensep outp gmp 0
 Vsensen outn gmn 0
 Vtrim trim trim_core 0
 XGM gmp gmn iref trim_core run vdd 0 sialo_gm
-XBANK outp outn code0 code1 code2 run vdd 0 sialo_bank
+XBANK outp outn code0 code1 code2 0 run vdd 0 sialo_bank
 XCFP outp 0 sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
 XCFN outn 0 sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
 

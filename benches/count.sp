@@ -1,7 +1,7 @@
 * sialo counter test mode with the test logic in the loop
 .include ../cells/sialo.spice
 
-.param vdd=1.8 code=0 qscale=1
+.param vdd=1.8 code=0 range=0 qscale=1
 .param met5_rs=0.0275 met5_ca=6.32 met5_cf=38.85
 .param t_en=2n
 
@@ -22,6 +22,8 @@ Vcode2 code2_src 0 {vdd*floor(code/4)}
 Rcode0 code0_src code0 50
 Rcode1 code1_src code1 50
 Rcode2 code2_src code2 50
+Vrange range_src 0 {vdd*range}
+Rrange range_src range 50
 
 * tester: 100 MHz reference, test raised before the wake, short gate
 Vclk_ref clk_ref_src 0 pulse(0 {vdd} 3n 100p 100p 4.9n 10n)
@@ -30,7 +32,7 @@ Vtest test_src 0 pwl(0 0 1n 0 1.1n {vdd})
 Rtest test_src test 50
 Rgate_long gate_long 0 50
 
-XDUT vdd 0 iref en code0 code1 code2 outp outn clk_div ready sialo
+XDUT vdd 0 iref en code0 code1 code2 range outp outn clk_div ready sialo
 
 * output loads
 XLOADCLK clk_div 0 0 vload vload clk_div_b sky130_fd_sc_hd__inv_1

@@ -113,7 +113,7 @@ def tank_deck(vdd, codes=CODES):
     lines += [f"Rcode{bit} code{bit}_src code{bit} 50" for bit in range(3)]
     lines += [
         "",
-        "XDUT vdd 0 iref en code0 code1 code2 outp outn clk_div ready sialo",
+        "XDUT vdd 0 iref en code0 code1 code2 0 outp outn clk_div ready sialo",
         "",
         "* output loads",
         "XLOADCLK clk_div 0 0 vload vload clk_div_b sky130_fd_sc_hd__inv_1",
@@ -154,7 +154,7 @@ def drive_deck(vdd, amplitude, trim):
         ]
         lines += [f"Vcode{bit}_{code} code{bit}_{code} 0 {level:g}" for bit, level in enumerate(levels)]
         lines += [
-            f"XDUT{code} vdd 0 iref{code} en code0_{code} code1_{code} code2_{code} outp{code} outn{code}"
+            f"XDUT{code} vdd 0 iref{code} en code0_{code} code1_{code} code2_{code} 0 outp{code} outn{code}"
             f" clk_div{code} ready{code} trim{code} sialo_held",
             f"Vtrim{code} trim{code} 0 {trim:.6g}",
             f"XLOADCLK{code} clk_div{code} 0 0 vload vload clk_div_b{code} sky130_fd_sc_hd__inv_1",
@@ -189,7 +189,7 @@ def operating_deck(vdd):
         "Iref 0 iref 100u",
         "Riref iref 0 1meg",
         "Vcode code 0 0",
-        "XDUT vdd 0 iref en code code code outp outn clk_div ready sialo",
+        "XDUT vdd 0 iref en code code code 0 outp outn clk_div ready sialo",
         "XLOADCLK clk_div 0 0 vload vload clk_div_b sky130_fd_sc_hd__inv_1",
         "XLOADREADY ready 0 0 vload vload ready_b sky130_fd_sc_hd__inv_1",
         "",

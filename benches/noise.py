@@ -155,7 +155,7 @@ Vcode1 code1 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
 Vcode2 code2 0 {{vdd*floor(code/4)}}
 
 * tank and its loads
-XCORE outp outn iref trim run code0 code1 code2 vdd 0 sialo_core
+XCORE outp outn iref trim run code0 code1 code2 0 vdd 0 sialo_core
 XSPIRAL outp outn 0 sialo_spiral
 XKICK outp outn en run kicked run_late vdd 0 sialo_kick
 XBUFFER outp outn iref run clk vdd 0 sialo_buffer

@@ -1,16 +1,18 @@
 * sialo sleep current
 .include ../cells/sialo.spice
 
-.param vdd=1.8 code=0 qscale=1
+.param vdd=1.8 code=0 range=0 qscale=1
 .param met5_rs=0.0275 met5_ca=6.32 met5_cf=38.85
 
 Vdd vdd 0 {vdd}
 Vload vload 0 {vdd}
 
-* enable low, reference off
-Ven en_src 0 0
+* one wake, then sleep with the reference off, since the state after a wake is the one
+* that the macro sleeps in (power-up alone read about 4% low at ff_hot, code 0)
+.param t_en=2n t_sleep=62n
+Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd} {t_sleep} {vdd} {t_sleep+100p} 0)
 Ren en_src en 50
-Iref 0 iref 0
+Iref 0 iref pwl(0 0 {t_en} 0 {t_en+100p} 100u {t_sleep} 100u {t_sleep+100p} 0)
 Riref iref 0 1meg
 
 Vcode0 code0_src 0 {vdd*(code-2*floor(code/2))}
@@ -19,15 +21,18 @@ Vcode2 code2_src 0 {vdd*floor(code/4)}
 Rcode0 code0_src code0 50
 Rcode1 code1_src code1 50
 Rcode2 code2_src code2 50
+Vrange range_src 0 {vdd*range}
+Rrange range_src range 50
 
-XDUT vdd 0 iref en code0 code1 code2 outp outn clk_div ready sialo
+XDUT vdd 0 iref en code0 code1 code2 range outp outn clk_div ready sialo
 
 XLOADCLK clk_div 0 0 vload vload clk_div_b sky130_fd_sc_hd__inv_1
 XLOADREADY ready 0 0 vload vload ready_b sky130_fd_sc_hd__inv_1
 
 * idle current from a transient, since a failed operating point falls back to one silently
 .save i(Vdd) v(clk_div) v(ready)
-.tran 100p 400n
+* a 10 ps step through the wake, 40 points a period at the fastest tank
+.tran 10p 400n 0 10p
 
 .option klu
 .control

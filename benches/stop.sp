@@ -1,7 +1,7 @@
 * sialo wakes and stops at eight phases of a divided period, with a code step
 .include ../cells/sialo.spice
 
-.param vdd=1.8 code=0 qscale=1
+.param vdd=1.8 code=0 range=0 qscale=1
 .param met5_rs=0.0275 met5_ca=6.32 met5_cf=38.85
 * each wake lasts past ready and three divided periods at the slowest start: ready comes
 * about 34 ns after en at ss_cold, code 0, on the extracted core, and three periods take 11 ns
@@ -56,8 +56,10 @@ Vcode2 code2_src 0 pwl(0 {vdd*bit2} {t_code} {vdd*bit2} {t_code+100p} {vdd*(1-bi
 Rcode0 code0_src code0 50
 Rcode1 code1_src code1 50
 Rcode2 code2_src code2 50
+Vrange range_src 0 {vdd*range}
+Rrange range_src range 50
 
-XDUT vdd 0 iref en code0 code1 code2 outp outn clk_div ready sialo
+XDUT vdd 0 iref en code0 code1 code2 range outp outn clk_div ready sialo
 
 * output loads
 XLOADCLK clk_div 0 0 vload vload clk_div_b sky130_fd_sc_hd__inv_1

@@ -29,7 +29,7 @@ Routn outn_src outn 50
 XMREF iref iref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XKICK outp outn en run kicked run_late vdd 0 sialo_kick
 XBUFFER outp outn iref run clk vdd 0 sialo_buffer
-XDIVIDER clk en 0 0 0 clk_div run code0_l code1_l code2_l vdd 0 sialo_divider
+XDIVIDER clk en 0 0 0 0 clk_div run code0_l code1_l code2_l range_l vdd 0 sialo_divider
 XDETECTOR outp outn iref en run kicked clk_div trim ready vdd 0 sialo_detector
 * the tail mirror's reference, which the amplitude loop's trim draws from, stands in as its diode and feed
 Itref vdd trim 120u
@@ -47,6 +47,7 @@ CWRUNLATE run_late 0 20f
 CWCODE0 code0_l 0 10f
 CWCODE1 code1_l 0 10f
 CWCODE2 code2_l 0 10f
+CWRANGE range_l 0 10f
 CWCLKDIV clk_div 0 10f
 XLOADCLK clk_div 0 0 vload vload clk_div_b sky130_fd_sc_hd__inv_1
 XLOADREADY ready 0 0 vload vload ready_b sky130_fd_sc_hd__inv_1

@@ -1,7 +1,7 @@
 * sialo tank frequency and swing
 .include ../cells/sialo.spice
 
-.param vdd=1.8 code=0 qscale=1
+.param vdd=1.8 code=0 range=0 qscale=1
 .param met5_rs=0.0275 met5_ca=6.32 met5_cf=38.85
 .param t_en=1n
 
@@ -22,8 +22,10 @@ Vcode2 code2_src 0 {vdd*floor(code/4)}
 Rcode0 code0_src code0 50
 Rcode1 code1_src code1 50
 Rcode2 code2_src code2 50
+Vrange range_src 0 {vdd*range}
+Rrange range_src range 50
 
-XDUT vdd 0 iref en code0 code1 code2 outp outn clk_div ready sialo
+XDUT vdd 0 iref en code0 code1 code2 range outp outn clk_div ready sialo
 
 * output loads
 XLOADCLK clk_div 0 0 vload vload clk_div_b sky130_fd_sc_hd__inv_1

@@ -1,4 +1,4 @@
-.subckt sialo_bank outp outn code0 code1 code2 run vdd vss
+.subckt sialo_bank outp outn code0 code1 code2 range run vdd vss
 
 * common-mode bias for off units, 2 x 65 kohm from vdd while running
 * 1 um switches are small against the resistors

@@ -46,7 +46,7 @@ XMON q sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.5
 XMOP q sb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends sialo_divider_latch
 
-.subckt sialo_divider clk en code0 code1 code2 clk_div run code0_l code1_l code2_l vdd vss
+.subckt sialo_divider clk en code0 code1 code2 range clk_div run code0_l code1_l code2_l range_l vdd vss
 
 * divide by eight
 XS1 clk out1 q1 run vdd vss sialo_divider_stage
@@ -141,10 +141,11 @@ XMRP2 runb clk_div r1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=
 XMRUNN run runb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRUNP run runb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* bank code, held while run is high, so a change while running reaches the bank at the next sleep
+* bank code and range, held while run is high, so a change while running reaches the bank at the next sleep
 XL0 code0 code0_l run runb vdd vss sialo_divider_latch
 XL1 code1 code1_l run runb vdd vss sialo_divider_latch
 XL2 code2 code2_l run runb vdd vss sialo_divider_latch
+XL3 range range_l run runb vdd vss sialo_divider_latch
 
 CWOUT1 out1 vss 1f
 CWQ1 q1 vss 2f

@@ -907,8 +907,12 @@ label_port run m4 [expr {$gm_left + 0.5}] $bus_run 5
 label_port code0 m4 [expr {$bus_right - 0.5}] [lindex $bus_code 0] 6
 label_port code1 m4 [expr {$bus_right - 0.5}] [lindex $bus_code 1] 7
 label_port code2 m4 [expr {$bus_right - 0.5}] [lindex $bus_code 2] 8
-label_port vdd m4 [expr {$bus_right - 0.5}] $bus_vdd 9
-label_port vss m4 [expr {$bus_right - 0.5}] $bus_vss 10
+# range reaches no device until the bank's range unit is drawn
+set bus_range -57.0
+hwire m4 [expr {$bus_right - 4.0}] $bus_right $bus_range 0.6
+label_port range m4 [expr {$bus_right - 0.5}] $bus_range 9
+label_port vdd m4 [expr {$bus_right - 0.5}] $bus_vdd 10
+label_port vss m4 [expr {$bus_right - 0.5}] $bus_vss 11
 
 save sialo_core
 writeall force
