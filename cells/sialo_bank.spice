@@ -26,6 +26,15 @@ XB2U0 outp outn code2 vcm vdd vss sialo_bank_unit
 XB2U1 outp outn code2 vcm vdd vss sialo_bank_unit
 XB2U2 outp outn code2 vcm vdd vss sialo_bank_unit
 XB2U3 outp outn code2 vcm vdd vss sialo_bank_unit
+
+* range unit, three units, on in the 2.0 GHz range (range low), 0.72 pF a side
+* repeated units keep the bit's q, and an off unit keeps its share of about 12%
+* small range inverter, it drives only the three units' first gates
+XMRANGEP range_b range vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMRANGEN range_b range vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XRU0 outp outn range_b vcm vdd vss sialo_bank_unit
+XRU1 outp outn range_b vcm vdd vss sialo_bank_unit
+XRU2 outp outn range_b vcm vdd vss sialo_bank_unit
 .ends sialo_bank
 
 .subckt sialo_bank_unit outp outn on vcm vdd vss
