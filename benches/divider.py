@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the divider bench: division ratio, shortest high phase and supply current."""
+"""Figures of the divider bench: division ratio, shortest high phase, tank swing and supply current."""
 
 import argparse
 import os
@@ -15,7 +15,8 @@ SUPPLY_FROM = 40e-9
 
 
 def divider_figures(vectors):
-    """Input periods per clk_div period and shortest high share over the last 16 periods, and idd in mA."""
+    """Input periods per clk_div period, shortest high share and differential peak swing over
+    the last 16 periods, and idd in mA."""
     for name in ("time", "vdd", "outp", "outn", "clk_div", "i(vdd)"):
         if name not in vectors:
             raise ValueError(f"vector {name} missing")
@@ -39,11 +40,13 @@ def divider_figures(vectors):
             raise ValueError("clk_div does not fall after a rise")
         widths.append(after[0] - rise)
 
-    inputs = crossings(time, vectors["outp"] - vectors["outn"], 0.0)
+    differential = vectors["outp"] - vectors["outn"]
+    inputs = crossings(time, differential, 0.0)
     inputs = inputs[(inputs >= window[0]) & (inputs <= window[-1])]
     if len(inputs) < 2:
         raise ValueError("no input period inside the clk_div window")
     input_period = (inputs[-1] - inputs[0]) / (len(inputs) - 1)
+    swing = np.ptp(differential[(time >= window[0]) & (time <= window[-1])]) / 2
 
     late = time >= SUPPLY_FROM
     if np.count_nonzero(late) < 2:
@@ -51,7 +54,7 @@ def divider_figures(vectors):
     supply = np.trapezoid(vectors["i(vdd)"][late], time[late]) / (time[late][-1] - time[late][0])
     if supply >= 0:
         raise ValueError("the supply sinks current")
-    return period / input_period, min(widths) / period, -supply * 1e3
+    return period / input_period, min(widths) / period, swing, -supply * 1e3
 
 
 def main(argv=None):
@@ -60,12 +63,13 @@ def main(argv=None):
                         default=Path(os.environ.get("SIGNOFF_DIR", ".")) / "divider.txt")
     arguments = parser.parse_args(argv)
     try:
-        ratio, high, current = divider_figures(read_run(arguments.file))
+        ratio, high, swing, current = divider_figures(read_run(arguments.file))
     except ValueError as error:
         print(f"divider.py: {error}", file=sys.stderr)
         return 1
     print(f"divide_ratio = {ratio:.5f}")
     print(f"high_fraction = {high:.4f}")
+    print(f"swing_v = {swing:.4f}")
     print(f"idd_ma = {current:.4f}")
     return 0
 

@@ -1,17 +1,26 @@
 * sialo clock path, buffer and divider from a sine on the tank nodes
+.include ../cells/sialo_core.spice
 .include ../cells/sialo_kick.spice
 .include ../cells/sialo_buffer.spice
 .include ../cells/sialo_divider.spice
 .include ../cells/sialo_detector.spice
 
-* 2.6 GHz is above the fastest tank that any corner reaches (2.51 GHz at ff, 1.62 V, 100 C)
+* 3.0 GHz is above the fastest tank of the 2.4 GHz range (about 2.9 GHz at ff_hot, code 0),
 * and 0.32 V is the detector's lowest threshold (tt), the least swing at which ready can rise
-.param vdd=1.8 fin=2.6e9
+.param vdd=1.8 fin=3.0e9
 .param vpk=0.32 vcm=1.0 t_en=1n
+* rp is the tank's parallel loss at code 0 in the 2.4 GHz range, the weakest drive that
+* the clock path sees. ct tunes the spiral's 4.51 nH to fin together with cload, the blocks'
+* own load of 106 to 133 fF a side, and the drive makes up gload, their own loss of 0.16 mS
+* (ff_hot) to 0.29 mS (ss_cold, ss_hot) a side, so that the nodes swing vpk at ss and a few
+* percent less at ff (both loads from this bench).
+.param rp=1.7k lt=4.51n cload=120f ct={2/(pow(6.2831853*fin, 2)*lt) - cload}
+.param gload=0.29m vdrive={vpk*(1 + gload*rp/2)}
 
 * supplies
 Vdd vdd 0 {vdd}
 Vload vload 0 {vdd}
+Vcore vcore 0 {vdd}
 
 * enable and reference rise together
 Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
@@ -19,31 +28,35 @@ Ren en_src en 50
 Iref 0 iref pwl(0 0 {t_en} 0 {t_en+100p} 100u)
 Riref iref 0 1meg
 
-* tank stand-in, vpk is the peak differential swing
-Vinp inp_src 0 sin({vcm} {vpk/2} {fin})
-Vinn inn_src 0 sin({vcm} {-vpk/2} {fin})
-Rinp inp_src outp 50
-Rinn inn_src outn 50
+* tank stand-in
+* a sine through half of rp on each side into a parallel tank at fin, so the clock path's
+* loads see the tank's impedance and not a stiff source
+Vinp inp_src 0 sin({vcm} {vdrive/2} {fin})
+Vinn inn_src 0 sin({vcm} {-vdrive/2} {fin})
+Rinp inp_src outp {rp/2}
+Rinn inn_src outn {rp/2}
+Ltank outp outn {lt}
+Ctankp outp 0 {ct}
+Ctankn outn 0 {ct}
 
-* the core's reference diode, and the kick with its clamps on the tank nodes
-XMREF iref iref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* clock path and its loads
 XKICK outp outn en run kicked run_late vdd 0 sialo_kick
 XBUFFER outp outn iref run clk vdd 0 sialo_buffer
 XDIVIDER clk en 0 0 0 0 clk_div run code0_l code1_l code2_l range_l vdd 0 sialo_divider
-
-* clk_div drives the detector's clock input and a kit inverter, as in the macro
 XDETECTOR outp outn iref en run kicked clk_div trim ready vdd 0 sialo_detector
-* the tail mirror's reference, which the amplitude loop's trim draws from, stands in as its diode and feed
-Itref vdd trim 120u
-XMTREF trim trim 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XLOADCLK clk_div 0 0 vload vload clk_div_b sky130_fd_sc_hd__inv_1
 XLOADREADY ready 0 0 vload vload ready_b sky130_fd_sc_hd__inv_1
+
+* the core loads iref, trim, run and the latched code as in the macro
+* its tank pins are held at vcm so that it cannot pull the stand-in, and its own supply
+* keeps its tail out of the clock path's current
+XCORE core_p core_n iref trim run code0_l code1_l code2_l range_l vcore 0 sialo_core
+Vcorep core_p 0 {vcm}
+Vcoren core_n 0 {vcm}
 
 * wires as in the macro
 CWIREF iref 0 20f
 CWRUN run 0 20f
-* the core's and the bank's enable gates, about 10 um, stand in as a capacitor
-CGATES run 0 20f
 CWCLK clk 0 10f
 CWKICKED kicked 0 5f
 CWTRIM trim 0 10f

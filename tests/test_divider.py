@@ -16,7 +16,7 @@ INPUT = 1 / 2.3e9
 
 
 def run(ratio=8, high=0.5, stop_at=None, current=-0.7e-3, end=60e-9):
-    """A 2.3 GHz sine on the tank nodes and a clock of ratio input periods.
+    """A 2.3 GHz sine of 0.3 V differential peak on the tank nodes and a clock of ratio input periods.
 
     high is the high share of every period, or a list of shares that the periods take in turn.
     """
@@ -39,9 +39,10 @@ def run(ratio=8, high=0.5, stop_at=None, current=-0.7e-3, end=60e-9):
 
 
 def test_divide_by_eight():
-    ratio, high, current = divider.divider_figures(run())
+    ratio, high, swing, current = divider.divider_figures(run())
     assert ratio == pytest.approx(8.0, abs=0.002)
     assert high == pytest.approx(0.5, abs=0.005)
+    assert swing == pytest.approx(0.3, abs=0.001)
     assert current == pytest.approx(0.7, rel=1e-6)
 
 
@@ -51,13 +52,13 @@ def test_divide_by_nine_and_by_four():
 
 
 def test_short_high_phase():
-    _, high, _ = divider.divider_figures(run(high=0.25))
+    _, high, _, _ = divider.divider_figures(run(high=0.25))
     assert high == pytest.approx(0.25, abs=0.005)
 
 
 @pytest.mark.parametrize("shares", [[0.5, 0.5, 0.3, 0.5, 0.45], [0.3, 0.45, 0.5, 0.5, 0.5], [0.5, 0.45, 0.5, 0.5, 0.3]])
 def test_shortest_of_unequal_high_phases(shares):
-    _, high, _ = divider.divider_figures(run(high=shares))
+    _, high, _, _ = divider.divider_figures(run(high=shares))
     assert high == pytest.approx(0.3, abs=0.005)
 
 
@@ -94,6 +95,7 @@ def test_script_prints_figures(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["divide_ratio"]) == pytest.approx(8.0, abs=0.002)
     assert float(figures["high_fraction"]) == pytest.approx(0.5, abs=0.005)
+    assert float(figures["swing_v"]) == pytest.approx(0.3, abs=0.001)
 
 
 @pytest.mark.parametrize("content", [None, "", "time v(vdd)\n0 1.8\n", "garbled text\n1 2 x\n"])
