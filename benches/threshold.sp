@@ -1,4 +1,5 @@
 * sialo detector threshold and clock path lowest clean swing from a rising sine on the tank nodes
+.include ../cells/sialo_core.spice
 .include ../cells/sialo_kick.spice
 .include ../cells/sialo_buffer.spice
 .include ../cells/sialo_divider.spice
@@ -7,10 +8,14 @@
 .param vdd=1.8 fin=2.6e9 vcm=1.0
 .param t_en=2n t_ramp=12n t_end=162n
 .param swing_from=0.15 swing_to=0.6
+* tank stand-in as in the divider bench, tuned with the blocks' own load to fin
+.param rp=1.7k lt=4.51n cload=120f ct={2/(pow(6.2831853*fin, 2)*lt) - cload}
+.param gload=0.29m drive={1 + gload*rp/2}
 
 * supplies
 Vdd vdd 0 {vdd}
 Vload vload 0 {vdd}
+Vcore vcore 0 {vdd}
 
 * enable and reference rise together
 Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
@@ -18,28 +23,34 @@ Ren en_src en 50
 Iref 0 iref pwl(0 0 {t_en} 0 {t_en+100p} 100u)
 Riref iref 0 1meg
 
-* tank stand-in: the peak differential swing rises linearly from t_ramp to t_end,
-* and threshold.py measures the swing on the tank nodes themselves
-Binp outp_src 0 V = {vcm} + 0.5*(swing_from + (swing_to-swing_from)*max(0, time-t_ramp)/(t_end-t_ramp))*sin(2*pi*fin*time)
-Binn outn_src 0 V = {vcm} - 0.5*(swing_from + (swing_to-swing_from)*max(0, time-t_ramp)/(t_end-t_ramp))*sin(2*pi*fin*time)
-Routp outp_src outp 50
-Routn outn_src outn 50
+* tank stand-in
+* the peak differential drive rises linearly from t_ramp to t_end through half of rp on
+* each side into a parallel tank at fin, and threshold.py measures the swing on the tank
+* nodes themselves
+Binp outp_src 0 V = {vcm} + 0.5*drive*(swing_from + (swing_to-swing_from)*max(0, time-t_ramp)/(t_end-t_ramp))*sin(2*pi*fin*time)
+Binn outn_src 0 V = {vcm} - 0.5*drive*(swing_from + (swing_to-swing_from)*max(0, time-t_ramp)/(t_end-t_ramp))*sin(2*pi*fin*time)
+Routp outp_src outp {rp/2}
+Routn outn_src outn {rp/2}
+Ltank outp outn {lt}
+Ctankp outp 0 {ct}
+Ctankn outn 0 {ct}
 
-* the core's reference diode and its tank-node devices are left out, the blocks below are the macro's
-XMREF iref iref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* clock path, detector and output loads
 XKICK outp outn en run kicked run_late vdd 0 sialo_kick
 XBUFFER outp outn iref run clk vdd 0 sialo_buffer
 XDIVIDER clk en 0 0 0 0 clk_div run code0_l code1_l code2_l range_l vdd 0 sialo_divider
 XDETECTOR outp outn iref en run kicked clk_div trim ready vdd 0 sialo_detector
-* the tail mirror's reference, which the amplitude loop's trim draws from, stands in as its diode and feed
-Itref vdd trim 120u
-XMTREF trim trim 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XLOADCLK clk_div 0 0 vload vload clk_div_b sky130_fd_sc_hd__inv_1
+XLOADREADY ready 0 0 vload vload ready_b sky130_fd_sc_hd__inv_1
 
-* wires as in the macro, and the output loads
+* the core loads iref, trim, run and the latched code, with its tank pins held at vcm
+XCORE core_p core_n iref trim run code0_l code1_l code2_l range_l vcore 0 sialo_core
+Vcorep core_p 0 {vcm}
+Vcoren core_n 0 {vcm}
+
+* wires as in the macro
 CWIREF iref 0 20f
 CWRUN run 0 20f
-* the core's and the bank's enable gates, about 10 um, stand in as a capacitor
-CGATES run 0 20f
 CWCLK clk 0 10f
 CWKICKED kicked 0 5f
 CWTRIM trim 0 10f
@@ -49,8 +60,6 @@ CWCODE1 code1_l 0 10f
 CWCODE2 code2_l 0 10f
 CWRANGE range_l 0 10f
 CWCLKDIV clk_div 0 10f
-XLOADCLK clk_div 0 0 vload vload clk_div_b sky130_fd_sc_hd__inv_1
-XLOADREADY ready 0 0 vload vload ready_b sky130_fd_sc_hd__inv_1
 
 .save v(vdd) v(outp) v(outn) v(clk_div) v(ready)
 .tran 5p {t_end} 0 5p
