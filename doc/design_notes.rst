@@ -518,3 +518,292 @@ the logic bench, and reported ``$isunknown`` true for known bits, of a concatena
 the test logic's outputs and of the model's code pins when ``en`` rose. The logic bench
 builds its messages without such a concatenation and tests each output bit alone, and the
 model tests an unknown code as ``(code2 ^ code1 ^ code0) === 1'bx``.
+
+Range unit and the fixed tank MIM
+---------------------------------
+
+The bank's range unit is three bank units (XRU0 to XRU2) driven by ``range_b``, so it is on
+in the 2.0 GHz range and off in the 2.4 GHz range. When it was added, the fixed tank MIM
+was first cut from 21.8 to 10.8 um square, by the unit's 0.72 pF of MIM. The 2.0 GHz range
+then ran 0.28% high at code 0, because an on unit counts for less than its MIM behind its
+switch and bottom plate. The fixed MIM is now 11 um square (about 0.25 pF a side), and the
+2.0 GHz range keeps its earlier frequencies. The runs below are ``tune --corner tt
+--schematic --at qscale=1 --at range=0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fixed MIM
+     - Commit
+     - Code 0
+     - Code 7
+     - Swing, code 0 / code 7
+   * - 21.8 um, no range unit
+     - fb050b0
+     - 2.4725 GHz
+     - 1.8296 GHz
+     - 1.135 / 1.017 V
+   * - 10.8 um
+     - 845924a
+     - 2.4795 GHz
+     - 1.8315 GHz
+     - 1.099 / 0.995 V
+   * - 11 um
+     - dc3ce3e
+     - 2.4735 GHz
+     - 1.8291 GHz
+     - 1.099 / 0.994 V
+
+The range unit's switches cost about 3% of swing at code 0 and 2% at code 7, against a
+fixed MIM of the same capacitance.
+
+Frequencies of the 2.4 GHz range
+--------------------------------
+
+The drawn core does not contain the range unit yet, so the 2.4 GHz range was run on the
+schematic core (``tune --schematic --at range=1``, commit dc3ce3e) and the drawn core's
+wiring was added by hand. Its share was taken from the drawn core, which matches the
+schematic of commit fb050b0 (21.8 um fixed MIM, no range unit), at code 0 in the 2.0 GHz
+range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, qscale
+     - Schematic at fb050b0
+     - Extracted at dc3ce3e
+     - Difference
+     - Tank capacitance added
+   * - ff_hot, 1
+     - 2.5921 GHz
+     - 2.3826 GHz
+     - -8.1%
+     - 0.307 pF a side
+   * - ss_hot, 0.7
+     - 2.3010 GHz
+     - 2.1484 GHz
+     - -6.6%
+     - 0.312 pF a side
+
+The extracted core is therefore 6.6 to 8.1% below the schematic in the 2.0 GHz range,
+because the schematic core has no wire loads once the core is drawn. The estimate
+below adds 0.31 pF a side to the schematic's tank capacitance, taken as
+C = 2 / ((2 pi f)^2 L) with L = 4.51 nH.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code, qscale
+     - Schematic
+     - Swing
+     - Estimated extracted
+     - Limit
+   * - ss_cold, 0, 0.7
+     - 2.8799 GHz
+     - 1.035 V
+     - 2.60 GHz
+     - 2.4 GHz at least
+   * - ss_hot, 0, 0.7
+     - 2.8581 GHz
+     - 1.007 V
+     - 2.58 GHz
+     - 2.4 GHz at least
+   * - fs_hot, 0, 0.7
+     - 2.8492 GHz
+     - 0.994 V
+     - 2.58 GHz
+     - 2.4 GHz at least
+   * - ff_hot, 0, 1
+     - 3.1923 GHz
+     - 1.266 V
+     - 2.82 GHz
+     - 3.0 GHz, clock path
+   * - ff_hot, 7, 1
+     - 2.1546 GHz
+     - 1.126 V
+     - 2.03 GHz
+     - 2.4 GHz at most
+   * - ss_hot, 7, 0.7
+     - 1.8836 GHz
+     - 0.797 V
+     - 1.80 GHz
+     - swing 0.6 V at least
+
+The range unit removes 0.75 pF a side at ss_hot and 0.57 pF at ff_hot (schematic, code 0),
+more than the 0.62 pF that was planned, because an off unit keeps less than 12% of itself
+here. Code 0 therefore stays about 7% above 2.4 GHz at the slow corners, against the 3%
+planned, and code 7 about 15% below it at ff_hot. The estimate leaves out the wiring of the
+range unit itself, which will lower every figure a little once it is drawn. The row
+figures must be taken again from the extracted core at that point. At ff_hot, code 0 the
+schematic core runs at 3.19 GHz, above the clock path's 3.0 GHz budget, but the wake and
+stop runs below divided cleanly there.
+
+Clock path at 3.0 GHz
+---------------------
+
+The divider bench drives the tank nodes at 3.0 GHz through a stand-in of the tank (half
+of R_p = 1.7 kohm on each side and a parallel 4.51 nH tank tuned to the input), and the
+core loads ``iref``, ``trim``, ``run`` and the latched code with its tank pins held at the
+common mode. A first stand-in tuned without the blocks' own load was detuned by their
+106 to 133 fF a side and lost about 0.29 mS a side to them, so the tank nodes swung 0.13 V
+and nothing divided. The stand-in's capacitor now leaves room for 120 fF, and the drive
+makes up the loss at the slow corners. With a 0.254 V swing ss_cold did not divide (the
+buffer's clock reached 0.71 V), and ss_hot and ff_hot did. At 0.32 V every corner divides:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ratio
+     - Shortest high phase
+     - Swing at the tank nodes
+     - CPU time
+   * - ss_cold
+     - 7.9999
+     - 0.531
+     - 0.317 V
+     - 42 s
+   * - ss_hot
+     - 7.9999
+     - 0.533
+     - 0.318 V
+     - 40 s
+   * - fs_hot
+     - 8.0000
+     - 0.531
+     - 0.322 V
+     - 42 s
+   * - ff_hot
+     - 8.0000
+     - 0.522
+     - 0.344 V
+     - 48 s
+   * - tt
+     - 8.0000
+     - 0.523
+     - 0.337 V
+     - 46 s
+
+These are ``divider --schematic`` runs at commit 6d4b497. The row runs at the four corners
+that bound the clock path. The buffer and divider were not changed.
+
+Detector threshold through the tank's impedance
+-----------------------------------------------
+
+The threshold bench drives the tank nodes through the divider bench's stand-in and loads
+``trim`` with the core. The drawn core was extracted for these runs (``threshold --corner
+NAME``, commit cdd635b), and each took 155 to 180 s of CPU time, against about 74 s with
+the ideal sources and no core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Threshold
+     - Lowest clean swing
+     - Threshold over clean swing
+   * - ss_cold
+     - 0.373 V
+     - 0.237 V
+     - 1.57
+   * - ff_hot
+     - 0.467 V
+     - 0.173 V
+     - 2.70
+
+Rows of the 2.4 GHz range
+-------------------------
+
+Each row runs only at the corners, code and qscale that bind it. The runs are ``signoff
+sim signoff/sialo.toml BENCH --schematic --at range=1`` at the corner, code and qscale
+given, on commit 6d4b497 (the tune runs on dc3ce3e, whose cells are the same). Because
+the drawn core has no range unit, every figure is from the schematic core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner, code, qscale
+     - Figure
+     - Limit
+     - Status
+   * - freq_code0_range1
+     - ss_cold, 0, 0.7
+     - 2.8799 GHz
+     - 2.4 GHz at least
+     - met
+   * - freq_code0_range1
+     - ss_hot, 0, 0.7
+     - 2.8581 GHz
+     - 2.4 GHz at least
+     - met
+   * - freq_code0_range1
+     - fs_hot, 0, 0.7
+     - 2.8492 GHz
+     - 2.4 GHz at least
+     - met
+   * - freq_code7_range1
+     - ff_hot, 7, 1
+     - 2.1546 GHz
+     - 2.4 GHz at most
+     - met
+   * - swing_range1
+     - ss_hot, 7, 0.7
+     - 0.797 V
+     - 0.6 V at least
+     - met
+   * - ready_time_range1_slow
+     - ss_hot, 7, 0.7
+     - 47.1 ns
+     - 100 ns at most
+     - met
+   * - ready_clean_range1_slow
+     - ss_hot, 7, 0.7
+     - 0
+     - 0
+     - met
+   * - ready_time_range1_fast
+     - ff_hot, 0, 1
+     - 18.7 ns
+     - 100 ns at most
+     - met
+   * - ready_clean_range1_fast
+     - ff_hot, 0, 1
+     - 0
+     - 0
+     - met
+   * - device_voltage_range1
+     - ff_hot, 0 and 7, 1
+     - 2.437 V
+     - 1.98 V at most
+     - missed
+   * - device_voltage_cold_range1
+     - ff_hot at 0 C, 0 and 7, 1
+     - 2.425 V
+     - 1.98 V at most
+     - missed
+
+A tune run took 26 to 40 s of CPU time, a wake 72 to 84 s and a stop run about 280 s.
+The wake runs also gave eight mismatch samples each, in which ``ready`` came at 41.2 to
+51.4 ns (ss_hot) and 14.6 to 29.8 ns (ff_hot) with no divided edge missed. The loop's wake
+overshoot was 45.8% at ss_hot and 42.1% at ff_hot, against the 20% of its own row, which
+is pending in both ranges.
+
+The device voltage misses in this range for the reason that it misses in the 2.0 GHz
+range, and by more. The highest pair is a coupled NMOS gate of the core to ground (2.43 V
+at both codes), followed by inner nodes of the divider (2.25 to 2.27 V), the buffer's
+enable latch (2.20 V), the detector (2.19 V), the tank nodes to ground (2.07 to 2.14 V),
+the bank's bit-0 switch from gate to plate (2.10 V) and the kick (2.08 to 2.12 V). R_p
+is higher in this range, so the full-current start and the 42 to 46% wake overshoot carry
+the swing further. The fix is the start current set by the latched ``code`` and
+``range``, which is not in the core yet. No attempt was made in the blocks here, and the
+rows stay missed until that start current is in.
+
+Test logic timing at 2.6 ns
+---------------------------
+
+``clk_div`` and the three one-period bounds of the crossings are constrained to 2.6 ns.
+The flow (``signoff sim signoff/sialo.toml flow``, commit dc3ce3e) gave no violations, a
+worst setup slack of 0.169 ns at the slow corner (1.766 ns at the fast one) and a worst
+hold slack of 0.010 ns at the fast corner (0.055 ns at the slow one), in 111 s of wall
+time and about 160 s of CPU time.
