@@ -5,15 +5,15 @@
 .include ../cells/sialo_divider.spice
 .include ../cells/sialo_detector.spice
 
-* 3.0 GHz is above the fastest tank of the 2.4 GHz range (about 2.9 GHz at ff_hot, code 0),
+* 3.0 GHz is above the 2.4 GHz range's fastest tank (about 2.8 GHz at ff_hot, code 0),
 * and 0.32 V is the detector's lowest threshold (tt), the least swing at which ready can rise
 .param vdd=1.8 fin=3.0e9
 .param vpk=0.32 vcm=1.0 t_en=1n
-* rp is the tank's parallel loss at code 0 in the 2.4 GHz range, the weakest drive that
-* the clock path sees. ct tunes the spiral's 4.51 nH to fin together with cload, the blocks'
-* own load of 106 to 133 fF a side, and the drive makes up gload, their own loss of 0.16 mS
-* (ff_hot) to 0.29 mS (ss_cold, ss_hot) a side, so that the nodes swing vpk at ss and a few
-* percent less at ff (both loads from this bench).
+
+* tank stand-in values
+* rp is the tank's loss at code 0 in the 2.4 GHz range, its weakest drive. The blocks here
+* load each side with 106 to 133 fF and 0.16 to 0.29 mS, so ct leaves room for cload and the
+* drive makes up gload. The nodes then swing vpk at ss and up to 8% more at ff_hot.
 .param rp=1.7k lt=4.51n cload=120f ct={2/(pow(6.2831853*fin, 2)*lt) - cload}
 .param gload=0.29m vdrive={vpk*(1 + gload*rp/2)}
 
