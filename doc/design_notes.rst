@@ -684,15 +684,17 @@ buffer's clock reached 0.71 V), and ss_hot and ff_hot did. At 0.32 V every corne
      - 0.337 V
      - 46 s
 
-These are ``divider --schematic`` runs at commit 6d4b497. The row runs at the four corners
-that bound the clock path. The buffer and divider were not changed.
+These are ``divider --schematic`` runs at commit 6d4b497. With the extracted core as the
+load, ss_cold gave 8.0000 in 61 s of CPU time. The row runs at the four corners that bound
+the clock path. The buffer and divider were not changed. With the divider's last stage fed
+back from the wrong phase (the planted fault), the bench gives a ratio of 4 at ss_hot.
 
 Detector threshold through the tank's impedance
 -----------------------------------------------
 
 The threshold bench drives the tank nodes through the divider bench's stand-in and loads
 ``trim`` with the core. The drawn core was extracted for these runs (``threshold --corner
-NAME``, commit cdd635b), and each took 155 to 180 s of CPU time, against about 74 s with
+NAME``, commit cdd635b), and each took 150 to 180 s of CPU time, against about 74 s with
 the ideal sources and no core.
 
 .. list-table::
@@ -702,14 +704,26 @@ the ideal sources and no core.
      - Threshold
      - Lowest clean swing
      - Threshold over clean swing
+   * - tt
+     - 0.406 V
+     - 0.155 V
+     - 2.62
    * - ss_cold
      - 0.373 V
      - 0.237 V
      - 1.57
+   * - ss_hot
+     - 0.390 V
+     - 0.187 V
+     - 2.08
    * - ff_hot
      - 0.467 V
      - 0.173 V
      - 2.70
+   * - fs_hot
+     - 0.376 V
+     - 0.149 V
+     - 2.52
 
 Rows of the 2.4 GHz range
 -------------------------
