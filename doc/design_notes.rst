@@ -629,14 +629,14 @@ C = 2 / ((2 pi f)^2 L) with L = 4.51 nH.
      - 1.80 GHz
      - swing 0.6 V at least
 
-The range unit removes 0.75 pF a side at ss_hot and 0.57 pF at ff_hot (schematic, code 0),
-more than the 0.62 pF that was planned, because an off unit keeps less than 12% of itself
-here. Code 0 therefore stays about 7% above 2.4 GHz at the slow corners, against the 3%
+Turning the range unit off removes 0.75 pF a side at ss_hot and 0.57 pF at ff_hot (the
+schematic at code 0, against the 2.0 GHz range at fb050b0), more than the 0.62 pF that was
+planned. Code 0 therefore stays about 7% above 2.4 GHz at the slow corners, against the 3%
 planned, and code 7 about 15% below it at ff_hot. The estimate leaves out the wiring of the
 range unit itself, which will lower every figure a little once it is drawn. The row
 figures must be taken again from the extracted core at that point. At ff_hot, code 0 the
-schematic core runs at 3.19 GHz, above the clock path's 3.0 GHz budget, but the wake and
-stop runs below divided cleanly there.
+schematic core runs at 3.19 GHz, above the clock path's 3.0 GHz budget, and the wake and
+stop runs below still met their clock rows there.
 
 Clock path at 3.0 GHz
 ---------------------
