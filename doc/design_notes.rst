@@ -554,8 +554,33 @@ switch and bottom plate. The fixed MIM is now 11 um square (about 0.25 pF a side
      - 1.8291 GHz
      - 1.099 / 0.994 V
 
-The range unit's switches cost about 3% of swing at code 0 and 2% at code 7, against a
-fixed MIM of the same capacitance.
+At the corners that bind the locked rows (``tune --schematic --at range=0``, the 11 um MIM
+at dc3ce3e against fb050b0) the frequencies also stay within 0.3%, and the swing falls by
+up to 4.5%, because the range unit's switches add loss that the fixed MIM did not have:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code, qscale
+     - Frequency at fb050b0
+     - Frequency at dc3ce3e
+     - Swing at fb050b0
+     - Swing at dc3ce3e
+   * - ss_hot, 0, 0.7
+     - 2.3010 GHz
+     - 2.2953 GHz
+     - 0.939 V
+     - 0.897 V
+   * - ss_hot, 7, 0.7
+     - 1.6874 GHz
+     - 1.6849 GHz
+     - 0.754 V
+     - 0.732 V
+   * - ff_hot, 7, 1
+     - 1.9364 GHz
+     - 1.9381 GHz
+     - 1.103 V
+     - 1.088 V
 
 Frequencies of the 2.4 GHz range
 --------------------------------
