@@ -1,8 +1,11 @@
 # sizes, in um
 
-set bank_order {dummy 2 1 2 0 2 1 2 dummy}
+# fixed tank mim side, retuned with the schematic's XCFP and XCFN
+set fixed_mim 10.8
+
+# bank columns: bits 0 to 2, r for the range unit; the range unit and bit 0 share the middle pair
+set bank_order {dummy 2 r 1 2 0 r 2 1 r 2 dummy}
 set unit_mim 10.8
-set fixed_mim 21.8
 
 # four-finger snake resistors extract 3.77 um shorter than their fingers' sum,
 # so these give 97.2 and 64.2 um for the 97 and 64 um of the schematic
@@ -381,9 +384,12 @@ set bus_vss -43.0
 set bus_vdd -45.0
 set bus_vcm -47.0
 set bus_code {-49.0 -51.0 -53.0}
+set bus_range_b -57.0
 set bus_run -55.0
 set bias_x [expr {[llength $bank_order] * $pitch}]
-set fixed_x [expr {$bias_x + 20.0}]
+set fixed_x [expr {$bias_x + 9.1 + $fixed_mim / 2.0}]
+set t_range_b [expr {$bias_x + 5.0}]
+set t_range [expr {$bias_x + 6.6}]
 set bus_left [expr {-$pitch / 2.0}]
 set bus_right [expr {$bias_x + 8.0}]
 hwire m4 $bus_left $bus_right $bus_run 0.6
@@ -391,6 +397,7 @@ hwire m4 $bus_left [expr {$fixed_x + 12.0}] $bus_vss 1.0
 hwire m4 $bus_left $bus_right $bus_vdd 1.0
 hwire m4 $bus_left $bus_right $bus_vcm 0.6
 foreach y $bus_code {hwire m4 $bus_left $bus_right $y 0.6}
+hwire m4 $bus_left [expr {$t_range_b + 0.3}] $bus_range_b 0.6
 
 # mim unit with its bottom plate brought out on met4 and down to met1
 # x and y are the mim centre, side is 1 above the row and -1 below it
@@ -440,7 +447,7 @@ proc single {kind name x y gate drain supply {tied 1}} {
 
 # one bank unit, column centre x
 proc bank_unit {index x bit} {
-    global row_p row_n switch_cell hold_cell hold_finger bus_vss bus_vdd bus_vcm bus_code
+    global row_p row_n switch_cell hold_cell hold_finger bus_vss bus_vdd bus_vcm bus_code bus_range_b
     set name u$index
 
     # plates and switch nodes
@@ -525,7 +532,8 @@ proc bank_unit {index x bit} {
     tap {*}$vcm $column
 
     # bus taps
-    foreach {trunk y} [list $vss $bus_vss $vdd $bus_vdd $vcm $bus_vcm $on [lindex $bus_code $bit]] {
+    set on_bus [expr {$bit eq "r" ? $bus_range_b : [lindex $bus_code $bit]}]
+    foreach {trunk y} [list $vss $bus_vss $vdd $bus_vdd $vcm $bus_vcm $on $on_bus] {
         lassign $trunk key trunk_at
         lappend ::trunk_y($key) $y
         via3 $trunk_at $y
@@ -569,7 +577,11 @@ set run_b {bias.run_b}; lappend run_b $t_runb
 set run {bias.run}; lappend run $t_run
 set top {bias.top}; lappend top $t_top
 set vcm {bias.vcm}; lappend vcm $t_vcm
+set range_b {bias.range_b}; lappend range_b $t_range_b
+set range {bias.range}; lappend range $t_range
 set bottom [list "" [expr {$rx - 1.245}]]
+single n05 bias_rangen $dx -6.8 $range $range_b $vss
+single p1 bias_rangep $dx -10.4 $range $range_b $vdd
 single n05 bias_invn $dx -14.0 $run $run_b $vss
 single p1 bias_invp $dx -17.6 $run $run_b $vdd
 single p1 bias_biasp $dx -22.5 $run_b $top $vdd
@@ -598,7 +610,7 @@ foreach y [list $top_y $bottom_y] {
     via1 $t_vss $y
     tap {*}$vss $y
 }
-foreach {trunk y} [list $vss $bus_vss $vdd $bus_vdd $vcm $bus_vcm $run $bus_run] {
+foreach {trunk y} [list $vss $bus_vss $vdd $bus_vdd $vcm $bus_vcm $run $bus_run $range_b $bus_range_b $range $bus_range_b] {
     lassign $trunk key trunk_at
     lappend trunk_y($key) $y
     via3 $trunk_at $y
@@ -612,7 +624,8 @@ foreach {name row side} [list cfp $row_p 1 cfn $row_n -1] {
     vwire m4 $strip [expr {$row - $side * $fixed_mim / 2.0}] [expr {$tap - $side * 0.2}] 0.48
     via3 $strip $tap
     vwire m3 $strip $tap $bus_vss
-    box [expr {$fixed_x - 10.0}]um [expr {$row - 9.0}]um [expr {$fixed_x + 8.5}]um [expr {$row + 9.0}]um
+    set half [expr {$fixed_mim / 2.0}]
+    box [expr {$fixed_x - $half + 0.9}]um [expr {$row - $half + 1.9}]um [expr {$fixed_x + $half - 2.4}]um [expr {$row + $half - 1.9}]um
     paint via4
 }
 via3 [expr {$fixed_x + $fixed_mim / 2.0 + 0.67}] $bus_vss
@@ -907,10 +920,8 @@ label_port run m4 [expr {$gm_left + 0.5}] $bus_run 5
 label_port code0 m4 [expr {$bus_right - 0.5}] [lindex $bus_code 0] 6
 label_port code1 m4 [expr {$bus_right - 0.5}] [lindex $bus_code 1] 7
 label_port code2 m4 [expr {$bus_right - 0.5}] [lindex $bus_code 2] 8
-# range reaches no device until the bank's range unit is drawn
-set bus_range -57.0
-hwire m4 [expr {$bus_right - 4.0}] $bus_right $bus_range 0.6
-label_port range m4 [expr {$bus_right - 0.5}] $bus_range 9
+hwire m4 [expr {$t_range - 0.3}] $bus_right $bus_range_b 0.6
+label_port range m4 [expr {$bus_right - 0.5}] $bus_range_b 9
 label_port vdd m4 [expr {$bus_right - 0.5}] $bus_vdd 10
 label_port vss m4 [expr {$bus_right - 0.5}] $bus_vss 11
 
