@@ -57,12 +57,35 @@ CWCLKDIV clk_div 0 10f
 XLOADCLK clk_div 0 0 vload vload clk_div_b sky130_fd_sc_hd__inv_1
 XLOADREADY ready 0 0 vload vload ready_b sky130_fd_sc_hd__inv_1
 
-.save v(outp) v(outn) v(clk_div) v(ready) i(Vdd)
+* a second core for the tank capacitance, running, with its tank nodes held at the
+* first core's common mode and one side driven at a time
+XCAP capp capn iref_cap trim_cap vdd code0 code1 code2 range vdd 0 sialo_core
+Icap 0 iref_cap 100u
+Vcapp capp 0 dc 1.2 ac 1
+Vcapn capn 0 dc 1.2 ac 0
+
+.save v(outp) v(outn) v(clk_div) v(ready) i(Vdd) i(Vcapp) i(Vcapn)
 .tran 5p 40n 0 5p
 
 .control
 set num_threads=1
 run
 wrdata core.txt v(outp) v(outn) v(clk_div) v(ready) i(Vdd)
+meas tran common_mode avg v(outp) from=30n to=40n
+let hold = common_mode
+alter vcapp dc = hold
+alter vcapn dc = hold
+ac lin 1 2g 2g
+let tank_c_p = -imag(i(vcapp)) / (2 * pi * 2g)
+set tank_c_p_value = "$&tank_c_p"
+alter vcapp ac = 0
+alter vcapn ac = 1
+ac lin 1 2g 2g
+let tank_c_n = -imag(i(vcapn)) / (2 * pi * 2g)
+let tank_c_p = $tank_c_p_value
+let tank_c_p_ff = tank_c_p * 1e15
+let tank_c_n_ff = tank_c_n * 1e15
+let tank_c_diff_pct = 200 * abs(tank_c_p - tank_c_n) / (tank_c_p + tank_c_n)
+print tank_c_p_ff tank_c_n_ff tank_c_diff_pct
 .endc
 .end
