@@ -13,8 +13,9 @@ set hold_finger 25.25
 set bias_finger 17.0
 
 # gm, magic widths per finger: {w l nf}
-set pmos_unit {6 0.15 8}
-set nmos_unit {6 0.15 4}
+# the pairs' fingers are 3 um, because a finger at l 0.15 is contacted at one end only
+set pmos_unit {3 0.15 16}
+set nmos_unit {3 0.15 8}
 set tail_slice {10 0.3 5}
 set tail_slices 8
 set tail_reference {10 0.3 1}
@@ -345,13 +346,26 @@ proc logic_column {name cx ytop items} {
     return $trunks
 }
 
+# the drain straps' via4 are joined in one column a tank node, see tank_columns
 proc tank_tap {x y} {
+    global tank_taps
     via2 $x $y
     via3 $x $y
     centred $x $y 0.5
     paint m3
-    centred $x $y 1.18
-    paint via4
+    lappend tank_taps($x) $y
+}
+
+proc tank_columns {} {
+    global tank_taps
+    foreach x [array names tank_taps] {
+        set ys [lsort -real $tank_taps($x)]
+        set low [expr {[lindex $ys 0] - 0.59}]
+        set high [expr {[lindex $ys end] + 0.59}]
+        rect m4 [expr {$x - 0.65}] [expr {$low - 0.1}] [expr {$x + 0.65}] [expr {$high + 0.1}]
+        box [expr {$x - 0.59}]um ${low}um [expr {$x + 0.59}]um ${high}um
+        paint via4
+    }
 }
 
 # device cells
@@ -390,7 +404,7 @@ set bias_x [expr {[llength $bank_order] * $pitch}]
 set fixed_x [expr {$bias_x + 9.1 + $fixed_mim / 2.0}]
 set t_range_b [expr {$bias_x + 5.0}]
 set t_range [expr {$bias_x + 6.6}]
-set bus_left [expr {-$pitch / 2.0}]
+set bus_left -5.0
 set bus_right [expr {$bias_x + 8.0}]
 hwire m4 $bus_left $bus_right $bus_run 0.6
 hwire m4 $bus_left [expr {$fixed_x + 12.0}] $bus_vss 1.0
@@ -636,14 +650,20 @@ set bus(vss) $bus_vss
 set bus(vdd) $bus_vdd
 set bus(run) $bus_run
 set bus(gp) -59.0
-set bus(gn) -60.0
+set bus(gn) -61.0
+set bus_shield -60.0
 set bus_free {-46.2 -47.2 -48.2 -49.2 -50.2 -51.2 -52.2 -53.2 -56.0 -57.0 -58.0}
 
-# tank verticals on met5
-set tank_p -10.0
+# tank verticals on met5, each running from its own strap to 1.6 um short of the other,
+# so both cross the same pair rows and buses
+set tank_p -8.0
 set tank_n -13.6
-vwire m5 $tank_p $row_p -38.4 2.0
-vwire m5 $tank_n $row_n -7.6 2.0
+set tank_width 3.9
+set tank_p_x -7.95
+set tank_n_x -13.45
+set tank_reach [expr {4.5 + 1.6}]
+vwire m5 $tank_p_x [expr {$row_p + 4.5}] [expr {$row_n + $tank_reach}] $tank_width
+vwire m5 $tank_n_x [expr {$row_n - 4.5}] [expr {$row_p - $tank_reach}] $tank_width
 set outp [list tank $tank_p]
 set outn [list tank $tank_n]
 
@@ -661,8 +681,10 @@ proc quad {prefix cell right top a b source bulk} {
         rect nwell [expr {$xl - $half_w}] [expr {$yt + $half_h}] [expr {$xr + $half_w}] [expr {$yb - $half_h}]
     }
     set index 0
-    foreach {x y unit track gate_line} [list $xl $yt $a 1.6 top $xr $yt $b 0.6 bottom \
-            $xl $yb $b 1.6 top $xr $yb $a 0.6 bottom] {
+    set outer [expr {[dict get $geometry($cell) w] / 2.0 - 0.45}]
+    set inner 0.35
+    foreach {x y unit track gate_line} [list $xl $yt $a $outer top $xr $yt $b $inner bottom \
+            $xl $yb $b $outer top $xr $yb $a $inner bottom] {
         lassign $unit name gate drain
         device $cell ${prefix}_${name}_[incr index] $x $y $gate $drain $source $bulk 1 $track $gate_line
     }
@@ -856,7 +878,7 @@ foreach net [lsort [array names users]] {
     }
 }
 
-set edge -33.0
+set edge -41.5
 foreach {name items} $columns {
     set cx [expr {$edge - [widest $items]}]
     set column_trunks($name) [logic_column $name $cx $column_top $items]
@@ -866,18 +888,14 @@ set gm_left [expr {$edge - 1.0}]
 lappend trunk_y(gm.tref_row) $bus(tref)
 via3 -20.0 $bus(tref)
 
-# the switches reach the tank: outp up to its strap, outn across to its vertical
-lassign [dict get $column_trunks(gate_p) outp] key x
-lappend trunk_y($key) $row_p
-via3 $x $row_p
-centred $x $row_p 1.18
-paint via4
-lassign [dict get $column_trunks(gate_n) outn] key x
-lappend trunk_y($key) -41.5
-via3 $x -41.5
-hwire m4 $x $tank_n -41.5 0.6
-centred $tank_n -41.5 1.18
-paint via4
+# the switches reach the tank straps, outp up and outn down
+foreach {column net row} [list gate_p outp $row_p gate_n outn $row_n] {
+    lassign [dict get $column_trunks($column) $net] key x
+    lappend trunk_y($key) $row
+    via3 $x $row
+    centred $x $row 1.18
+    paint via4
+}
 
 # coupling mims left of the columns, top plates under the tank straps
 set coupling_x [expr {$gm_left - 10.0}]
@@ -891,29 +909,43 @@ foreach {name row strap end} [list ccp 1.0 $row_p $bus(gp) ccn -68.0 $row_n $bus
     paint via4
 }
 
-# gm buses, and the bank's supplies and run carried over to them
+# gm buses end at their last trunk, short of the outn vertical
 foreach net [array names bus] {
-    if {[lsearch {vss vdd run gp gn} $net] < 0} {hwire m4 $gm_left -8.0 $bus($net) 0.6}
+    if {[lsearch {vss vdd run gp gn} $net] < 0} {hwire m4 $gm_left -19.7 $bus($net) 0.6}
 }
-foreach net {gp gn} {hwire m4 $strip -8.0 $bus($net) 0.6}
-hwire m4 $gm_left $bus_left $bus_vss 1.0
+hwire m4 $strip -16.3 $bus(gp) 0.6
+hwire m4 $strip -17.1 $bus(gn) 0.6
+
+# vss shield between the coupled-gate buses, tied at both ends
+hwire m4 [expr {$strip + 0.7}] -18.7 $bus_shield 0.6
+foreach x [list [expr {$gm_left - 1.0}] -19.0] {
+    via3 $x $bus_shield
+    via3 $x $bus_vss
+}
+vwire m3 [expr {$gm_left - 1.0}] $bus_shield $bus_vss
+
+# the bank's supplies and run carried over to the gm
+hwire m4 [expr {$gm_left - 1.5}] $bus_left $bus_vss 1.0
 hwire m4 $gm_left $bus_left $bus_vdd 1.0
 hwire m4 $gm_left $bus_left $bus_run 0.6
 
 trunks
+tank_columns
 
 # tank nodes on met5
 set tank_left [expr {$coupling_x - $coupling_mim / 2.0 - 2.0}]
 set tank_right [expr {$fixed_x + 10.0}]
-# the straps narrow over the gm, so the tail row below clears the outn strap
+# straps at full width from the pairs to the fixed mims, with the ports where the
+# verticals join them; a narrow branch carries only the coupling mims and gate switches
+set strap_left [expr {$tank_n_x - $tank_width / 2.0}]
 foreach row [list $row_p $row_n] {
-    hwire m5 [expr {$tank_n - 1.0}] $tank_right $row 9.0
-    hwire m5 $tank_left [expr {$tank_n - 1.0}] $row 3.0
+    hwire m5 $strap_left $tank_right $row 9.0
+    hwire m5 $tank_left $strap_left $row 3.0
 }
 
 # ports
-label_port outp m5 [expr {$tank_left + 1.0}] $row_p 1
-label_port outn m5 [expr {$tank_left + 1.0}] $row_n 2
+label_port outp m5 $tank_p_x $row_p 1
+label_port outn m5 $tank_n_x $row_n 2
 label_port iref m4 [expr {$gm_left + 0.5}] $bus(iref) 3
 label_port trim m4 [expr {$gm_left + 0.5}] $bus(tref) 4
 label_port run m4 [expr {$gm_left + 0.5}] $bus_run 5
