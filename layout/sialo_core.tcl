@@ -708,6 +708,8 @@ foreach {trunk net} [list $vdd_p vdd $vss_n vss $gn_n gn $gp_n gp] {
 }
 
 # tail mirror: slices interleaved with the reference, a dummy at each end, below the outn strap
+# the reference is the centre finger of a slice cell; the fingers beside it have their
+# source and drain shorted, to vss on its source side and to tref on its drain side
 set slice_cell [fet nfet {*}$tail_slice]
 set reference_cell [fet nfet {*}$tail_reference]
 load sialo_core
@@ -723,7 +725,7 @@ lappend order dummy
 set x -21.0
 set places {}
 foreach unit [lreverse $order] {
-    set half [expr {$unit eq "slice" ? $slice_half : $reference_half}]
+    set half [expr {$unit eq "dummy" ? $reference_half : $slice_half}]
     set x [expr {$x - $half}]
     set places [linsert $places 0 $unit $x]
     set x [expr {$x - $half - 0.8}]
@@ -734,12 +736,30 @@ set pad [dict get $geometry($slice_cell) pad]
 set index 0
 foreach {unit x} $places {
     incr index
-    set cell [expr {$unit eq "slice" ? $slice_cell : $reference_cell}]
+    set cell [expr {$unit eq "dummy" ? $reference_cell : $slice_cell}]
     set columns [dict get $geometry($cell) columns]
-    device $cell tail_${unit}_$index $x $row_y "" "" "" [list "" -19.0]
+    set centre [expr {[llength $columns] / 2}]
+    if {$unit eq "reference"} {
+        set ring [expr {$row_y - [dict get $geometry($cell) half_h] + 0.21}]
+        place $cell tail_${unit}_$index $x $row_y
+        via1 [expr {$x - [dict get $geometry($cell) half_w] + 0.45}] $ring
+        hwire m2 -19.0 [expr {$x - [dict get $geometry($cell) half_w] + 0.45}] $ring
+        set gates [dict get $geometry($cell) bottom]
+        rect m1 [expr {$x + [lindex $gates 0] - 0.145}] $ring [expr {$x + [lindex $gates 1] + 0.145}] [expr {$row_y - $pad + 0.115}]
+        hwire m1 [expr {$x + [lindex $gates 0] - 0.145}] [expr {$x + [lindex $gates 1] + 0.145}] [expr {$row_y + $pad}] 0.23
+        set reference_gap [list [expr {$x + [lindex $gates 0] - 0.445}] [expr {$x + [lindex $gates [expr {$centre - 1}]] - 0.145}]]
+    } else {
+        device $cell tail_${unit}_$index $x $row_y "" "" "" [list "" -19.0]
+    }
     for {set i 0} {$i < [llength $columns]} {incr i} {
         set cx [expr {$x + [lindex $columns $i]}]
-        if {$unit eq "slice" && $i % 2 == 1} {via1 $cx $tail_at} elseif {$unit ne "reference" || $i == 0} {via1 $cx $vss_at}
+        if {$unit eq "slice" && $i % 2 == 1} {
+            via1 $cx $tail_at
+        } elseif {$unit eq "reference" && $i >= $centre} {
+            via1 $cx [expr {$row_y + 4.0}]
+        } else {
+            via1 $cx $vss_at
+        }
     }
     set half [dict get $geometry($cell) half_w]
     if {$unit eq "dummy"} {
@@ -747,8 +767,8 @@ foreach {unit x} $places {
         via1 $join $vss_at
         if {$index == 1} {set first_join $join}
     } elseif {$unit eq "reference"} {
-        set drain [expr {$x + [lindex $columns 1]}]
-        via1 $drain [expr {$row_y + 4.0}]
+        set drain [expr {$x + [lindex $columns $centre]}]
+        hwire m2 $drain [expr {$x + [lindex $columns end]}] [expr {$row_y + 4.0}]
         vwire m2 $drain [expr {$row_y + 4.0}] [expr {$row_y + $pad + 0.125}] 0.26
         via1 $drain [expr {$row_y + $pad + 0.125}]
     } else {
@@ -756,8 +776,10 @@ foreach {unit x} $places {
         set last_slice [expr {$x + $half}]
     }
 }
-hwire m1 $first_slice $last_slice [expr {$row_y + $pad}] 0.23
-hwire m1 $first_slice $last_slice [expr {$row_y - $pad}] 0.23
+foreach y [list [expr {$row_y + $pad}] [expr {$row_y - $pad}]] {
+    hwire m1 $first_slice [lindex $reference_gap 0] $y 0.23
+    hwire m1 [lindex $reference_gap 1] $last_slice $y 0.23
+}
 hwire m2 $first_slice -18.2 $tail_at
 tap {*}$tail $tail_at
 hwire m2 $first_join -19.0 $vss_at
