@@ -74,14 +74,19 @@ test-cosim: $(COSIM)
 	  || { tail -n 20 cosim_smoke.log; exit 1; }
 	grep -E '^(count|valid) =' build/cosim/cosim_smoke.log
 
-# magic exits 0 after a script error, so the log is searched and the gds checked
+# magic exits 0 after a script error, so each log is searched and each gds checked
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+
 layout:
-	rm -rf build/mag build/gds/sialo_core.gds
+	rm -rf build/mag $(DRAWN:%=build/gds/%.gds)
 	mkdir -p build/mag build/gds
-	cd build/mag && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  ../../layout/sialo_core.tcl > ../layout.log 2>&1 < /dev/null
-	! grep -B2 -A8 'Error' build/layout.log
-	test -s build/gds/sialo_core.gds
+	@for cell in $(DRAWN); do \
+	  echo "magic layout/$$cell.tcl"; \
+	  (cd build/mag && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    ../../layout/$$cell.tcl > ../layout_$$cell.log 2>&1 < /dev/null); \
+	  ! grep -B2 -A8 'Error' build/layout_$$cell.log || exit 1; \
+	  test -s build/gds/$$cell.gds || { echo "no build/gds/$$cell.gds"; exit 1; }; \
+	done
 
 signoff: spiral cosim layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
