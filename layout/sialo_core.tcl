@@ -168,7 +168,7 @@ proc strap {trunk start y} {
 # mos device: gate pads joined by two lines and a joiner left of the guard ring,
 # sources on the even columns, drains on the odd ones; each net is a trunk or empty
 # dir -1 straps to the left, 1 to the right; tracks are the drain and source strap offsets
-proc device {cell name x y gate drain source bulk {dir -1} {track ""} {gate_line top}} {
+proc device {cell name x y gate drain source bulk {dir -1} {track ""} {gate_line top} {overlay ""}} {
     global geometry
     set g $geometry($cell)
     dict with g {}
@@ -194,6 +194,7 @@ proc device {cell name x y gate drain source bulk {dir -1} {track ""} {gate_line
         set start [expr {$dir < 0 ? [lindex $picked end] : [lindex $picked 0]}]
         hwire m2 [lindex $picked 0] [lindex $picked end] $ys
         strap $net $start $ys
+        if {$overlay ne ""} {overlay_strap [lindex $picked 0] [expr {min($overlay, [lindex $net 1] - 0.6)}] $ys}
     }
     if {$bulk ne ""} {
         set by [expr {$y - $half_h + 0.21}]
@@ -202,6 +203,12 @@ proc device {cell name x y gate drain source bulk {dir -1} {track ""} {gate_line
         strap $bulk $bx $by
     }
     return [list $half_w $half_h]
+}
+
+# met3 laid over a met2 strap up to the trunk field, joined by via2 between the columns
+proc overlay_strap {left right y} {
+    hwire m3 [expr {$left - 0.2}] [expr {$right + 0.2}] $y 0.3
+    for {set x [expr {$left + 0.48}]} {$x <= $right} {set x [expr {$x + 0.96}]} {via2 $x $y}
 }
 
 # poly resistors: a straight one has met1 on both ends, a four-finger snake has its
@@ -669,7 +676,7 @@ set outn [list tank $tank_n]
 
 # cross-coupled pairs, a b over b a, strapped right to their trunks and the tank
 # the left units' straps cross the right units on other tracks
-proc quad {prefix cell right top a b source bulk} {
+proc quad {prefix cell right top a b source bulk overlay} {
     global geometry
     set half_w [dict get $geometry($cell) half_w]
     set half_h [dict get $geometry($cell) half_h]
@@ -686,7 +693,7 @@ proc quad {prefix cell right top a b source bulk} {
     foreach {x y unit track gate_line} [list $xl $yt $a $outer top $xr $yt $b $inner bottom \
             $xl $yb $b $outer top $xr $yb $a $inner bottom] {
         lassign $unit name gate drain
-        device $cell ${prefix}_${name}_[incr index] $x $y $gate $drain $source $bulk 1 $track $gate_line
+        device $cell ${prefix}_${name}_[incr index] $x $y $gate $drain $source $bulk 1 $track $gate_line $overlay
     }
     return [expr {$yb - $half_h}]
 }
@@ -699,8 +706,8 @@ set vss_n [list gm.vss_n -19.0]
 set tail [list gm.tail -18.2]
 set gn_n [list gm.gn_n -17.4]
 set gp_n [list gm.gp_n -16.6]
-set bottom [quad pair_p $pmos_cell -19.6 -7.7 [list mp1 $outn $outp] [list mp2 $outp $outn] $vdd_p $vdd_p]
-quad pair_n $nmos_cell -19.4 [expr {$bottom - 0.7}] [list mn1 $gn_n $outp] [list mn2 $gp_n $outn] $tail $vss_n
+set bottom [quad pair_p $pmos_cell -19.6 -7.7 [list mp1 $outn $outp] [list mp2 $outp $outn] $vdd_p $vdd_p -16.7]
+quad pair_n $nmos_cell -19.4 [expr {$bottom - 0.7}] [list mn1 $gn_n $outp] [list mn2 $gp_n $outn] $tail $vss_n -19.7
 foreach {trunk net} [list $vdd_p vdd $vss_n vss $gn_n gn $gp_n gp] {
     lassign $trunk key x
     lappend trunk_y($key) $bus($net)
