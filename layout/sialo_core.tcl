@@ -286,10 +286,12 @@ proc cap {cell name x y top bottom} {
 }
 
 # column of devices stacked down from ytop; trunk keys are column.net
+# a tank trunk goes outermost, so that it runs beside no coupled-gate trunk
 proc trunk_set {name cx nets} {
     set trunks [dict create]
     set k 0
-    foreach net $nets {
+    set tank [lsearch -all -inline -glob $nets out*]
+    foreach net [concat [lsearch -all -inline -not -glob $nets out*] $tank] {
         dict set trunks $net [list $name.$net [expr {$cx - 0.8 * $k}]]
         incr k
     }
@@ -658,8 +660,8 @@ set bus(vdd) $bus_vdd
 set bus(run) $bus_run
 set bus(gp) -59.0
 set bus(gn) -61.0
-set bus_shield -60.0
-set bus_free {-46.2 -47.2 -48.2 -49.2 -50.2 -51.2 -52.2 -53.2 -56.0 -57.0 -58.0}
+set bus_shields {-58.0 -60.0 -62.0}
+set bus_free {-46.05 -46.85 -47.65 -48.45 -49.25 -50.05 -50.85 -51.65 -52.45 -53.25 -54.05 -56.0 -57.0}
 
 # tank verticals on met5, each running from its own strap to 1.6 um short of the other,
 # so both cross the same pair rows and buses
@@ -940,18 +942,18 @@ foreach {name row strap end} [list ccp 1.0 $row_p $bus(gp) ccn -68.0 $row_n $bus
 
 # gm buses end at their last trunk, short of the outn vertical
 foreach net [array names bus] {
-    if {[lsearch {vss vdd run gp gn} $net] < 0} {hwire m4 $gm_left -19.7 $bus($net) 0.6}
+    if {[lsearch {vss vdd run gp gn} $net] < 0} {hwire m4 $gm_left -19.7 $bus($net) 0.5}
 }
 hwire m4 $strip -16.3 $bus(gp) 0.6
 hwire m4 $strip -17.1 $bus(gn) 0.6
 
-# vss shield between the coupled-gate buses, tied at both ends
-hwire m4 [expr {$strip + 0.7}] -18.7 $bus_shield 0.6
-foreach x [list [expr {$gm_left - 1.0}] -19.0] {
-    via3 $x $bus_shield
-    via3 $x $bus_vss
+# vss shields on both sides of each coupled-gate bus, tied at both ends
+foreach y $bus_shields {
+    hwire m4 [expr {$strip + 0.7}] -18.7 $y 0.6
+    foreach x [list [expr {$gm_left - 1.0}] -19.0] {via3 $x $y}
 }
-vwire m3 [expr {$gm_left - 1.0}] $bus_shield $bus_vss
+foreach x [list [expr {$gm_left - 1.0}] -19.0] {via3 $x $bus_vss}
+vwire m3 [expr {$gm_left - 1.0}] [lindex $bus_shields end] $bus_vss
 
 # the bank's supplies and run carried over to the gm
 hwire m4 [expr {$gm_left - 1.5}] $bus_left $bus_vss 1.0
