@@ -480,6 +480,18 @@ proc bank_unit {index x bit} {
     stack $sx $sny 1 4
     vwire m2 $sx $spy -32.0
     vwire m2 $sx $sny -34.0
+
+    # plates to the switch on a met3 strap with via arrays, because the single cuts and the
+    # met2 strip alone put about 23 ohm in series with each side of an on unit
+    foreach {near far strap} {-6.8 -8.0 -32.0 -59.2 -58.0 -34.0} {
+        rect m4 [expr {$sx - 0.6}] $near [expr {$sx + 0.6}] $far
+        box [expr {$sx - 0.5}]um [expr {min($near, $far)}]um [expr {$sx + 0.5}]um [expr {max($near, $far)}]um
+        paint via3
+        paint via2
+        rect m3 [expr {$sx - 0.5}] $near [expr {$sx + 0.5}] $strap
+        box [expr {$sx - 0.5}]um [expr {$strap - 0.4}]um [expr {$sx + 0.5}]um [expr {$strap + 0.4}]um
+        paint via2
+    }
     foreach row [list $row_p $row_n] {
         box [expr {$x - 5.0}]um [expr {$row - 4.0}]um [expr {$x + 3.6}]um [expr {$row + 4.0}]um
         paint via4
@@ -500,8 +512,8 @@ proc bank_unit {index x bit} {
         set cx [expr {$dx - 1.92 + 0.48 * $k}]
         if {$k % 2 == 0} {via1 $cx -32.0} else {via1 $cx -34.0}
     }
-    hwire m2 [expr {$dx - 2.05}] [expr {$sx + 0.15}] -32.0
-    hwire m2 [expr {$dx - 1.57}] [expr {$sx + 0.15}] -34.0
+    hwire m2 [expr {$dx - 2.05}] [expr {$sx + 0.5}] -32.0 0.8
+    hwire m2 [expr {$dx - 1.57}] [expr {$sx + 0.5}] -34.0 0.8
     set join [expr {$x + 0.25}]
     hwire m1 [expr {$join - 0.15}] [expr {$dx + 1.825}] -30.725 0.23
     hwire m1 [expr {$join - 0.15}] [expr {$dx + 1.345}] -35.275 0.23
