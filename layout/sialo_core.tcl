@@ -25,10 +25,12 @@ set nbias_p_unit {10 0.3 4}
 set nbias_n_unit {6 0.15 1}
 set mirror_n_unit {10 0.3 1}
 set mirror_p_unit {10 0.3 2}
-set tail_p_unit {14 0.3 2}
+set tail_p_unit {1 0.3 1}
 set nbias_res_length 4
 set gate_res_finger 3.45
-set delay_res_finger 20.95
+# the eight-finger snake extracts 3.25 um short, and the driver's 1.76 um resistor, a width
+# the kit's generator does not draw, is a 1.41 and a 0.35 um one in parallel
+set delay_res_finger 25.41
 set delay1_res_finger 5.95
 set coupling_mim 14
 set delay_mim 4.3
@@ -217,8 +219,10 @@ proc resistor {width l {snake 0}} {
     global geometry
     if {$snake} {
         set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_$width \
-            l $l nx 4 snake 1 viagl 100]
-        set geometry($cell) [dict create snake 1 l $l half_h [expr {$l / 2.0 + 0.775}] half_w 2.195]
+            l $l nx $snake snake 1 viagl 100]
+        set ends [expr {($snake - 1) * 0.415}]
+        set geometry($cell) [dict create snake 1 l $l half_h [expr {$l / 2.0 + 0.775}] \
+            half_w [expr {$ends + 0.95}] ends $ends]
     } else {
         set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_$width l $l viagb 100]
         set half_w [expr {$width eq "0p35" ? 0.95 : 1.48}]
@@ -234,13 +238,13 @@ proc res {cell name x y first second bulk} {
     place $cell $name $x $y
     if {$snake} {
         set low [expr {$y - $l / 2.0}]
-        foreach {net tx ty} [list $first [expr {$x - 1.245}] [expr {$low + 0.5}] \
-                $second [expr {$x + 1.245}] [expr {$low + 1.65}]] {
+        foreach {net tx ty} [list $first [expr {$x - $ends}] [expr {$low + 0.5}] \
+                $second [expr {$x + $ends}] [expr {$low + 1.65}]] {
             mcon $tx $ty
             via1 $tx $ty
             strap $net $tx $ty
         }
-        set bx [expr {$x - 1.985}]
+        set bx [expr {$x - $half_w + 0.21}]
         set by [expr {$y + $half_h - 0.6}]
         via1 $bx $by
         strap $bulk $bx $by
@@ -811,6 +815,11 @@ set tref_row [list gm.tref_row -20.0]
 strap $tref_row $first_slice [expr {$row_y + $pad}]
 
 # bias, gating and fast start, in columns left of the pairs
+# a half-micron nfet in a column is drawn as the bank's single devices are
+set geometry($n05_cell) [dict create half_w 0.9 half_h 1.3]
+proc small_n {cell name x y gate drain source bulk} {
+    single n05 $name $x $y $gate $drain $source
+}
 set p2_gm [fet pfet 2 0.15 1]
 set n2_gm [fet nfet 2 0.15 1]
 set n1_gm [fet nfet 1 0.15 1]
@@ -819,7 +828,7 @@ set p3_gm [fet pfet 3 0.15 1]
 set p4_gm [fet pfet 4 0.15 1]
 set boost_cell [fet nfet {*}$boost_unit]
 set boost_switch_cell [fet nfet {*}$boost_switch_unit]
-set gate_res_cell [resistor 0p35 $gate_res_finger 1]
+set gate_res_cell [resistor 0p35 $gate_res_finger 4]
 set nbias_p_cell [fet pfet {*}$nbias_p_unit]
 set nbias_n_cell [fet nfet {*}$nbias_n_unit]
 set nbias_res_cell [resistor 1p41 $nbias_res_length]
@@ -827,8 +836,13 @@ set nbias_switch_cell [fet nfet 4 0.15 1]
 set mirror_n_cell [fet nfet {*}$mirror_n_unit]
 set mirror_p_cell [fet pfet {*}$mirror_p_unit]
 set tail_p_cell [fet pfet {*}$tail_p_unit]
-set delay_res_cell [resistor 0p35 $delay_res_finger 1]
-set delay1_res_cell [resistor 0p35 $delay1_res_finger 1]
+set delay_res_cell [resistor 0p35 $delay_res_finger 8]
+set delay1_res_cell [resistor 0p35 $delay1_res_finger 4]
+set driver_source_cell [fet pfet 10 0.3 5]
+set driver_diode_cell [fet nfet 7.5 0.15 1]
+set driver_enable_cell [fet nfet 5 0.18 1]
+set driver_res_wide [resistor 1p41 4]
+set driver_res_narrow [resistor 0p35 4]
 set delay_cap_cell [small_mim $delay_mim]
 load sialo_core
 
@@ -838,14 +852,32 @@ set columns {
     gate_p {
         {device p2_gm shpp run outp gp vdd}
         {device n2_gm shpn run_b outp gp vss}
-        {device p4_gm gupp pulse_b gp vdd vdd}
         {res gate_res_cell rgp gp nbias vss}
     }
     gate_n {
         {device p2_gm shnp run outn gn vdd}
         {device n2_gm shnn run_b outn gn vss}
-        {device p4_gm gupn pulse_b gn vdd vdd}
         {res gate_res_cell rgn gn nbias vss}
+    }
+    start_p {
+        {device driver_source_cell gsrcp pref gp_source vdd vdd}
+        {device p4_gm gswp pulse_b gp gp_source vdd}
+        {device driver_enable_cell genp pulse gp_switch vss vss}
+    }
+    foot_p {
+        {device driver_diode_cell gdiop gp gp gp_foot vss}
+        {res driver_res_wide rgdp gp_foot gp_switch vss}
+        {res driver_res_narrow rgdp2 gp_foot gp_switch vss}
+    }
+    start_n {
+        {device driver_source_cell gsrcn pref gn_source vdd vdd}
+        {device p4_gm gswn pulse_b gn gn_source vdd}
+        {device driver_enable_cell genn pulse gn_switch vss vss}
+    }
+    foot_n {
+        {device driver_diode_cell gdion gn gn gn_foot vss}
+        {res driver_res_wide rgdn gn_foot gn_switch vss}
+        {res driver_res_narrow rgdn2 gn_foot gn_switch vss}
     }
     bias_p {
         {device nbias_p_cell pbias pref nbias vdd vdd}
@@ -867,16 +899,16 @@ set columns {
     }
     gating {
         {device n2_gm toff run_b tref vss vss}
-        {device p2_gm pret pulse_b tref vdd vdd}
+        {device p2_gm pret pulse1_b tref vdd vdd}
         {device n2_gm off run_b iref vss vss}
         {device p3_gm pre pulse1_b iref vdd vdd}
         {device p2_gm invp run run_b vdd vdd}
         {device n1_gm invn run run_b vss vss}
     }
     pulse {
-        {device p2_gm pulsep pulse_b pulse vdd vdd}
-        {device n1_gm pulsen pulse_b pulse vss vss}
-        {device boost_switch_cell tbsw pulse tbsw vss vss}
+        {device p1_gm p1invp pulse1_b pulse1 vdd vdd}
+        {small_n n05_cell p1invn pulse1_b pulse1 vss vss}
+        {device boost_switch_cell tbsw pulse1 tbsw vss vss}
         {device boost_cell tboost tref tref tbsw vss}
     }
     oneshot {
@@ -892,9 +924,13 @@ set columns {
         {device p1_gm nap3 run pulse1_b vdd vdd}
         {device p1_gm nap4 slow1 pulse1_b vdd vdd}
         {cap delay_cap_cell cdly1 slow1 vss}
+        {device p2_gm pulsep pulse_b pulse vdd vdd}
+        {device n1_gm pulsen pulse_b pulse vss vss}
+    }
+    delay1 {
+        {res delay1_res_cell rdly1 run_b slow1 vss}
     }
     delay {
-        {res delay1_res_cell rdly1 run_b slow1 vss}
         {res delay_res_cell rdly slow1 slow vss}
     }
 }
