@@ -28,9 +28,9 @@ set mirror_p_unit {10 0.3 2}
 set tail_p_unit {1 0.3 1}
 set nbias_res_length 4
 set gate_res_finger 3.45
-# the eight-finger snake extracts 3.25 um short, and the driver's 1.76 um resistor, a width
+# the twelve-finger snake extracts 5.1 um short, and the driver's 1.76 um resistor, a width
 # the kit's generator does not draw, is a 1.41 and a 0.35 um one in parallel
-set delay_res_finger 25.41
+set delay_res_finger 25.43
 set delay1_res_finger 5.95
 set coupling_mim 14
 set delay_mim 4.3
@@ -836,7 +836,7 @@ set nbias_switch_cell [fet nfet 4 0.15 1]
 set mirror_n_cell [fet nfet {*}$mirror_n_unit]
 set mirror_p_cell [fet pfet {*}$mirror_p_unit]
 set tail_p_cell [fet pfet {*}$tail_p_unit]
-set delay_res_cell [resistor 0p35 $delay_res_finger 8]
+set delay_res_cell [resistor 0p35 $delay_res_finger 12]
 set delay1_res_cell [resistor 0p35 $delay1_res_finger 4]
 set driver_source_cell [fet pfet 10 0.3 5]
 set driver_diode_cell [fet nfet 7.5 0.15 1]
