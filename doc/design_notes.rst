@@ -518,3 +518,151 @@ the logic bench, and reported ``$isunknown`` true for known bits, of a concatena
 the test logic's outputs and of the model's code pins when ``en`` rose. The logic bench
 builds its messages without such a concatenation and tests each output bit alone, and the
 model tests an unknown code as ``(code2 ^ code1 ^ code0) === 1'bx``.
+
+Drawn core for the range unit and the tank wiring
+-------------------------------------------------
+
+The drawing follows the bank of commit 845924a. The three ``range`` units take columns of
+the bank's common-centroid array (``dummy 2 r 1 2 0 r 2 1 r 2 dummy``), so bits 1 and 2
+keep their centroid and the range unit shares the middle pair with bit 0. The range
+inverter sits in the bias column beside the run inverter, its output runs on its own
+met4 bus under the bank, and the ``range`` port is labelled at the right end of that bus.
+The fixed tank MIM side is a parameter at the top of the script (10.8 um).
+
+The tank wiring was then redrawn for faults 22, 23 and 33 of the design review:
+
+- The ports ``outp`` and ``outn`` are labelled where the tank verticals join the straps,
+  beside the pairs. The straps keep 9 um of met5 from there to the fixed MIMs. The 3 um
+  branch that remains over the gm carries only the coupling MIMs and the gate switches.
+- The met5 verticals are 3.9 um wide, and each runs from its own strap to 1.6 um short of
+  the other, so both cross the same pair rows and the same three buses (``vss``, ``vdd``
+  and ``run``). The gm's own buses end at their last trunk, short of the verticals, and
+  the 39 um met4 jog of ``outn`` is replaced by a trunk down to the ``outn`` strap. A tank
+  trunk is placed outermost in its column, away from the coupled-gate trunks.
+- The pairs' fingers are 3 um (16 a unit for the PMOS, 8 for the NMOS), and their source
+  and drain straps carry met3 over the met2 as far as the trunk field.
+- ``gp`` and ``gn`` each run between two ``vss`` shields, tied to ``vss`` at both ends.
+- The tail reference is the centre finger of a five-finger cell like the slices. The
+  fingers on its source side are shorted to ``vss`` and those on its drain side to
+  ``tref``, so LVS drops them.
+
+The gm's start change was drawn afterwards: the coupled-gate drivers (XMGSRCP to
+XMGENN), the pulse1 inverter and the 300 um start delay. The kit's generator draws no
+1.76 um wide res_high_po, so XRGDP and XRGDN are each a 1.41 um and a 0.35 um resistor of
+4 um in parallel, which LVS merges. The start delay is a twelve-finger snake, which
+extracts 5.1 um shorter than its fingers' sum.
+
+Extracted figures
+~~~~~~~~~~~~~~~~~
+
+The tank capacitance is the core bench's AC of a second, running core with both tank
+nodes held at the first core's common mode and one side driven at 2 GHz. Both tables
+are at code 0, range 0. The wiring capacitance is the sum of the extracted capacitors on
+each tank net (``signoff extract``). The resistances are taken from the ``rc`` netlist,
+from the port to the MIM top plates, between the source terminals of the two devices of
+each pair, and from the port to one PMOS gate finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing (commit)
+     - Tank C, outp / outn
+     - Difference
+     - Wiring C, outp / outn
+     - Port to MIM, mean / most
+     - Pair sources, PMOS / NMOS
+     - PMOS gate finger
+   * - range unit on the first wiring (a436cbb)
+     - 1343.3 / 1341.1 fF
+     - 0.16%
+     - 281.4 / 296.4 fF
+     - 1.71 / 2.17 ohm
+     - 15.9 / 11.8 ohm
+     - 1222 ohm
+   * - redrawn (668c148, tank C with the tail reference of 1969f17)
+     - 1366.3 / 1355.9 fF
+     - 0.77%
+     - 302.5 / 311.6 fF
+     - 0.44 / 1.58 ohm
+     - 19.1 / 14.8 ohm
+     - 742 ohm
+   * - met3 over the pair straps (3ea6697)
+     -
+     -
+     -
+     - 0.48 / 2.09 ohm
+     - 16.7 / 14.2 ohm
+     - 742 ohm
+   * - gate buses shielded on both sides (5098104)
+     - 1382.2 / 1374.3 fF
+     - 0.57%
+     - 311.4 / 317.9 fF
+     -
+     -
+     -
+
+The tank capacitance runs are ``signoff sim signoff/sialo_core.toml core --corner tt
+--at qscale=1`` (extracted with capacitance), and the last row is the same bench in
+``signoff run signoff/sialo_core.toml`` at 5098104. The first drawing's sides agree
+better in this AC than its wiring capacitance suggests, because most of the extra
+``outn`` wiring lies against ``gn``, which follows ``outn``. The redraw moved the
+balance the other way: ``gp`` carried more load than ``gn`` (from the adjacent ``tref``
+bus and the ``outn`` trunk beside the ``gn`` trunk), so less of ``outp``'s coupling MIM
+was bootstrapped. The shields on both sides and the outermost tank trunks brought it back.
+
+``signoff run signoff/sialo_core.toml`` at 5098104 ends SIGNOFF PASS. LVS refuses the
+planted bank fault, the lowest code-0 frequency is 2.116 GHz (fs_hot, qscale 0.7), and the
+widest difference between the tank sides is 0.67% (fs_hot). The core bench's ten runs
+took 1250 s of CPU.
+
+The resistive configuration (``signoff/sialo_rc.toml``) runs the whole macro at ss_hot,
+qscale 0.7, range 0, with the core extracted with ``parasitics = "rc"``. The capacitive
+runs are the same benches in ``signoff/sialo.toml``. CPU is user and system time of the
+``signoff sim`` command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (commit)
+     - Capacitance only
+     - With resistance
+     - CPU, c / rc
+   * - wake, code 7, first wiring (4e4480e)
+     -
+     - no ``ready``: the kick's 38 mV decays by 12 ns
+     - \- / 236 s
+   * - wake, code 7, redrawn (668c148)
+     - ``ready`` 53.8 ns, no missed edge, 0.691 V (at 1969f17)
+     - no ``ready``: 37.6 mV decays, ``trim`` settles at 0.905 V
+     - \- / 255 s
+   * - wake, code 7, met3 over the pair straps (3ea6697)
+     - ``ready`` 54.5 ns, no missed edge, 0.691 V
+     - no ``ready``: 37.5 mV decays, ``trim`` settles at 0.907 V
+     - 131 s / 293 s
+   * - tune, code 0 (3ea6697)
+     - 0.867 V, 2.1248 GHz
+     - 0.700 V (-19.2%), 2.1029 GHz (-1.03%)
+     - 101 s / 304 s for codes 0 and 7
+   * - tune, code 7 (3ea6697)
+     - 0.692 V, 1.6124 GHz
+     - 0.035 V, no frequency
+     -
+
+The resistive rows are not met. The three drawings above are the recorded attempts, and
+the best figures are those of 3ea6697: no ``ready`` at code 7, a swing of 0.700 V at code
+0 (19.2% under the capacitive run against the 5% allowed) and 1.03% of frequency (1%
+allowed). The port-to-MIM resistance fell from 1.71 to under 0.5 ohm, but the swing loss
+only fell from the first drawing's quarter to a fifth. At 2.1 GHz the tank's 1.5 pF of
+MIM has a reactance near 50 ohm, so 0.5 ohm in series still costs about 12% of R_p. The
+rest is in the devices: Magic puts about 105 ohm on every 3 um drain terminal and 133 ohm
+on every source terminal of the pairs (the same per micron at 6 um), which degenerates
+each pair by about 8% and adds series resistance to the devices' 0.45 pF. Shorter fingers
+do not change that, because the terminal resistance scales with the inverse of the total
+width. What remains for the resistive rows is the tank strap's length along the bank
+(about 0.5 ohm from the pairs to the fixed MIM) and the gm's margin at ss_hot, code 7,
+qscale 0.7, where even the capacitive wake grows only after the loop has raised ``trim``.
+
+The gm of the gate-driver change takes its start current from the detector. With this
+drawing and the detector before that change, the core bench at tt (code 0, qscale 1,
+extracted with capacitance, commit 77d9a11) does not start: the tank's common mode stays
+at 1.67 V and the swing at 0.8 mV.
