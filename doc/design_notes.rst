@@ -652,13 +652,13 @@ The resistive rows are not met. The three drawings above are the recorded attemp
 the best figures are those of 3ea6697: no ``ready`` at code 7, a swing of 0.700 V at code
 0 (19.2% under the capacitive run against the 5% allowed) and 1.03% of frequency (1%
 allowed). The port-to-MIM resistance fell from 1.71 to under 0.5 ohm, but the swing loss
-only fell from the first drawing's quarter to a fifth. At 2.1 GHz the tank's 1.5 pF of
-MIM has a reactance near 50 ohm, so 0.5 ohm in series still costs about 12% of R_p. The
-rest is in the devices: Magic puts about 105 ohm on every 3 um drain terminal and 133 ohm
-on every source terminal of the pairs (the same per micron at 6 um), which degenerates
-each pair by about 8% and adds series resistance to the devices' 0.45 pF. Shorter fingers
-do not change that, because the terminal resistance scales with the inverse of the total
-width. What remains for the resistive rows is the tank strap's length along the bank
+only fell from the first drawing's quarter to a fifth. By hand, the tank's 1.5 pF of MIM
+has a reactance near 50 ohm at 2.1 GHz, so 0.5 ohm in series still costs roughly a tenth
+of R_p. The rest is in the devices. Magic puts about 105 ohm on every 3 um drain terminal
+of the pairs and 133 ohm on every source terminal (61 and 79 ohm at 6 um), which by hand
+degenerates each pair by about 8% and adds series resistance to the devices' 0.45 pF.
+Shorter fingers do not change that much, because the terminal resistance goes nearly as
+the inverse of the total width. What remains for the resistive rows is the tank strap's length along the bank
 (about 0.5 ohm from the pairs to the fixed MIM) and the gm's margin at ss_hot, code 7,
 qscale 0.7, where even the capacitive wake grows only after the loop has raised ``trim``.
 
