@@ -648,21 +648,54 @@ runs are the same benches in ``signoff/sialo.toml``. CPU is user and system time
      - 0.035 V, no frequency
      -
 
-The resistive rows are not met. The three drawings above are the recorded attempts, and
-the best figures are those of 3ea6697: no ``ready`` at code 7, a swing of 0.700 V at code
-0 (19.2% under the capacitive run against the 5% allowed) and 1.03% of frequency (1%
-allowed). The port-to-MIM resistance fell from 1.71 to under 0.5 ohm, but the swing loss
-only fell from the first drawing's quarter to a fifth. By hand, the tank's 1.5 pF of MIM
-has a reactance near 50 ohm at 2.1 GHz, so 0.5 ohm in series still costs roughly a tenth
-of R_p. The rest is in the devices. Magic puts about 105 ohm on every 3 um drain terminal
-of the pairs and 133 ohm on every source terminal (61 and 79 ohm at 6 um), which by hand
-degenerates each pair by about 8% and adds series resistance to the devices' 0.45 pF.
-Shorter fingers do not change that much, because the terminal resistance goes nearly as
-the inverse of the total width. What remains for the resistive rows is the tank strap's length along the bank
-(about 0.5 ohm from the pairs to the fixed MIM) and the gm's margin at ss_hot, code 7,
-qscale 0.7, where even the capacitive wake grows only after the loop has raised ``trim``.
+Two more changes were tried for the resistive rows. A copy of 5098104 with the tank
+straps widened from 9 to 16 um over the bank gave the same loss (tune, code 0: 0.698 V
+and 2.0909 GHz with resistance against 0.865 V and 2.1126 GHz without), so the strap
+along the bank is not where the swing goes. The bank units were then found to carry about
+23 ohm on each side between the MIM's bottom plate and the switch (single via cuts and a
+0.3 um met2 strip) in series with the switch's designed 20 ohm. Commit d414518 carries
+each plate to its switch on a 1 um met3 strap with via arrays, which leaves 8 to 9 ohm a
+side. Its figures follow, in the same runs as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (d414518)
+     - Capacitance only
+     - With resistance
+     - CPU, c / rc
+   * - wake, code 7
+     - 
+     - no ``ready``: the kick decays, growth from noise starts near 60 ns and the swing
+       settles at 0.378 V, under the detector's threshold
+     - \- / 331 s
+   * - tune, code 0
+     - 0.865 V, 2.1107 GHz
+     - 0.729 V (-15.7%), 2.0866 GHz (-1.14%)
+     - 101 s / 282 s for codes 0 and 7
+   * - tune, code 7
+     - 0.690 V, 1.6108 GHz
+     - 0.029 V, no frequency
+     -
+
+The wider plate straps lower the capacitive code-0 frequency by 0.66%, because the off
+units keep more of their capacitance. The fixed MIM's retune has to take that out.
+
+The resistive rows are not met after these four attempts. The best figures are those of
+d414518: at code 7 the wake settles at 0.378 V without ``ready`` and the 80 ns tune
+does not reach its swing, and at code 0 the tune gives a swing
+of 0.729 V (15.7% under the capacitive run, 5% allowed) and 1.14% of frequency (1%
+allowed). The port-to-MIM resistance fell from 1.71 to under 0.5 ohm and the plate-to-switch
+resistance from 23 to 9 ohm a side. What remains is mostly in the devices. Magic puts
+about 105 ohm on every 3 um drain terminal of the pairs and 133 ohm on every source
+terminal (61 and 79 ohm at 6 um), which by hand degenerates each pair by about 8%, and the
+bank switches' own terminals add to their 20 ohm in the same way, which costs most at code
+7, where ten units are on. Shorter fingers do not change that much, because the terminal
+resistance goes nearly as the inverse of the total width. Even the capacitive wake at
+ss_hot, code 7, qscale 0.7 grows only after the loop has raised ``trim``, so the
+resistive one needs more gm margin or wider bank switches than the schematic now has.
 
 The gm of the gate-driver change takes its start current from the detector. With this
 drawing and the detector before that change, the core bench at tt (code 0, qscale 1,
-extracted with capacitance, commit 77d9a11) does not start: the tank's common mode stays
-at 1.67 V and the swing at 0.8 mV.
+extracted with capacitance, commit 9a02436) does not start: the tank's common mode stays
+at 1.67 V and the swing at 0.1 mV.
