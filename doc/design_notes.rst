@@ -556,8 +556,8 @@ Extracted figures
 ~~~~~~~~~~~~~~~~~
 
 The tank capacitance is the core bench's AC of a second, running core with both tank
-nodes held at the first core's common mode and one side driven at 2 GHz. Both tables
-are at code 0, range 0. The wiring capacitance is the sum of the extracted capacitors on
+nodes held at the first core's common mode and one side driven at 2 GHz, at code 0 and
+range 0. The wiring capacitance is the sum of the extracted capacitors on
 each tank net (``signoff extract``). The resistances are taken from the ``rc`` netlist,
 from the port to the MIM top plates, between the source terminals of the two devices of
 each pair, and from the port to one PMOS gate finger.
@@ -665,7 +665,7 @@ side. Its figures follow, in the same runs as above.
      - With resistance
      - CPU, c / rc
    * - wake, code 7
-     - 
+     -
      - no ``ready``: the kick decays, growth from noise starts near 60 ns and the swing
        settles at 0.378 V, under the detector's threshold
      - \- / 331 s
@@ -682,11 +682,11 @@ The wider plate straps lower the capacitive code-0 frequency by 0.66%, because t
 units keep more of their capacitance. The fixed MIM's retune has to take that out.
 
 The resistive rows are not met after these four attempts. The best figures are those of
-d414518: at code 7 the wake settles at 0.378 V without ``ready`` and the 80 ns tune
-does not reach its swing, and at code 0 the tune gives a swing
-of 0.729 V (15.7% under the capacitive run, 5% allowed) and 1.14% of frequency (1%
-allowed). The port-to-MIM resistance fell from 1.71 to under 0.5 ohm and the plate-to-switch
-resistance from 23 to 9 ohm a side. What remains is mostly in the devices. Magic puts
+d414518. At code 7 the wake settles at 0.378 V without ``ready``, and the 80 ns tune
+does not reach its swing. At code 0 the tune gives 0.729 V (15.7% under the capacitive
+run, 5% allowed) and loses 1.14% of frequency (1% allowed). The port-to-MIM resistance
+fell from 1.71 to under 0.5 ohm and the plate-to-switch resistance from 23 to 9 ohm a
+side. What remains is mostly in the devices. Magic puts
 about 105 ohm on every 3 um drain terminal of the pairs and 133 ohm on every source
 terminal (61 and 79 ohm at 6 um), which by hand degenerates each pair by about 8%, and the
 bank switches' own terminals add to their 20 ohm in the same way, which costs most at code
