@@ -529,6 +529,48 @@ then ran 0.28% high at code 0, because an on unit counts for less than its MIM b
 switch and bottom plate. The fixed MIM is now 11 um square (about 0.25 pF a side), and the
 2.0 GHz range keeps its earlier frequencies. The runs below are ``tune --corner tt
 --schematic --at qscale=1 --at range=0``.
+Drawn core for the range unit and the tank wiring
+-------------------------------------------------
+
+The drawing follows the bank of commit 845924a. The three ``range`` units take columns of
+the bank's common-centroid array (``dummy 2 r 1 2 0 r 2 1 r 2 dummy``), so bits 1 and 2
+keep their centroid and the range unit shares the middle pair with bit 0. The range
+inverter sits in the bias column beside the run inverter, its output runs on its own
+met4 bus under the bank, and the ``range`` port is labelled at the right end of that bus.
+The fixed tank MIM side is a parameter at the top of the script (10.8 um).
+
+The tank wiring was then redrawn for faults 22, 23 and 33 of the design review:
+
+- The ports ``outp`` and ``outn`` are labelled where the tank verticals join the straps,
+  beside the pairs. The straps keep 9 um of met5 from there to the fixed MIMs. The 3 um
+  branch that remains over the gm carries only the coupling MIMs and the gate switches.
+- The met5 verticals are 3.9 um wide, and each runs from its own strap to 1.6 um short of
+  the other, so both cross the same pair rows and the same three buses (``vss``, ``vdd``
+  and ``run``). The gm's own buses end at their last trunk, short of the verticals, and
+  the 39 um met4 jog of ``outn`` is replaced by a trunk down to the ``outn`` strap. A tank
+  trunk is placed outermost in its column, away from the coupled-gate trunks.
+- The pairs' fingers are 3 um (16 a unit for the PMOS, 8 for the NMOS), and their source
+  and drain straps carry met3 over the met2 as far as the trunk field.
+- ``gp`` and ``gn`` each run between two ``vss`` shields, tied to ``vss`` at both ends.
+- The tail reference is the centre finger of a five-finger cell like the slices. The
+  fingers on its source side are shorted to ``vss`` and those on its drain side to
+  ``tref``, so LVS drops them.
+
+The gm's start change was drawn afterwards: the coupled-gate drivers (XMGSRCP to
+XMGENN), the pulse1 inverter and the 300 um start delay. The kit's generator draws no
+1.76 um wide res_high_po, so XRGDP and XRGDN are each a 1.41 um and a 0.35 um resistor of
+4 um in parallel, which LVS merges. The start delay is a twelve-finger snake, which
+extracts 5.1 um shorter than its fingers' sum.
+
+Extracted figures
+~~~~~~~~~~~~~~~~~
+
+The tank capacitance is the core bench's AC of a second, running core with both tank
+nodes held at the first core's common mode and one side driven at 2 GHz, at code 0 and
+range 0. The wiring capacitance is the sum of the extracted capacitors on
+each tank net (``signoff extract``). The resistances are taken from the ``rc`` netlist,
+from the port to the MIM top plates, between the source terminals of the two devices of
+each pair, and from the port to one PMOS gate finger.
 
 .. list-table::
    :header-rows: 1
@@ -614,6 +656,60 @@ The extracted core is therefore 6.6 to 8.1% below the schematic in the 2.0 GHz r
 because the schematic core has no wire loads once the core is drawn. The estimate
 below adds 0.31 pF a side to the schematic's tank capacitance, taken as
 C = 2 / ((2 pi f)^2 L) with L = 4.51 nH.
+   * - Drawing (commit)
+     - Tank C, outp / outn
+     - Difference
+     - Wiring C, outp / outn
+     - Port to MIM, mean / most
+     - Pair sources, PMOS / NMOS
+     - PMOS gate finger
+   * - range unit on the first wiring (a436cbb)
+     - 1343.3 / 1341.1 fF
+     - 0.16%
+     - 281.4 / 296.4 fF
+     - 1.71 / 2.17 ohm
+     - 15.9 / 11.8 ohm
+     - 1222 ohm
+   * - redrawn (668c148, tank C with the tail reference of 1969f17)
+     - 1366.3 / 1355.9 fF
+     - 0.77%
+     - 302.5 / 311.6 fF
+     - 0.44 / 1.58 ohm
+     - 19.1 / 14.8 ohm
+     - 742 ohm
+   * - met3 over the pair straps (3ea6697)
+     -
+     -
+     -
+     - 0.48 / 2.09 ohm
+     - 16.7 / 14.2 ohm
+     - 742 ohm
+   * - gate buses shielded on both sides (5098104)
+     - 1382.2 / 1374.3 fF
+     - 0.57%
+     - 311.4 / 317.9 fF
+     -
+     -
+     -
+
+The tank capacitance runs are ``signoff sim signoff/sialo_core.toml core --corner tt
+--at qscale=1`` (extracted with capacitance), and the last row is the same bench in
+``signoff run signoff/sialo_core.toml`` at 5098104. The first drawing's sides agree
+better in this AC than its wiring capacitance suggests, because most of the extra
+``outn`` wiring lies against ``gn``, which follows ``outn``. The redraw moved the
+balance the other way: ``gp`` carried more load than ``gn`` (from the adjacent ``tref``
+bus and the ``outn`` trunk beside the ``gn`` trunk), so less of ``outp``'s coupling MIM
+was bootstrapped. The shields on both sides and the outermost tank trunks brought it back.
+
+``signoff run signoff/sialo_core.toml`` at 5098104 ends SIGNOFF PASS. LVS refuses the
+planted bank fault, the lowest code-0 frequency is 2.116 GHz (fs_hot, qscale 0.7), and the
+widest difference between the tank sides is 0.67% (fs_hot). The core bench's ten runs
+took 1250 s of CPU.
+
+The resistive configuration (``signoff/sialo_rc.toml``) runs the whole macro at ss_hot,
+qscale 0.7, range 0, with the core extracted with ``parasitics = "rc"``. The capacitive
+runs are the same benches in ``signoff/sialo.toml``. CPU is user and system time of the
+``signoff sim`` command.
 
 .. list-table::
    :header-rows: 1
@@ -674,6 +770,39 @@ common mode. A first stand-in tuned without the blocks' own load was detuned by 
 and nothing divided. The stand-in's capacitor now leaves room for 120 fF, and the drive
 makes up the loss at the slow corners. With a 0.254 V swing ss_cold did not divide (the
 buffer's clock reached 0.71 V), and ss_hot and ff_hot did. At 0.32 V every corner divides:
+   * - Run (commit)
+     - Capacitance only
+     - With resistance
+     - CPU, c / rc
+   * - wake, code 7, first wiring (4e4480e)
+     -
+     - no ``ready``: the kick's 38 mV decays by 12 ns
+     - \- / 236 s
+   * - wake, code 7, redrawn (668c148)
+     - ``ready`` 53.8 ns, no missed edge, 0.691 V (at 1969f17)
+     - no ``ready``: 37.6 mV decays, ``trim`` settles at 0.905 V
+     - \- / 255 s
+   * - wake, code 7, met3 over the pair straps (3ea6697)
+     - ``ready`` 54.5 ns, no missed edge, 0.691 V
+     - no ``ready``: 37.5 mV decays, ``trim`` settles at 0.907 V
+     - 131 s / 293 s
+   * - tune, code 0 (3ea6697)
+     - 0.867 V, 2.1248 GHz
+     - 0.700 V (-19.2%), 2.1029 GHz (-1.03%)
+     - 101 s / 304 s for codes 0 and 7
+   * - tune, code 7 (3ea6697)
+     - 0.692 V, 1.6124 GHz
+     - 0.035 V, no frequency
+     -
+
+Two more changes were tried for the resistive rows. A copy of 5098104 with the tank
+straps widened from 9 to 16 um over the bank gave the same loss (tune, code 0: 0.698 V
+and 2.0909 GHz with resistance against 0.865 V and 2.1126 GHz without), so the strap
+along the bank is not where the swing goes. The bank units were then found to carry about
+23 ohm on each side between the MIM's bottom plate and the switch (single via cuts and a
+0.3 um met2 strip) in series with the switch's designed 20 ohm. Commit d414518 carries
+each plate to its switch on a 1 um met3 strap with via arrays, which leaves 8 to 9 ohm a
+side. Its figures follow, in the same runs as above.
 
 .. list-table::
    :header-rows: 1
@@ -846,3 +975,42 @@ The flow (``signoff sim signoff/sialo.toml flow``, commit dc3ce3e) gave no viola
 worst setup slack of 0.169 ns at the slow corner (1.766 ns at the fast one) and a worst
 hold slack of 0.010 ns at the fast corner (0.055 ns at the slow one), in 111 s of wall
 time and about 160 s of CPU time.
+   * - Run (d414518)
+     - Capacitance only
+     - With resistance
+     - CPU, c / rc
+   * - wake, code 7
+     -
+     - no ``ready``: the kick decays, growth from noise starts near 60 ns and the swing
+       settles at 0.378 V, under the detector's threshold
+     - \- / 331 s
+   * - tune, code 0
+     - 0.865 V, 2.1107 GHz
+     - 0.729 V (-15.7%), 2.0866 GHz (-1.14%)
+     - 101 s / 282 s for codes 0 and 7
+   * - tune, code 7
+     - 0.690 V, 1.6108 GHz
+     - 0.029 V, no frequency
+     -
+
+The wider plate straps lower the capacitive code-0 frequency by 0.66%, because the off
+units keep more of their capacitance. The fixed MIM's retune has to take that out.
+
+The resistive rows are not met after these four attempts. The best figures are those of
+d414518. At code 7 the wake settles at 0.378 V without ``ready``, and the 80 ns tune
+does not reach its swing. At code 0 the tune gives 0.729 V (15.7% under the capacitive
+run, 5% allowed) and loses 1.14% of frequency (1% allowed). The port-to-MIM resistance
+fell from 1.71 to under 0.5 ohm and the plate-to-switch resistance from 23 to 9 ohm a
+side. What remains is mostly in the devices. Magic puts
+about 105 ohm on every 3 um drain terminal of the pairs and 133 ohm on every source
+terminal (61 and 79 ohm at 6 um), which by hand degenerates each pair by about 8%, and the
+bank switches' own terminals add to their 20 ohm in the same way, which costs most at code
+7, where ten units are on. Shorter fingers do not change that much, because the terminal
+resistance goes nearly as the inverse of the total width. Even the capacitive wake at
+ss_hot, code 7, qscale 0.7 grows only after the loop has raised ``trim``, so the
+resistive one needs more gm margin or wider bank switches than the schematic now has.
+
+The gm of the gate-driver change takes its start current from the detector. With this
+drawing and the detector before that change, the core bench at tt (code 0, qscale 1,
+extracted with capacitance, commit 9a02436) does not start: the tank's common mode stays
+at 1.67 V and the swing at 0.1 mV.

@@ -1,8 +1,11 @@
 # sizes, in um
 
-set bank_order {dummy 2 1 2 0 2 1 2 dummy}
+# fixed tank mim side, retuned with the schematic's XCFP and XCFN
+set fixed_mim 10.8
+
+# bank columns: bits 0 to 2, r for the range unit; the range unit and bit 0 share the middle pair
+set bank_order {dummy 2 r 1 2 0 r 2 1 r 2 dummy}
 set unit_mim 10.8
-set fixed_mim 21.8
 
 # four-finger snake resistors extract 3.77 um shorter than their fingers' sum,
 # so these give 97.2 and 64.2 um for the 97 and 64 um of the schematic
@@ -10,8 +13,9 @@ set hold_finger 25.25
 set bias_finger 17.0
 
 # gm, magic widths per finger: {w l nf}
-set pmos_unit {6 0.15 8}
-set nmos_unit {6 0.15 4}
+# the pairs' fingers are 3 um, because a finger at l 0.15 is contacted at one end only
+set pmos_unit {3 0.15 16}
+set nmos_unit {3 0.15 8}
 set tail_slice {10 0.3 5}
 set tail_slices 8
 set tail_reference {10 0.3 1}
@@ -21,10 +25,12 @@ set nbias_p_unit {10 0.3 4}
 set nbias_n_unit {6 0.15 1}
 set mirror_n_unit {10 0.3 1}
 set mirror_p_unit {10 0.3 2}
-set tail_p_unit {14 0.3 2}
+set tail_p_unit {1 0.3 1}
 set nbias_res_length 4
 set gate_res_finger 3.45
-set delay_res_finger 20.95
+# the twelve-finger snake extracts 5.1 um short, and the driver's 1.76 um resistor, a width
+# the kit's generator does not draw, is a 1.41 and a 0.35 um one in parallel
+set delay_res_finger 25.43
 set delay1_res_finger 5.95
 set coupling_mim 14
 set delay_mim 4.3
@@ -164,7 +170,7 @@ proc strap {trunk start y} {
 # mos device: gate pads joined by two lines and a joiner left of the guard ring,
 # sources on the even columns, drains on the odd ones; each net is a trunk or empty
 # dir -1 straps to the left, 1 to the right; tracks are the drain and source strap offsets
-proc device {cell name x y gate drain source bulk {dir -1} {track ""} {gate_line top}} {
+proc device {cell name x y gate drain source bulk {dir -1} {track ""} {gate_line top} {overlay ""}} {
     global geometry
     set g $geometry($cell)
     dict with g {}
@@ -190,6 +196,7 @@ proc device {cell name x y gate drain source bulk {dir -1} {track ""} {gate_line
         set start [expr {$dir < 0 ? [lindex $picked end] : [lindex $picked 0]}]
         hwire m2 [lindex $picked 0] [lindex $picked end] $ys
         strap $net $start $ys
+        if {$overlay ne ""} {overlay_strap [lindex $picked 0] [expr {min($overlay, [lindex $net 1] - 0.6)}] $ys}
     }
     if {$bulk ne ""} {
         set by [expr {$y - $half_h + 0.21}]
@@ -200,14 +207,22 @@ proc device {cell name x y gate drain source bulk {dir -1} {track ""} {gate_line
     return [list $half_w $half_h]
 }
 
+# met3 laid over a met2 strap up to the trunk field, joined by via2 between the columns
+proc overlay_strap {left right y} {
+    hwire m3 [expr {$left - 0.2}] [expr {$right + 0.2}] $y 0.3
+    for {set x [expr {$left + 0.48}]} {$x <= $right} {set x [expr {$x + 0.96}]} {via2 $x $y}
+}
+
 # poly resistors: a straight one has met1 on both ends, a four-finger snake has its
 # two ends on li at the bottom and its guard ring met1 on the left, tapped at the top
 proc resistor {width l {snake 0}} {
     global geometry
     if {$snake} {
         set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_$width \
-            l $l nx 4 snake 1 viagl 100]
-        set geometry($cell) [dict create snake 1 l $l half_h [expr {$l / 2.0 + 0.775}] half_w 2.195]
+            l $l nx $snake snake 1 viagl 100]
+        set ends [expr {($snake - 1) * 0.415}]
+        set geometry($cell) [dict create snake 1 l $l half_h [expr {$l / 2.0 + 0.775}] \
+            half_w [expr {$ends + 0.95}] ends $ends]
     } else {
         set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_$width l $l viagb 100]
         set half_w [expr {$width eq "0p35" ? 0.95 : 1.48}]
@@ -223,13 +238,13 @@ proc res {cell name x y first second bulk} {
     place $cell $name $x $y
     if {$snake} {
         set low [expr {$y - $l / 2.0}]
-        foreach {net tx ty} [list $first [expr {$x - 1.245}] [expr {$low + 0.5}] \
-                $second [expr {$x + 1.245}] [expr {$low + 1.65}]] {
+        foreach {net tx ty} [list $first [expr {$x - $ends}] [expr {$low + 0.5}] \
+                $second [expr {$x + $ends}] [expr {$low + 1.65}]] {
             mcon $tx $ty
             via1 $tx $ty
             strap $net $tx $ty
         }
-        set bx [expr {$x - 1.985}]
+        set bx [expr {$x - $half_w + 0.21}]
         set by [expr {$y + $half_h - 0.6}]
         via1 $bx $by
         strap $bulk $bx $by
@@ -275,10 +290,12 @@ proc cap {cell name x y top bottom} {
 }
 
 # column of devices stacked down from ytop; trunk keys are column.net
+# a tank trunk goes outermost, so that it runs beside no coupled-gate trunk
 proc trunk_set {name cx nets} {
     set trunks [dict create]
     set k 0
-    foreach net $nets {
+    set tank [lsearch -all -inline -glob $nets out*]
+    foreach net [concat [lsearch -all -inline -not -glob $nets out*] $tank] {
         dict set trunks $net [list $name.$net [expr {$cx - 0.8 * $k}]]
         incr k
     }
@@ -342,13 +359,26 @@ proc logic_column {name cx ytop items} {
     return $trunks
 }
 
+# the drain straps' via4 are joined in one column a tank node, see tank_columns
 proc tank_tap {x y} {
+    global tank_taps
     via2 $x $y
     via3 $x $y
     centred $x $y 0.5
     paint m3
-    centred $x $y 1.18
-    paint via4
+    lappend tank_taps($x) $y
+}
+
+proc tank_columns {} {
+    global tank_taps
+    foreach x [array names tank_taps] {
+        set ys [lsort -real $tank_taps($x)]
+        set low [expr {[lindex $ys 0] - 0.59}]
+        set high [expr {[lindex $ys end] + 0.59}]
+        rect m4 [expr {$x - 0.65}] [expr {$low - 0.1}] [expr {$x + 0.65}] [expr {$high + 0.1}]
+        box [expr {$x - 0.59}]um ${low}um [expr {$x + 0.59}]um ${high}um
+        paint via4
+    }
 }
 
 # device cells
@@ -381,16 +411,20 @@ set bus_vss -43.0
 set bus_vdd -45.0
 set bus_vcm -47.0
 set bus_code {-49.0 -51.0 -53.0}
+set bus_range_b -57.0
 set bus_run -55.0
 set bias_x [expr {[llength $bank_order] * $pitch}]
-set fixed_x [expr {$bias_x + 20.0}]
-set bus_left [expr {-$pitch / 2.0}]
+set fixed_x [expr {$bias_x + 9.1 + $fixed_mim / 2.0}]
+set t_range_b [expr {$bias_x + 5.0}]
+set t_range [expr {$bias_x + 6.6}]
+set bus_left -5.0
 set bus_right [expr {$bias_x + 8.0}]
 hwire m4 $bus_left $bus_right $bus_run 0.6
 hwire m4 $bus_left [expr {$fixed_x + 12.0}] $bus_vss 1.0
 hwire m4 $bus_left $bus_right $bus_vdd 1.0
 hwire m4 $bus_left $bus_right $bus_vcm 0.6
 foreach y $bus_code {hwire m4 $bus_left $bus_right $y 0.6}
+hwire m4 $bus_left [expr {$t_range_b + 0.3}] $bus_range_b 0.6
 
 # mim unit with its bottom plate brought out on met4 and down to met1
 # x and y are the mim centre, side is 1 above the row and -1 below it
@@ -440,7 +474,7 @@ proc single {kind name x y gate drain supply {tied 1}} {
 
 # one bank unit, column centre x
 proc bank_unit {index x bit} {
-    global row_p row_n switch_cell hold_cell hold_finger bus_vss bus_vdd bus_vcm bus_code
+    global row_p row_n switch_cell hold_cell hold_finger bus_vss bus_vdd bus_vcm bus_code bus_range_b
     set name u$index
 
     # plates and switch nodes
@@ -450,6 +484,18 @@ proc bank_unit {index x bit} {
     stack $sx $sny 1 4
     vwire m2 $sx $spy -32.0
     vwire m2 $sx $sny -34.0
+
+    # plates to the switch on a met3 strap with via arrays, because the single cuts and the
+    # met2 strip alone put about 23 ohm in series with each side of an on unit
+    foreach {near far strap} {-6.8 -8.0 -32.0 -59.2 -58.0 -34.0} {
+        rect m4 [expr {$sx - 0.6}] $near [expr {$sx + 0.6}] $far
+        box [expr {$sx - 0.5}]um [expr {min($near, $far)}]um [expr {$sx + 0.5}]um [expr {max($near, $far)}]um
+        paint via3
+        paint via2
+        rect m3 [expr {$sx - 0.5}] $near [expr {$sx + 0.5}] $strap
+        box [expr {$sx - 0.5}]um [expr {$strap - 0.4}]um [expr {$sx + 0.5}]um [expr {$strap + 0.4}]um
+        paint via2
+    }
     foreach row [list $row_p $row_n] {
         box [expr {$x - 5.0}]um [expr {$row - 4.0}]um [expr {$x + 3.6}]um [expr {$row + 4.0}]um
         paint via4
@@ -470,8 +516,8 @@ proc bank_unit {index x bit} {
         set cx [expr {$dx - 1.92 + 0.48 * $k}]
         if {$k % 2 == 0} {via1 $cx -32.0} else {via1 $cx -34.0}
     }
-    hwire m2 [expr {$dx - 2.05}] [expr {$sx + 0.15}] -32.0
-    hwire m2 [expr {$dx - 1.57}] [expr {$sx + 0.15}] -34.0
+    hwire m2 [expr {$dx - 2.05}] [expr {$sx + 0.5}] -32.0 0.8
+    hwire m2 [expr {$dx - 1.57}] [expr {$sx + 0.5}] -34.0 0.8
     set join [expr {$x + 0.25}]
     hwire m1 [expr {$join - 0.15}] [expr {$dx + 1.825}] -30.725 0.23
     hwire m1 [expr {$join - 0.15}] [expr {$dx + 1.345}] -35.275 0.23
@@ -525,7 +571,8 @@ proc bank_unit {index x bit} {
     tap {*}$vcm $column
 
     # bus taps
-    foreach {trunk y} [list $vss $bus_vss $vdd $bus_vdd $vcm $bus_vcm $on [lindex $bus_code $bit]] {
+    set on_bus [expr {$bit eq "r" ? $bus_range_b : [lindex $bus_code $bit]}]
+    foreach {trunk y} [list $vss $bus_vss $vdd $bus_vdd $vcm $bus_vcm $on $on_bus] {
         lassign $trunk key trunk_at
         lappend ::trunk_y($key) $y
         via3 $trunk_at $y
@@ -569,7 +616,11 @@ set run_b {bias.run_b}; lappend run_b $t_runb
 set run {bias.run}; lappend run $t_run
 set top {bias.top}; lappend top $t_top
 set vcm {bias.vcm}; lappend vcm $t_vcm
+set range_b {bias.range_b}; lappend range_b $t_range_b
+set range {bias.range}; lappend range $t_range
 set bottom [list "" [expr {$rx - 1.245}]]
+single n05 bias_rangen $dx -6.8 $range $range_b $vss
+single p1 bias_rangep $dx -10.4 $range $range_b $vdd
 single n05 bias_invn $dx -14.0 $run $run_b $vss
 single p1 bias_invp $dx -17.6 $run $run_b $vdd
 single p1 bias_biasp $dx -22.5 $run_b $top $vdd
@@ -598,7 +649,7 @@ foreach y [list $top_y $bottom_y] {
     via1 $t_vss $y
     tap {*}$vss $y
 }
-foreach {trunk y} [list $vss $bus_vss $vdd $bus_vdd $vcm $bus_vcm $run $bus_run] {
+foreach {trunk y} [list $vss $bus_vss $vdd $bus_vdd $vcm $bus_vcm $run $bus_run $range_b $bus_range_b $range $bus_range_b] {
     lassign $trunk key trunk_at
     lappend trunk_y($key) $y
     via3 $trunk_at $y
@@ -612,7 +663,8 @@ foreach {name row side} [list cfp $row_p 1 cfn $row_n -1] {
     vwire m4 $strip [expr {$row - $side * $fixed_mim / 2.0}] [expr {$tap - $side * 0.2}] 0.48
     via3 $strip $tap
     vwire m3 $strip $tap $bus_vss
-    box [expr {$fixed_x - 10.0}]um [expr {$row - 9.0}]um [expr {$fixed_x + 8.5}]um [expr {$row + 9.0}]um
+    set half [expr {$fixed_mim / 2.0}]
+    box [expr {$fixed_x - $half + 0.9}]um [expr {$row - $half + 1.9}]um [expr {$fixed_x + $half - 2.4}]um [expr {$row + $half - 1.9}]um
     paint via4
 }
 via3 [expr {$fixed_x + $fixed_mim / 2.0 + 0.67}] $bus_vss
@@ -623,20 +675,26 @@ set bus(vss) $bus_vss
 set bus(vdd) $bus_vdd
 set bus(run) $bus_run
 set bus(gp) -59.0
-set bus(gn) -60.0
-set bus_free {-46.2 -47.2 -48.2 -49.2 -50.2 -51.2 -52.2 -53.2 -56.0 -57.0 -58.0}
+set bus(gn) -61.0
+set bus_shields {-58.0 -60.0 -62.0}
+set bus_free {-46.05 -46.85 -47.65 -48.45 -49.25 -50.05 -50.85 -51.65 -52.45 -53.25 -54.05 -56.0 -57.0}
 
-# tank verticals on met5
-set tank_p -10.0
+# tank verticals on met5, each running from its own strap to 1.6 um short of the other,
+# so both cross the same pair rows and buses
+set tank_p -8.0
 set tank_n -13.6
-vwire m5 $tank_p $row_p -38.4 2.0
-vwire m5 $tank_n $row_n -7.6 2.0
+set tank_width 3.9
+set tank_p_x -7.95
+set tank_n_x -13.45
+set tank_reach [expr {4.5 + 1.6}]
+vwire m5 $tank_p_x [expr {$row_p + 4.5}] [expr {$row_n + $tank_reach}] $tank_width
+vwire m5 $tank_n_x [expr {$row_n - 4.5}] [expr {$row_p - $tank_reach}] $tank_width
 set outp [list tank $tank_p]
 set outn [list tank $tank_n]
 
 # cross-coupled pairs, a b over b a, strapped right to their trunks and the tank
 # the left units' straps cross the right units on other tracks
-proc quad {prefix cell right top a b source bulk} {
+proc quad {prefix cell right top a b source bulk overlay} {
     global geometry
     set half_w [dict get $geometry($cell) half_w]
     set half_h [dict get $geometry($cell) half_h]
@@ -648,10 +706,12 @@ proc quad {prefix cell right top a b source bulk} {
         rect nwell [expr {$xl - $half_w}] [expr {$yt + $half_h}] [expr {$xr + $half_w}] [expr {$yb - $half_h}]
     }
     set index 0
-    foreach {x y unit track gate_line} [list $xl $yt $a 1.6 top $xr $yt $b 0.6 bottom \
-            $xl $yb $b 1.6 top $xr $yb $a 0.6 bottom] {
+    set outer [expr {[dict get $geometry($cell) w] / 2.0 - 0.45}]
+    set inner 0.35
+    foreach {x y unit track gate_line} [list $xl $yt $a $outer top $xr $yt $b $inner bottom \
+            $xl $yb $b $outer top $xr $yb $a $inner bottom] {
         lassign $unit name gate drain
-        device $cell ${prefix}_${name}_[incr index] $x $y $gate $drain $source $bulk 1 $track $gate_line
+        device $cell ${prefix}_${name}_[incr index] $x $y $gate $drain $source $bulk 1 $track $gate_line $overlay
     }
     return [expr {$yb - $half_h}]
 }
@@ -664,8 +724,8 @@ set vss_n [list gm.vss_n -19.0]
 set tail [list gm.tail -18.2]
 set gn_n [list gm.gn_n -17.4]
 set gp_n [list gm.gp_n -16.6]
-set bottom [quad pair_p $pmos_cell -19.6 -7.7 [list mp1 $outn $outp] [list mp2 $outp $outn] $vdd_p $vdd_p]
-quad pair_n $nmos_cell -19.4 [expr {$bottom - 0.7}] [list mn1 $gn_n $outp] [list mn2 $gp_n $outn] $tail $vss_n
+set bottom [quad pair_p $pmos_cell -19.6 -7.7 [list mp1 $outn $outp] [list mp2 $outp $outn] $vdd_p $vdd_p -16.7]
+quad pair_n $nmos_cell -19.4 [expr {$bottom - 0.7}] [list mn1 $gn_n $outp] [list mn2 $gp_n $outn] $tail $vss_n -19.7
 foreach {trunk net} [list $vdd_p vdd $vss_n vss $gn_n gn $gp_n gp] {
     lassign $trunk key x
     lappend trunk_y($key) $bus($net)
@@ -673,6 +733,8 @@ foreach {trunk net} [list $vdd_p vdd $vss_n vss $gn_n gn $gp_n gp] {
 }
 
 # tail mirror: slices interleaved with the reference, a dummy at each end, below the outn strap
+# the reference is the centre finger of a slice cell; the fingers beside it have their
+# source and drain shorted, to vss on its source side and to tref on its drain side
 set slice_cell [fet nfet {*}$tail_slice]
 set reference_cell [fet nfet {*}$tail_reference]
 load sialo_core
@@ -688,7 +750,7 @@ lappend order dummy
 set x -21.0
 set places {}
 foreach unit [lreverse $order] {
-    set half [expr {$unit eq "slice" ? $slice_half : $reference_half}]
+    set half [expr {$unit eq "dummy" ? $reference_half : $slice_half}]
     set x [expr {$x - $half}]
     set places [linsert $places 0 $unit $x]
     set x [expr {$x - $half - 0.8}]
@@ -699,12 +761,30 @@ set pad [dict get $geometry($slice_cell) pad]
 set index 0
 foreach {unit x} $places {
     incr index
-    set cell [expr {$unit eq "slice" ? $slice_cell : $reference_cell}]
+    set cell [expr {$unit eq "dummy" ? $reference_cell : $slice_cell}]
     set columns [dict get $geometry($cell) columns]
-    device $cell tail_${unit}_$index $x $row_y "" "" "" [list "" -19.0]
+    set centre [expr {[llength $columns] / 2}]
+    if {$unit eq "reference"} {
+        set ring [expr {$row_y - [dict get $geometry($cell) half_h] + 0.21}]
+        place $cell tail_${unit}_$index $x $row_y
+        via1 [expr {$x - [dict get $geometry($cell) half_w] + 0.45}] $ring
+        hwire m2 -19.0 [expr {$x - [dict get $geometry($cell) half_w] + 0.45}] $ring
+        set gates [dict get $geometry($cell) bottom]
+        rect m1 [expr {$x + [lindex $gates 0] - 0.145}] $ring [expr {$x + [lindex $gates 1] + 0.145}] [expr {$row_y - $pad + 0.115}]
+        hwire m1 [expr {$x + [lindex $gates 0] - 0.145}] [expr {$x + [lindex $gates 1] + 0.145}] [expr {$row_y + $pad}] 0.23
+        set reference_gap [list [expr {$x + [lindex $gates 0] - 0.445}] [expr {$x + [lindex $gates [expr {$centre - 1}]] - 0.145}]]
+    } else {
+        device $cell tail_${unit}_$index $x $row_y "" "" "" [list "" -19.0]
+    }
     for {set i 0} {$i < [llength $columns]} {incr i} {
         set cx [expr {$x + [lindex $columns $i]}]
-        if {$unit eq "slice" && $i % 2 == 1} {via1 $cx $tail_at} elseif {$unit ne "reference" || $i == 0} {via1 $cx $vss_at}
+        if {$unit eq "slice" && $i % 2 == 1} {
+            via1 $cx $tail_at
+        } elseif {$unit eq "reference" && $i >= $centre} {
+            via1 $cx [expr {$row_y + 4.0}]
+        } else {
+            via1 $cx $vss_at
+        }
     }
     set half [dict get $geometry($cell) half_w]
     if {$unit eq "dummy"} {
@@ -712,8 +792,8 @@ foreach {unit x} $places {
         via1 $join $vss_at
         if {$index == 1} {set first_join $join}
     } elseif {$unit eq "reference"} {
-        set drain [expr {$x + [lindex $columns 1]}]
-        via1 $drain [expr {$row_y + 4.0}]
+        set drain [expr {$x + [lindex $columns $centre]}]
+        hwire m2 $drain [expr {$x + [lindex $columns end]}] [expr {$row_y + 4.0}]
         vwire m2 $drain [expr {$row_y + 4.0}] [expr {$row_y + $pad + 0.125}] 0.26
         via1 $drain [expr {$row_y + $pad + 0.125}]
     } else {
@@ -721,8 +801,10 @@ foreach {unit x} $places {
         set last_slice [expr {$x + $half}]
     }
 }
-hwire m1 $first_slice $last_slice [expr {$row_y + $pad}] 0.23
-hwire m1 $first_slice $last_slice [expr {$row_y - $pad}] 0.23
+foreach y [list [expr {$row_y + $pad}] [expr {$row_y - $pad}]] {
+    hwire m1 $first_slice [lindex $reference_gap 0] $y 0.23
+    hwire m1 [lindex $reference_gap 1] $last_slice $y 0.23
+}
 hwire m2 $first_slice -18.2 $tail_at
 tap {*}$tail $tail_at
 hwire m2 $first_join -19.0 $vss_at
@@ -733,6 +815,11 @@ set tref_row [list gm.tref_row -20.0]
 strap $tref_row $first_slice [expr {$row_y + $pad}]
 
 # bias, gating and fast start, in columns left of the pairs
+# a half-micron nfet in a column is drawn as the bank's single devices are
+set geometry($n05_cell) [dict create half_w 0.9 half_h 1.3]
+proc small_n {cell name x y gate drain source bulk} {
+    single n05 $name $x $y $gate $drain $source
+}
 set p2_gm [fet pfet 2 0.15 1]
 set n2_gm [fet nfet 2 0.15 1]
 set n1_gm [fet nfet 1 0.15 1]
@@ -741,7 +828,7 @@ set p3_gm [fet pfet 3 0.15 1]
 set p4_gm [fet pfet 4 0.15 1]
 set boost_cell [fet nfet {*}$boost_unit]
 set boost_switch_cell [fet nfet {*}$boost_switch_unit]
-set gate_res_cell [resistor 0p35 $gate_res_finger 1]
+set gate_res_cell [resistor 0p35 $gate_res_finger 4]
 set nbias_p_cell [fet pfet {*}$nbias_p_unit]
 set nbias_n_cell [fet nfet {*}$nbias_n_unit]
 set nbias_res_cell [resistor 1p41 $nbias_res_length]
@@ -749,8 +836,13 @@ set nbias_switch_cell [fet nfet 4 0.15 1]
 set mirror_n_cell [fet nfet {*}$mirror_n_unit]
 set mirror_p_cell [fet pfet {*}$mirror_p_unit]
 set tail_p_cell [fet pfet {*}$tail_p_unit]
-set delay_res_cell [resistor 0p35 $delay_res_finger 1]
-set delay1_res_cell [resistor 0p35 $delay1_res_finger 1]
+set delay_res_cell [resistor 0p35 $delay_res_finger 12]
+set delay1_res_cell [resistor 0p35 $delay1_res_finger 4]
+set driver_source_cell [fet pfet 10 0.3 5]
+set driver_diode_cell [fet nfet 7.5 0.15 1]
+set driver_enable_cell [fet nfet 5 0.18 1]
+set driver_res_wide [resistor 1p41 4]
+set driver_res_narrow [resistor 0p35 4]
 set delay_cap_cell [small_mim $delay_mim]
 load sialo_core
 
@@ -760,14 +852,32 @@ set columns {
     gate_p {
         {device p2_gm shpp run outp gp vdd}
         {device n2_gm shpn run_b outp gp vss}
-        {device p4_gm gupp pulse_b gp vdd vdd}
         {res gate_res_cell rgp gp nbias vss}
     }
     gate_n {
         {device p2_gm shnp run outn gn vdd}
         {device n2_gm shnn run_b outn gn vss}
-        {device p4_gm gupn pulse_b gn vdd vdd}
         {res gate_res_cell rgn gn nbias vss}
+    }
+    start_p {
+        {device driver_source_cell gsrcp pref gp_source vdd vdd}
+        {device p4_gm gswp pulse_b gp gp_source vdd}
+        {device driver_enable_cell genp pulse gp_switch vss vss}
+    }
+    foot_p {
+        {device driver_diode_cell gdiop gp gp gp_foot vss}
+        {res driver_res_wide rgdp gp_foot gp_switch vss}
+        {res driver_res_narrow rgdp2 gp_foot gp_switch vss}
+    }
+    start_n {
+        {device driver_source_cell gsrcn pref gn_source vdd vdd}
+        {device p4_gm gswn pulse_b gn gn_source vdd}
+        {device driver_enable_cell genn pulse gn_switch vss vss}
+    }
+    foot_n {
+        {device driver_diode_cell gdion gn gn gn_foot vss}
+        {res driver_res_wide rgdn gn_foot gn_switch vss}
+        {res driver_res_narrow rgdn2 gn_foot gn_switch vss}
     }
     bias_p {
         {device nbias_p_cell pbias pref nbias vdd vdd}
@@ -789,16 +899,16 @@ set columns {
     }
     gating {
         {device n2_gm toff run_b tref vss vss}
-        {device p2_gm pret pulse_b tref vdd vdd}
+        {device p2_gm pret pulse1_b tref vdd vdd}
         {device n2_gm off run_b iref vss vss}
         {device p3_gm pre pulse1_b iref vdd vdd}
         {device p2_gm invp run run_b vdd vdd}
         {device n1_gm invn run run_b vss vss}
     }
     pulse {
-        {device p2_gm pulsep pulse_b pulse vdd vdd}
-        {device n1_gm pulsen pulse_b pulse vss vss}
-        {device boost_switch_cell tbsw pulse tbsw vss vss}
+        {device p1_gm p1invp pulse1_b pulse1 vdd vdd}
+        {small_n n05_cell p1invn pulse1_b pulse1 vss vss}
+        {device boost_switch_cell tbsw pulse1 tbsw vss vss}
         {device boost_cell tboost tref tref tbsw vss}
     }
     oneshot {
@@ -814,9 +924,13 @@ set columns {
         {device p1_gm nap3 run pulse1_b vdd vdd}
         {device p1_gm nap4 slow1 pulse1_b vdd vdd}
         {cap delay_cap_cell cdly1 slow1 vss}
+        {device p2_gm pulsep pulse_b pulse vdd vdd}
+        {device n1_gm pulsen pulse_b pulse vss vss}
+    }
+    delay1 {
+        {res delay1_res_cell rdly1 run_b slow1 vss}
     }
     delay {
-        {res delay1_res_cell rdly1 run_b slow1 vss}
         {res delay_res_cell rdly slow1 slow vss}
     }
 }
@@ -843,7 +957,7 @@ foreach net [lsort [array names users]] {
     }
 }
 
-set edge -33.0
+set edge -41.5
 foreach {name items} $columns {
     set cx [expr {$edge - [widest $items]}]
     set column_trunks($name) [logic_column $name $cx $column_top $items]
@@ -853,18 +967,14 @@ set gm_left [expr {$edge - 1.0}]
 lappend trunk_y(gm.tref_row) $bus(tref)
 via3 -20.0 $bus(tref)
 
-# the switches reach the tank: outp up to its strap, outn across to its vertical
-lassign [dict get $column_trunks(gate_p) outp] key x
-lappend trunk_y($key) $row_p
-via3 $x $row_p
-centred $x $row_p 1.18
-paint via4
-lassign [dict get $column_trunks(gate_n) outn] key x
-lappend trunk_y($key) -41.5
-via3 $x -41.5
-hwire m4 $x $tank_n -41.5 0.6
-centred $tank_n -41.5 1.18
-paint via4
+# the switches reach the tank straps, outp up and outn down
+foreach {column net row} [list gate_p outp $row_p gate_n outn $row_n] {
+    lassign [dict get $column_trunks($column) $net] key x
+    lappend trunk_y($key) $row
+    via3 $x $row
+    centred $x $row 1.18
+    paint via4
+}
 
 # coupling mims left of the columns, top plates under the tank straps
 set coupling_x [expr {$gm_left - 10.0}]
@@ -878,39 +988,51 @@ foreach {name row strap end} [list ccp 1.0 $row_p $bus(gp) ccn -68.0 $row_n $bus
     paint via4
 }
 
-# gm buses, and the bank's supplies and run carried over to them
+# gm buses end at their last trunk, short of the outn vertical
 foreach net [array names bus] {
-    if {[lsearch {vss vdd run gp gn} $net] < 0} {hwire m4 $gm_left -8.0 $bus($net) 0.6}
+    if {[lsearch {vss vdd run gp gn} $net] < 0} {hwire m4 $gm_left -19.7 $bus($net) 0.5}
 }
-foreach net {gp gn} {hwire m4 $strip -8.0 $bus($net) 0.6}
-hwire m4 $gm_left $bus_left $bus_vss 1.0
+hwire m4 $strip -16.3 $bus(gp) 0.6
+hwire m4 $strip -17.1 $bus(gn) 0.6
+
+# vss shields on both sides of each coupled-gate bus, tied at both ends
+foreach y $bus_shields {
+    hwire m4 [expr {$strip + 0.7}] -18.7 $y 0.6
+    foreach x [list [expr {$gm_left - 1.0}] -19.0] {via3 $x $y}
+}
+foreach x [list [expr {$gm_left - 1.0}] -19.0] {via3 $x $bus_vss}
+vwire m3 [expr {$gm_left - 1.0}] [lindex $bus_shields end] $bus_vss
+
+# the bank's supplies and run carried over to the gm
+hwire m4 [expr {$gm_left - 1.5}] $bus_left $bus_vss 1.0
 hwire m4 $gm_left $bus_left $bus_vdd 1.0
 hwire m4 $gm_left $bus_left $bus_run 0.6
 
 trunks
+tank_columns
 
 # tank nodes on met5
 set tank_left [expr {$coupling_x - $coupling_mim / 2.0 - 2.0}]
 set tank_right [expr {$fixed_x + 10.0}]
-# the straps narrow over the gm, so the tail row below clears the outn strap
+# straps at full width from the pairs to the fixed mims, with the ports where the
+# verticals join them; a narrow branch carries only the coupling mims and gate switches
+set strap_left [expr {$tank_n_x - $tank_width / 2.0}]
 foreach row [list $row_p $row_n] {
-    hwire m5 [expr {$tank_n - 1.0}] $tank_right $row 9.0
-    hwire m5 $tank_left [expr {$tank_n - 1.0}] $row 3.0
+    hwire m5 $strap_left $tank_right $row 9.0
+    hwire m5 $tank_left $strap_left $row 3.0
 }
 
 # ports
-label_port outp m5 [expr {$tank_left + 1.0}] $row_p 1
-label_port outn m5 [expr {$tank_left + 1.0}] $row_n 2
+label_port outp m5 $tank_p_x $row_p 1
+label_port outn m5 $tank_n_x $row_n 2
 label_port iref m4 [expr {$gm_left + 0.5}] $bus(iref) 3
 label_port trim m4 [expr {$gm_left + 0.5}] $bus(tref) 4
 label_port run m4 [expr {$gm_left + 0.5}] $bus_run 5
 label_port code0 m4 [expr {$bus_right - 0.5}] [lindex $bus_code 0] 6
 label_port code1 m4 [expr {$bus_right - 0.5}] [lindex $bus_code 1] 7
 label_port code2 m4 [expr {$bus_right - 0.5}] [lindex $bus_code 2] 8
-# range reaches no device until the bank's range unit is drawn
-set bus_range -57.0
-hwire m4 [expr {$bus_right - 4.0}] $bus_right $bus_range 0.6
-label_port range m4 [expr {$bus_right - 0.5}] $bus_range 9
+hwire m4 [expr {$t_range - 0.3}] $bus_right $bus_range_b 0.6
+label_port range m4 [expr {$bus_right - 0.5}] $bus_range_b 9
 label_port vdd m4 [expr {$bus_right - 0.5}] $bus_vdd 10
 label_port vss m4 [expr {$bus_right - 0.5}] $bus_vss 11
 
