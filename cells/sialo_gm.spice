@@ -24,12 +24,12 @@ XMSHNP outn run gn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 XMSHNN outn run_b gn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * reference mirror
-* the tail takes its reference through a pmos copy of iref, so the amplitude loop can
-* draw current from tref without moving the other blocks' bias on iref
 XMREF iref iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMCOPY pref iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMPREF pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=2 ad=2.9 as=5.8 pd=22.6 ps=45.2
-XMPTAIL tref pref vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.3 nf=2 ad=4.1 as=8.1 pd=30.6 ps=61.2
+* tref gets only a base of about 7 uA here, which keeps the mirror alive if the loop trims
+* the rest. The detector sources the start current and the loop's correction into trim.
+XMPTAIL tref pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail mirror, 40 to 1
 * l 0.3 keeps the gate near 1 pF so the precharge is short, w/l 33 keeps vdsat near 0.15 V
@@ -53,10 +53,11 @@ XMINVP run_b run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 XMINVN run_b run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * fast start one-shots
-* run_b through 20 kohm into 40 fF ends pulse1_b near 1 ns after run at tt, 80 kohm more ends pulse_b near 5 ns
+* run_b through 20 kohm into 40 fF ends pulse1_b near 1 ns after run at tt
+* 200 kohm more ends pulse_b near 10 ns, after the common mode has fallen at the start current
 XRDLY1 run_b slow1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 XCDLY1 slow1 vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-XRDLY slow1 slow vss sky130_fd_pr__res_high_po w=0.35 l=80
+XRDLY slow1 slow vss sky130_fd_pr__res_high_po w=0.35 l=200
 XCDLY slow vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 XMNAN1 pulse_b run mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMNAN2 mid slow vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
@@ -70,17 +71,33 @@ XMNAP4 pulse1_b slow1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as
 * iref precharge, about 1 mA while pulse1_b is low
 XMPRE iref pulse1_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6
 
-* fast start, while pulse_b is low
-* the tail mirror's gate is pulled up beside a switched copy of its diode at five times the width,
-* so it sits near its running voltage whatever the pull-up's corner, and settles from there
+* tail precharge, while pulse1_b is low
+* tref is pulled up beside a switched copy of its diode at five times the width, then falls through
+* its own diode to the start current that the detector sources into trim. Held for the whole of
+* pulse_b, it kept the tail at full current, and at ff_hot the pmos pair alone grew the tank past
+* its ceiling before the kick.
+XMP1INVP pulse1 pulse1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMP1INVN pulse1 pulse1_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMPRET tref pulse1_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMTBOOST tref tref tbsw vss sky130_fd_pr__nfet_01v8 w=50 l=0.3 nf=5 ad=7.25 as=8.7 pd=56 ps=67
+XMTBSW tbsw pulse1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.6 ps=45.2
+
+* gate driver enable
 XMPULSEP pulse pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMPULSEN pulse pulse_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMPRET tref pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMTBOOST tref tref tbsw vss sky130_fd_pr__nfet_01v8 w=50 l=0.3 nf=5 ad=7.25 as=8.7 pd=56 ps=67
-XMTBSW tbsw pulse vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.6 ps=45.2
-* the coupled gates are held at vdd while the tank falls to its common mode, so the tail
-* stays saturated at every corner, and then settle to nbias through their resistors
-XMGUPP gp pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XMGUPN gn pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+
+* coupled gate drivers, while pulse_b is low
+* each copies the nbias leg at 1.25 times its current and holds its gate at the bias while the
+* common mode falls. A gate held at vdd instead is coupled 0.3 V past the supply by the swing.
+XMGSRCP gp_source pref vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.3 nf=5 ad=7.25 as=8.7 pd=56 ps=67
+XMGSWP gp pulse_b gp_source vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMGDIOP gp gp gp_foot vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=1 ad=2.18 as=2.18 pd=15.6 ps=15.6
+XRGDP gp_foot gp_switch vss sky130_fd_pr__res_high_po w=1.76 l=4
+XMGENP gp_switch pulse vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMGSRCN gn_source pref vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.3 nf=5 ad=7.25 as=8.7 pd=56 ps=67
+XMGSWN gn pulse_b gn_source vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMGDION gn gn gn_foot vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=1 ad=2.18 as=2.18 pd=15.6 ps=15.6
+XRGDN gn_foot gn_switch vss sky130_fd_pr__res_high_po w=1.76 l=4
+XMGENN gn_switch pulse vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 .ends sialo_gm
