@@ -54,10 +54,10 @@ XMINVN run_b run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 
 * fast start one-shots
 * run_b through 20 kohm into 40 fF ends pulse1_b near 1 ns after run at tt
-* 200 kohm more ends pulse_b near 10 ns, after the common mode has fallen at the start current
+* 300 kohm more ends pulse_b near 14 ns, after the common mode has fallen at the start current
 XRDLY1 run_b slow1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 XCDLY1 slow1 vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-XRDLY slow1 slow vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRDLY slow1 slow vss sky130_fd_pr__res_high_po w=0.35 l=300
 XCDLY slow vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 XMNAN1 pulse_b run mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMNAN2 mid slow vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
