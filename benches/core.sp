@@ -36,7 +36,7 @@ XSPIRAL outp outn 0 sialo_spiral
 XKICK outp outn en run kicked run_late vdd 0 sialo_kick
 XBUFFER outp outn iref run clk vdd 0 sialo_buffer
 XDIVIDER clk en code0 code1 code2 range clk_div run code0_l code1_l code2_l range_l vdd 0 sialo_divider
-XDETECTOR outp outn iref en run kicked clk_div trim ready vdd 0 sialo_detector
+XDETECTOR outp outn iref en run kicked clk_div trim ready code0_l code1_l code2_l range_l vdd 0 sialo_detector
 
 * wires between the blocks, as in the top level
 CWTAPP outp 0 15f

@@ -35,7 +35,7 @@ XCFN outn 0 sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
 XSPIRAL outp outn 0 sialo_spiral
 XKICK outp outn en run kicked_kick run_late vdd 0 sialo_kick
 XBUFFER outp outn iref run clk vdd 0 sialo_buffer
-XDETECTOR outp outn iref en run kicked clk_div trim ready vdd 0 sialo_detector
+XDETECTOR outp outn iref en run kicked clk_div trim ready code0 code1 code2 0 vdd 0 sialo_detector
 CWTAPP outp 0 15f
 CWTAPN outn 0 15f
 CWCLK clk 0 20f

@@ -32,7 +32,7 @@ XBUFFER outp outn iref run clk vdd 0 sialo_buffer
 XDIVIDER clk en 0 0 0 0 clk_div run code0_l code1_l code2_l range_l vdd 0 sialo_divider
 
 * clk_div drives the detector's clock input and a kit inverter, as in the macro
-XDETECTOR outp outn iref en run kicked clk_div trim ready vdd 0 sialo_detector
+XDETECTOR outp outn iref en run kicked clk_div trim ready code0_l code1_l code2_l range_l vdd 0 sialo_detector
 * the tail mirror's reference, which the amplitude loop's trim draws from, stands in as its diode and feed
 Itref vdd trim 120u
 XMTREF trim trim 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6

@@ -159,7 +159,7 @@ XCORE outp outn iref trim run code0 code1 code2 0 vdd 0 sialo_core
 XSPIRAL outp outn 0 sialo_spiral
 XKICK outp outn en run kicked run_late vdd 0 sialo_kick
 XBUFFER outp outn iref run clk vdd 0 sialo_buffer
-XDETECTOR outp outn iref en run kicked clk_div trim_loop ready vdd 0 sialo_detector
+XDETECTOR outp outn iref en run kicked clk_div trim_loop ready code0 code1 code2 0 vdd 0 sialo_detector
 XSTAGE clk stage_out stage_q run vdd 0 sialo_divider_stage
 
 * wires of the top level, and the second divider stage's clock

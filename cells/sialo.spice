@@ -11,7 +11,7 @@ XSPIRAL outp outn vss sialo_spiral
 XKICK outp outn en run kicked run_late vdd vss sialo_kick
 XBUFFER outp outn iref run clk vdd vss sialo_buffer
 XDIVIDER clk en code0 code1 code2 range clk_div run code0_l code1_l code2_l range_l vdd vss sialo_divider
-XDETECTOR outp outn iref en run kicked clk_div trim ready vdd vss sialo_detector
+XDETECTOR outp outn iref en run kicked clk_div trim ready code0_l code1_l code2_l range_l vdd vss sialo_detector
 
 * inter-block wires
 CWTAPP outp vss 15f

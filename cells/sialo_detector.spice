@@ -27,7 +27,7 @@ XMN10 s3 ckb s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 p
 XMP10 s3 ck s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends sialo_detector_flop
 
-.subckt sialo_detector outp outn vbn en run kicked clk_div trim ready vdd vss
+.subckt sialo_detector outp outn vbn en run kicked clk_div trim ready code0 code1 code2 range vdd vss
 
 * control
 * small inverters and nand, they drive only gates
@@ -47,8 +47,8 @@ XMP40 rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.4
 * every tap is a fixed share of vdd, so the resistor corner cancels in the offsets
 * vb - vf sets the ready threshold, vb2 - vf the amplitude target
 XMP4 top run_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRT top vb2 vss sky130_fd_pr__res_high_po w=0.69 l=32.3
-XR2 vb2 vb vss sky130_fd_pr__res_high_po w=0.69 l=5.44
+XRT top vb2 vss sky130_fd_pr__res_high_po w=0.69 l=29.94
+XR2 vb2 vb vss sky130_fd_pr__res_high_po w=0.69 l=7.8
 XRO vb vf vss sky130_fd_pr__res_high_po w=0.69 l=4.96
 XRB vf bottom vss sky130_fd_pr__res_high_po w=0.69 l=63.6
 * the divider floats in sleep, because the gates' resistors reach it from the tank at vdd
@@ -95,29 +95,92 @@ XMN43 vdd vb2 target vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16
 XMN44 target vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * amplitude loop
-* the pair steers its 100 uA into trim, mirrored up to 180 uA, as the held peak passes the target
-* trim takes it from the tail mirror's reference, which the core feeds with about 120 uA
-* the loop is held off until the kick, so the tail starts at its full current
+* lbias carries 100 uA at 2.5 uA/um and sets the start current of every slice below
 XMN45 lbias vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMP42 lbias lbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.3 nf=4 ad=5.8 as=8.7 pd=45.2 ps=67.8
-XMP43 lbias rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP44 ltail lbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.3 nf=4 ad=5.8 as=8.7 pd=45.2 ps=67.8
-* wide pair in weak inversion, since its source must stay under vdd at ss_cold
-* the held peak reaches the pair through 100 kohm and 0.1 pF, a 10 ns pole below those of the
-* trim node and the envelope, which ended the loop's limit cycle at ss_cold
-* until the kick the filter is joined to the target, whose 10 uA sink brings it down from vdd
-* after sleep, so at the kick it sits a little above the target and falls toward the hold
-XRLF hold hold_f vss sky130_fd_pr__res_high_po w=0.35 l=100
-XCLF hold_f vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XMLFR hold_f rst target vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP45 ldump hold_f ltail vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.6 ps=45.2
-XMP46 lmirror target ltail vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.6 ps=45.2
-XMN46 ldump ldump vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN47 lmirror lmirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* the 40 uA sink takes the pair's current below balance, so a peak under the target trims nothing
-XMN50 lmirror vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN48 trim lmirror vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 nf=3 ad=4.35 as=5.8 pd=33.9 ps=45.2
+XMP43 lbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* loop release, about 6 ns after the kick
+* the loop waits out the first growth from the kick, since an error taken while the
+* envelope is still rising at the start current winds up the integrator
+XRLD rst lrst_slow vss sky130_fd_pr__res_high_po w=0.35 l=60
+XCLD lrst_slow vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XMN63 lrst_b lrst_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP63 lrst_b lrst_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN64 lrst lrst_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP64 lrst lrst_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* envelope filter, 2 ns
+* joined to the target until the release, so the pair starts balanced
+XRLF hold hold_f vss sky130_fd_pr__res_high_po w=0.35 l=20
+XCLF hold_f vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XMLFR hold_f lrst target vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* error amplifier, 30 uA
+* 10 kohm of degeneration a side sets the loop's gain, and the pair stays linear over 0.3 V of error
+XMP44 ltail lbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.3 nf=2 ad=1.74 as=3.48 pd=14.6 ps=29.2
+XRLA ltail lsrca vss sky130_fd_pr__res_high_po w=0.35 l=11
+XRLB ltail lsrcb vss sky130_fd_pr__res_high_po w=0.35 l=11
+XMP45 ldump hold_f lsrca vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP46 lmirror target lsrcb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN46 ldump ldump vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN47 lmirror lmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN48 lup lmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP47 lup lup vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* integrator
+* a swing above the target charges lgate toward vdd and trims every slice at once
+XMP48 lgate lup vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN49 lgate ldump vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCI lgate vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* until the release a copy of the lbias leg at four times its current holds lgate, so the
+* 0.5 pF falls from vdd to lbias within about 2 ns of en and the tail starts at the slices' own current
+XMLRP lrep lrep vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.3 nf=16 ad=23.2 as=24.6 pd=179 ps=190
+XMLRD lrep lrst lgate vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.6 ps=45.2
+XMLRN lrep vbn lsink vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=4 ad=5.8 as=8.7 pd=45.2 ps=67.8
+XMLRS lsink lrst vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLOFF lgate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* start and trim current into the tail mirror
+* the slices follow the bank's capacitance, about 0.12 mA of tail a code step and 0.25 mA
+* for the range unit, so the first rise stays under the ceiling at the highest R_p
+XMS0 trim lgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.3 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XMS1 s1 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.3 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
+XMW1 trim code0_b s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS2 s2 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.3 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XMW2 trim code1_b s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS3 s3 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMW3 trim code2_b s3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS4 s4 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.3 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XMW4 trim range s4 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+
+* start boost, until the kick
+* fifteen more copies of the slices beside a copy of the tail mirror's diode at fifteen times
+* its width, so the tail mirror's 1 pF gate reaches the start current within a few nanoseconds
+XMB0 b0 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.3 nf=5 ad=3.26 as=3.92 pd=27.5 ps=33
+XMR0 trim rstb b0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB1 b1 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=18.75 l=0.3 nf=3 ad=3.63 as=3.63 pd=26.9 ps=26.9
+XMV1 c1 code0_b b1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1 trim rstb c1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB2 b2 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=37.5 l=0.3 nf=6 ad=4.89 as=5.44 pd=40.8 ps=46.6
+XMV2 c2 code1_b b2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR2 trim rstb c2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB3 b3 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=0.3 nf=12 ad=9.79 as=10.9 pd=81.5 ps=91.7
+XMV3 c3 code2_b b3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR3 trim rstb c3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB4 b4 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.3 nf=5 ad=3.26 as=3.92 pd=27.5 ps=33
+XMV4 c4 range b4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR4 trim rstb c4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTB trim trim tbsrc vss sky130_fd_pr__nfet_01v8 w=150 l=0.3 nf=15 ad=21.8 as=23.2 pd=168 ps=179
+XMTBS tbsrc rst vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=45.2 ps=67.8
+
+* code inverters
+XMN60 code0_b code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP60 code0_b code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN61 code1_b code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP61 code1_b code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN62 code2_b code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP62 code2_b code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * clock
 * pmos twice the nmos for equal edges

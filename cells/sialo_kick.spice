@@ -22,13 +22,16 @@ XMLSQ2P run_late late_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 
 XMLSQ2N run_late late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * kick delay
-* charges through about 95 kohm into 45 fF so the kick fires about 4.5 ns after en at tt
-* it also discharges through the resistor, since a ramp emptied at once pulls fire_b
-* about 0.4 V below vss through the long squaring gate; it is empty within 12 ns of sleep
+* 330 kohm into 75 fF fires the kick about 17.5 ns after en at tt, some 3 ns after the core
+* has released its coupled gates, so that both pairs conduct when it lands
+* the ramp empties through 40 kohm rather than at once, since a sudden step pulls fire_b
+* about 0.4 V below vss through the long squaring gate
 XMCHG top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMDIS top en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XRDLY top ramp vss sky130_fd_pr__res_high_po w=0.35 l=95
-XCDLY ramp vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XRDLY top ramp vss sky130_fd_pr__res_high_po w=0.35 l=330
+XCDLY ramp vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XRDIS ramp dump vss sky130_fd_pr__res_high_po w=0.35 l=40
+XMDIS2 dump en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 * small en inverter, it drives only the ramp's two switches
 XMENP en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMENN en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
