@@ -100,7 +100,7 @@ XMN45 lbias vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd
 XMP42 lbias lbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.3 nf=4 ad=5.8 as=8.7 pd=45.2 ps=67.8
 XMP43 lbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* loop release, about 6 ns after the kick
+* loop release, about 6 ns after the kick at tt
 * the loop waits out the first growth from the kick, since an error taken while the
 * envelope is still rising at the start current winds up the integrator
 XRLD rst lrst_slow vss sky130_fd_pr__res_high_po w=0.35 l=60
