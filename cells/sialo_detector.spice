@@ -133,8 +133,8 @@ XMP47 lup lup vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=
 XMP48 lgate lup vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN49 lgate ldump vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCI lgate vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* until the release a copy of the lbias leg at four times its current holds lgate, so the
-* 0.5 pF falls from vdd to lbias within about 2 ns of en and the tail starts at the slices' own current
+* until the release a copy of the lbias leg at four times its current holds lgate, so that
+* lgate falls from vdd within about 2 ns of en and the slices start at their own current
 XMLRP lrep lrep vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.3 nf=16 ad=23.2 as=24.6 pd=179 ps=190
 XMLRD lrep lrst lgate vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.6 ps=45.2
 XMLRN lrep vbn lsink vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=4 ad=5.8 as=8.7 pd=45.2 ps=67.8

@@ -518,3 +518,207 @@ the logic bench, and reported ``$isunknown`` true for known bits, of a concatena
 the test logic's outputs and of the model's code pins when ``en`` rose. The logic bench
 builds its messages without such a concatenation and tests each output bit alone, and the
 model tests an unknown code as ``(code2 ^ code1 ^ code0) === 1'bx``.
+
+Start sequence of the changed core
+----------------------------------
+
+The coupled NMOS gates are no longer pulled to ``vdd`` during the fast start. Each gate
+is driven by a copy of the ``nbias`` leg at 1.25 times its current (about 0.25 mA) while
+``pulse_b`` is low, so it sits at its bias while the tank's common mode falls from
+``vdd``, and it is released once the common mode has settled. ``pulse_b`` ends about
+14 ns after ``run`` at tt and 18 ns at ss_hot, because the tail starts at the low start
+current of the amplitude loop and the common mode then falls over about 10 ns. The
+tail mirror's gate is precharged only while ``pulse1_b`` is low (about 1 ns). Held for
+the whole of ``pulse_b`` at full current, as before, the tank grew from noise to 2.0 V
+differential at ff_hot, code 0, in the 2.4 GHz range before the kick, with the gates held.
+The kick's delay was lengthened to 330 kohm into 75 fF, so that it fires 3 ns (tt) to
+6 ns (ss_hot) after the gates are released, and its ramp empties through a 40 kohm
+branch so that it is re-armed within a short sleep.
+
+With the gate drivers alone (commit 845924a with the drivers and a kick 0.5 ns after the
+release, schematic core, a copy of the wake deck run in ngspice at ss_hot, code 7,
+qscale 0.7, range 0), ``ready`` came at 42.9 ns, against 58.2 ns for the schematic core at
+845924a (``signoff sim signoff/sialo.toml wake --corner ss_hot --at code=7 --at
+qscale=0.7 --schematic``) and 51.2 ns for the extracted core at the parent of 845924a.
+The kick no longer decays into held gates, and the highest coupled-gate voltage in that
+run is the sleep level of 1.62 V. With the amplitude loop below, the start current at
+ss_hot, code 7, qscale 0.7 does not sustain oscillation by itself, and ``ready`` comes at
+71.6 ns (``signoff sim signoff/sialo.toml wake --corner ss_hot --at code=7 --at
+qscale=0.7 --at range=0 --schematic``, commit e94b34a).
+
+Amplitude loop
+--------------
+
+The tail mirror's reference ``tref`` (``trim`` at the top level) takes a base of about
+7 uA from the core and the rest from the detector. The detector's slices are PMOS
+devices at l = 0.3 um with a common gate ``lgate``. Until the kick, ``lgate`` is held at
+``lbias`` (100 uA at 2.5 uA/um) by a copy of the ``lbias`` leg at four times its
+current, so each slice passes its width times 2.5 uA. Fifteen more copies of the slices
+and a diode fifteen times the width of the mirror's own diode are joined to ``trim``
+until the kick, which settles the mirror's 1 pF gate at the start current within a few
+nanoseconds. The tail passes about 33 times the current of ``tref`` at tt.
+
+.. list-table:: Start current slices into ``trim``
+   :header-rows: 1
+
+   * - Slice
+     - Width
+     - Current
+     - Selected by
+   * - base, in the core
+     - 1 um
+     - about 7 uA
+     - always
+   * - fixed
+     - 1.5 um
+     - 3.75 uA
+     - always
+   * - code bits 0, 1, 2
+     - 1.25, 2.5, 5 um
+     - 3.1 uA a code step
+     - latched code
+   * - range unit
+     - 1.5 um
+     - 3.75 uA
+     - latched range 0 (2.0 GHz range)
+
+The slices follow the bank's capacitance, so the start current is near the ceiling
+current of each code's highest R_p and the common mode falls in about the same time at
+every code. The loop is released about 6 ns after the kick at tt (10 ns at ss_hot), so
+that an error taken while the envelope still grows at the start current does not wind
+up the integrator. From then on a degenerated PMOS pair (30 uA, 10 kohm a side)
+compares the filtered held peak ``hold_f`` with the target replica and integrates the
+difference on ``lgate``. A swing above the target charges ``lgate`` toward ``vdd`` and
+trims every slice by the same share, so the loop's gain does not depend on the code or
+the range. The target tap was raised (``XR2`` 7.8 um, ``XRT`` 29.94 um) so that the
+envelope settles near 0.85 V at tt and 1.0 V at ff_hot.
+
+The loop, linearised about its settled point, is
+
+    L(s) = (G_m / C_I) g k_A / (s (1 + s tau_env) (1 + s tau_f))
+
+.. list-table:: Loop figures
+   :header-rows: 1
+
+   * - Element
+     - tt, code 0
+     - ss, 1.98 V, 0 C, code 0
+   * - G_m of the degenerated pair
+     - 40 uS
+     - 36 uS
+   * - C_I, 0.21 pF of MIM and the slices' gates
+     - 0.8 pF
+     - 0.8 pF
+   * - g, the slices' d(ln I)/d(lgate)
+     - 4 /V
+     - 4 /V
+   * - k_A, d(hold)/d(ln A) at the settled envelope
+     - 0.31 V
+     - 0.34 V
+   * - tau_env, 2 R_p C
+     - 5 ns
+     - 5.5 ns
+   * - tau_f, envelope filter
+     - 2 ns
+     - 2.3 ns
+   * - hold droop, large signal
+     - 0.1 V/ns
+     - 0.1 V/ns
+   * - crossover G_m g k_A / C_I
+     - 6.2e7 rad/s
+     - 6.1e7 rad/s
+   * - phase margin
+     - 66 degrees
+     - 63 degrees
+
+G_m is taken from the 10 kohm sides and the pair's 1/g_m at 15 uA, g from the slices'
+overdrive of about 0.5 V at tt, and k_A from the tt wake, where the held peak moved
+0.13 V for 0.35 V of envelope. At ss, 1.98 V, 0 C the resistor corner lowers G_m and
+slows the filter, the target scales with the supply, and R_p is about 10% higher than
+at tt through the spiral's temperature coefficient. The crossover sits a third of the envelope's pole below
+it at the highest R_p. A first-order loop with this crossover settles within 5% in about
+3 / 6.2e7 = 48 ns after its release, which sets the wake settling. The large-signal
+path matters at ss_hot and fs_hot, code 7, qscale 0.7, where the start current does not
+grow the tank: the integrator raises the tail for about 20 ns before the tank grows,
+and the current it has then reached overshoots the settled value.
+
+Results on the schematic core at commit e94b34a (``signoff sim signoff/sialo.toml BENCH
+--corner CORNER --schematic --samples 0``, range 0 unless named):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner, code, qscale
+     - Ready
+     - Wake overshoot
+     - Wake settling
+     - Step overshoot / settling
+     - Status
+   * - wake, tt, 0, 1
+     - 41.6 ns
+     - 17.2%
+     - 43.6 ns
+     - 6.5% / 12.4 ns
+     - met
+   * - wake, tt, 7, 1
+     - 39.1 ns
+     - 14.9%
+     - 64.7 ns
+     - 3.2% / 0 ns
+     - settling missed
+   * - wake, ss_cold, 7, 0.7
+     - 51.6 ns
+     - 7.9%
+     - 67.0 ns
+     - 0.5% / 0 ns
+     - settling missed
+   * - wake, ss_hot, 7, 0.7
+     - 71.6 ns
+     - 19.4%
+     - 77.7 ns
+     - 0.1% / 0 ns
+     - settling missed
+   * - wake, fs_hot, 7, 0.7
+     - 69.2 ns
+     - 20.6%
+     - 77.3 ns
+     - 0.1% / 0 ns
+     - missed
+   * - wake, ff_hot, 0, 1
+     - 36.5 ns
+     - 17.2%
+     - 48.6 ns
+     - 3.8% / 0 ns
+     - met
+   * - wake, ff_hot, 7, 1
+     - 30.6 ns
+     - 18.3%
+     - 54.5 ns
+     - 2.4% / 0 ns
+     - met
+   * - wake, ff_hot, 0, 1, range 1
+     - 29.2 ns
+     - 19.6%
+     - 56.0 ns
+     - 5.1% / 14.3 ns
+     - met
+
+No divided edge was missed in any of these runs. The tune bench gave a swing of 0.876 V
+at ss_hot and 0.904 V at fs_hot, code 7, qscale 0.7.
+
+Attempts on the wake settling at ss_hot, code 7, qscale 0.7, each a copy of the wake
+deck run in ngspice on the schematic core with the cells of the commit named:
+
+1. Pair of 10 uA with 40 kohm a side, code step 0.1 mA of tail (before e94b34a):
+   ``ready`` at 82.3 ns, settling 86.0 ns, overshoot 6.4%.
+2. Pair of 30 uA with 10 kohm a side, code step 0.12 mA (e94b34a, the signoff run
+   above): settling 77.7 ns, overshoot 19.4%.
+3. A 10 uA fast raise on ``lgate`` while the held peak is under the ready threshold
+   (e94b34a with the raise): ``ready`` at 70.5 ns, settling 95.0 ns, overshoot 29.7%, and
+   with the loop released 3 ns after the kick, 89.6 ns and 29.2%, with 35.3% at tt,
+   code 0, qscale 1.
+4. 5 kohm a side (e94b34a with the change): settling 93.7 ns, overshoot 34.1%.
+
+A faster integrator reaches the current that grows the tank sooner but passes it by
+more, so the settling after the overshoot is longer. The settling rows at code 7 stay
+missed with their best figures above.
