@@ -151,26 +151,48 @@ XMS2 s2 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.3 nf=1 ad=0.73 as=0.73 p
 XMW2 trim code1_b s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS3 s3 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMW3 trim code2_b s3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the slices' inner nodes are held at vdd in sleep, for the same reason as the boost's below
 XMS4 s4 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.3 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XMW4 trim range s4 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XMK1 s1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK2 s2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK3 s3 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK4 s4 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* start boost, until the kick
+* start boost, from en until the kick
 * fifteen more copies of the slices beside a copy of the tail mirror's diode at fifteen times
 * its width, so the tail mirror's 1 pF gate reaches the start current within a few nanoseconds
+XMN65 boost_b en bn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN66 bn rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP65 boost_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP66 boost_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN67 boost boost_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP67 boost boost_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* the stacks' inner nodes are held at vdd outside the boost, because a floating one was
+* coupled 0.3 V past a rail by the fall of lgate at wake
+XMH0 b0 boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH1 b1 boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH2 b2 boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH3 b3 boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH4 b4 boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH5 c1 boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH6 c2 boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH7 c3 boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH8 c4 boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMB0 b0 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.3 nf=5 ad=3.26 as=3.92 pd=27.5 ps=33
-XMR0 trim rstb b0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR0 trim boost_b b0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB1 b1 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=18.75 l=0.3 nf=3 ad=3.63 as=3.63 pd=26.9 ps=26.9
 XMV1 c1 code0_b b1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR1 trim rstb c1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1 trim boost_b c1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB2 b2 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=37.5 l=0.3 nf=6 ad=4.89 as=5.44 pd=40.8 ps=46.6
 XMV2 c2 code1_b b2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR2 trim rstb c2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR2 trim boost_b c2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB3 b3 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=0.3 nf=12 ad=9.79 as=10.9 pd=81.5 ps=91.7
 XMV3 c3 code2_b b3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR3 trim rstb c3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR3 trim boost_b c3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB4 b4 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.3 nf=5 ad=3.26 as=3.92 pd=27.5 ps=33
 XMV4 c4 range b4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR4 trim rstb c4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR4 trim boost_b c4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTB trim trim tbsrc vss sky130_fd_pr__nfet_01v8 w=150 l=0.3 nf=15 ad=21.8 as=23.2 pd=168 ps=179
 XMTBS tbsrc rst vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=45.2 ps=67.8
 
