@@ -530,10 +530,11 @@ is driven by a copy of the ``nbias`` leg at 1.25 times its current (about 0.25 m
 current of the amplitude loop and the common mode then falls over about 10 ns. The
 tail mirror's gate is precharged only while ``pulse1_b`` is low (about 1 ns). Held for
 the whole of ``pulse_b`` at full current, as before, the tank grew from noise to 2.0 V
-differential at ff_hot, code 0, in the 2.4 GHz range before the kick, with the gates held.
+differential at ff_hot, code 0, in the 2.4 GHz range before the kick, with the gates held
+(a copy of the wake deck run in ngspice on 845924a with the gate drivers, qscale 1).
 The kick's delay was lengthened to 330 kohm into 75 fF, so that it fires 3 ns (tt) to
 6 ns (ss_hot) after the gates are released, and its ramp empties through a 40 kohm
-branch so that it is re-armed within a short sleep.
+branch, which re-arms it within 5.4 ns of sleep in the stop bench at ff_hot.
 
 With the gate drivers alone (commit 845924a with the drivers and a kick 0.5 ns after the
 release, schematic core, a copy of the wake deck run in ngspice at ss_hot, code 7,
@@ -543,19 +544,19 @@ qscale=0.7 --schematic``) and 51.2 ns for the extracted core at the parent of 84
 The kick no longer decays into held gates, and the highest coupled-gate voltage in that
 run is the sleep level of 1.62 V. With the amplitude loop below, the start current at
 ss_hot, code 7, qscale 0.7 does not sustain oscillation by itself, and ``ready`` comes at
-71.6 ns (``signoff sim signoff/sialo.toml wake --corner ss_hot --at code=7 --at
-qscale=0.7 --at range=0 --schematic``, commit e94b34a).
+70.4 ns (``signoff sim signoff/sialo.toml wake --corner ss_hot --at code=7 --at
+qscale=0.7 --at range=0 --schematic``, commit ace2d88).
 
 Amplitude loop
 --------------
 
 The tail mirror's reference ``tref`` (``trim`` at the top level) takes a base of about
 7 uA from the core and the rest from the detector. The detector's slices are PMOS
-devices at l = 0.3 um with a common gate ``lgate``. Until the kick, ``lgate`` is held at
-``lbias`` (100 uA at 2.5 uA/um) by a copy of the ``lbias`` leg at four times its
-current, so each slice passes its width times 2.5 uA. Fifteen more copies of the slices
-and a diode fifteen times the width of the mirror's own diode are joined to ``trim``
-until the kick, which settles the mirror's 1 pF gate at the start current within a few
+devices at l = 0.3 um with a common gate ``lgate``. Until the loop's release, ``lgate``
+is held at ``lbias`` (100 uA at 2.5 uA/um) by a copy of the ``lbias`` leg at four times
+its current, so each slice passes its width times 2.5 uA. Fifteen more copies of the
+slices and a diode fifteen times the width of the mirror's own diode are joined to
+``trim`` from ``en`` until the kick, which settles the mirror's 1 pF gate at the start current within a few
 nanoseconds. The tail passes about 33 times the current of ``tref`` at tt.
 
 .. list-table:: Start current slices into ``trim``
@@ -642,7 +643,7 @@ path matters at ss_hot and fs_hot, code 7, qscale 0.7, where the start current d
 grow the tank: the integrator raises the tail for about 20 ns before the tank grows,
 and the current it has then reached overshoots the settled value.
 
-Results on the schematic core at commit e94b34a (``signoff sim signoff/sialo.toml BENCH
+Results on the schematic core at commit ace2d88 (``signoff sim signoff/sialo.toml BENCH
 --corner CORNER --schematic --samples 0``, range 0 unless named):
 
 .. list-table::
@@ -655,64 +656,64 @@ Results on the schematic core at commit e94b34a (``signoff sim signoff/sialo.tom
      - Step overshoot / settling
      - Status
    * - wake, tt, 0, 1
-     - 41.6 ns
-     - 17.2%
-     - 43.6 ns
-     - 6.5% / 12.4 ns
+     - 39.9 ns
+     - 15.2%
+     - 42.0 ns
+     - 6.5% / 11.9 ns
      - met
    * - wake, tt, 7, 1
      - 39.1 ns
-     - 14.9%
-     - 64.7 ns
+     - 14.0%
+     - 52.7 ns
      - 3.2% / 0 ns
-     - settling missed
+     - met
    * - wake, ss_cold, 7, 0.7
-     - 51.6 ns
-     - 7.9%
+     - 51.0 ns
+     - 8.0%
      - 67.0 ns
      - 0.5% / 0 ns
      - settling missed
    * - wake, ss_hot, 7, 0.7
-     - 71.6 ns
-     - 19.4%
-     - 77.7 ns
+     - 70.4 ns
+     - 16.7%
+     - 77.1 ns
      - 0.1% / 0 ns
      - settling missed
    * - wake, fs_hot, 7, 0.7
-     - 69.2 ns
-     - 20.6%
+     - 68.0 ns
+     - 18.1%
      - 77.3 ns
      - 0.1% / 0 ns
-     - missed
+     - settling missed
    * - wake, ff_hot, 0, 1
-     - 36.5 ns
-     - 17.2%
+     - 36.1 ns
+     - 16.2%
      - 48.6 ns
      - 3.8% / 0 ns
      - met
    * - wake, ff_hot, 7, 1
      - 30.6 ns
-     - 18.3%
-     - 54.5 ns
+     - 16.5%
+     - 53.9 ns
      - 2.4% / 0 ns
      - met
    * - wake, ff_hot, 0, 1, range 1
-     - 29.2 ns
-     - 19.6%
+     - 28.9 ns
+     - 19.1%
      - 56.0 ns
-     - 5.1% / 14.3 ns
+     - 5.0% / 12.5 ns
      - met
 
 No divided edge was missed in any of these runs. The tune bench gave a swing of 0.876 V
-at ss_hot and 0.904 V at fs_hot, code 7, qscale 0.7.
+at ss_hot and 0.904 V at fs_hot, code 7, qscale 0.7 (commit e94b34a).
 
 Attempts on the wake settling at ss_hot, code 7, qscale 0.7, each a copy of the wake
 deck run in ngspice on the schematic core with the cells of the commit named:
 
 1. Pair of 10 uA with 40 kohm a side, code step 0.1 mA of tail (before e94b34a):
    ``ready`` at 82.3 ns, settling 86.0 ns, overshoot 6.4%.
-2. Pair of 30 uA with 10 kohm a side, code step 0.12 mA (e94b34a, the signoff run
-   above): settling 77.7 ns, overshoot 19.4%.
+2. Pair of 30 uA with 10 kohm a side, code step 0.12 mA (the signoff run at e94b34a):
+   settling 77.7 ns, overshoot 19.4%, and 77.1 ns and 16.7% at ace2d88 (the table above).
 3. A 10 uA fast raise on ``lgate`` while the held peak is under the ready threshold
    (e94b34a with the raise): ``ready`` at 70.5 ns, settling 95.0 ns, overshoot 29.7%, and
    with the loop released 3 ns after the kick, 89.6 ns and 29.2%, with 35.3% at tt,
@@ -722,3 +723,29 @@ deck run in ngspice on the schematic core with the cells of the commit named:
 A faster integrator reaches the current that grows the tank sooner but passes it by
 more, so the settling after the overshoot is longer. The settling rows at code 7 stay
 missed with their best figures above.
+
+Device voltage of the changed start
+-----------------------------------
+
+Over the stop bench at ff_hot, at 100 C and 0 C (``signoff sim signoff/sialo.toml stop
+--corner ff_hot --at code=7 --at qscale=1 --schematic`` at commit ace2d88, and the same
+run at code 0 at commit e94b34a), the core's devices stay within 2.016 V, the highest
+pair being a logic node of the one-shots, and the tank nodes within 2.003 V of ground, reached in the first rise at
+code 7 and 100 C. The coupled gates no longer set the figure, since they never rise
+above the sleep level of ``vdd``. The row still misses at 2.247 V (100 C) and 2.266 V
+(0 C), set by the floating inner nodes of the divider's stop gate, the buffer (2.208 V)
+and the detector's comparator (2.214 V), which "Device voltage on the extracted core"
+lists. The first cut of the start slices left the node between a slice and its switch
+floating in sleep, and the fall of ``lgate`` at wake coupled it to -0.29 V (2.27 V across
+the slice at 100 C, commit e94b34a). Those nodes are now held at ``vdd`` outside the
+boost and in sleep.
+
+Crossings with the changed loop
+-------------------------------
+
+At ss, 1.98 V, 0 C (``signoff sim signoff/once/crossings.toml wake --corner
+ss_cold_high_supply --schematic``, commit ace2d88) the wake at code 0, qscale 1 overshoots
+2.1% and settles in 34.6 ns, against 83.5% and 127.8 ns with the first loop on the
+extracted core, with ``ready`` at 44.7 ns and a settled envelope of 0.865 V. At code 7,
+qscale 0.7 it overshoots 10.8% and settles in 66.8 ns, with ``ready`` at 43.4 ns. The
+step of ``iref`` gives 7.6% and 11.5 ns at code 0 and 1.6% and 0 ns at code 7.
