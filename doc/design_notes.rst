@@ -703,6 +703,30 @@ Results on the schematic core at commit ace2d88 (``signoff sim signoff/sialo.tom
      - 56.0 ns
      - 5.0% / 12.5 ns
      - met
+   * - wake, ff_hot, 7, 1, range 1
+     - 28.5 ns
+     - 18.2%
+     - 54.5 ns
+     - 2.6% / 0 ns
+     - met
+   * - wake, tt, 0, 0.7
+     - 43.7 ns
+     - 6.5%
+     - 46.6 ns
+     - 5.2% / 8.2 ns
+     - met
+   * - wake, ss_hot, 0, 0.7, range 1
+     - 69.0 ns
+     - 9.2%
+     - 85.7 ns
+     - 2.6% / 0 ns
+     - settling missed
+   * - wake, fs_hot, 0, 0.7, range 1
+     - 64.3 ns
+     - 7.6%
+     - 82.0 ns
+     - 3.2% / 0 ns
+     - settling missed
 
 No divided edge was missed in any of these runs. The tune bench gave a swing of 0.876 V
 at ss_hot and 0.904 V at fs_hot, code 7, qscale 0.7 (commit e94b34a).
@@ -721,8 +745,10 @@ deck run in ngspice on the schematic core with the cells of the commit named:
 4. 5 kohm a side (e94b34a with the change): settling 93.7 ns, overshoot 34.1%.
 
 A faster integrator reaches the current that grows the tank sooner but passes it by
-more, so the settling after the overshoot is longer. The settling rows at code 7 stay
-missed with their best figures above.
+more, so the settling after the overshoot is longer. The settling rows at the slow
+corners with qscale 0.7 stay missed with their best figures above. Each of them starts
+below the current that grows the tank, so the envelope is still rising when the
+integrator has passed the settled current.
 
 Device voltage of the changed start
 -----------------------------------
