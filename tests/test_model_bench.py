@@ -78,7 +78,7 @@ def test_series_branch_must_be_there():
 
 def test_forced_top_brings_out_trim():
     top = model.forced_top(model.top_level((ROOT / "cells" / "sialo.spice").read_text()))
-    assert ".subckt sialo_held vdd vss iref en code0 code1 code2 outp outn clk_div ready trim_held" in top
+    assert ".subckt sialo_held vdd vss iref en code0 code1 code2 range outp outn clk_div ready trim_held" in top
     assert "VHOLD trim trim_held 0" in top
     assert ".ends sialo_held" in top
 
