@@ -594,7 +594,7 @@ trims every slice by the same share, so the loop's gain does not depend on the c
 the range. The target tap was raised (``XR2`` 7.8 um, ``XRT`` 29.94 um) so that the
 envelope settles near 0.85 V at tt and 1.0 V at ff_hot.
 
-The loop, linearised about its settled point, is
+The loop, linearised about its settled point, is::
 
     L(s) = (G_m / C_I) g k_A / (s (1 + s tau_env) (1 + s tau_f))
 
