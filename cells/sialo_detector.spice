@@ -142,7 +142,7 @@ XMLRS lsink lrst vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32
 XMLOFF lgate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * start and trim current into the tail mirror
-* the slices follow the bank's capacitance, about 0.12 mA of tail a code step and 0.25 mA
+* the slices follow the bank's capacitance, about 0.1 mA of tail a code step and 0.12 mA
 * for the range unit, so the first rise stays under the ceiling at the highest R_p
 XMS0 trim lgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.3 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XMS1 s1 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.3 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
