@@ -775,3 +775,45 @@ ss_cold_high_supply --schematic``, commit ace2d88) the wake at code 0, qscale 1 
 extracted core, with ``ready`` at 44.7 ns and a settled envelope of 0.865 V. At code 7,
 qscale 0.7 it overshoots 10.8% and settles in 66.8 ns, with ``ready`` at 43.4 ns. The
 step of ``iref`` gives 7.6% and 11.5 ns at code 0 and 1.6% and 0 ns at code 7.
+
+The other crossings, each a wake at range 0 on the same commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code, qscale
+     - Ready
+     - Wake overshoot
+     - Wake settling
+     - Step overshoot / settling
+     - Status
+   * - ff, 1.62 V, 100 C, 0, 1
+     - 37.9 ns
+     - 13.8%
+     - 52.5 ns
+     - 3.4% / 0 ns
+     - met
+   * - ff, 1.8 V, 27 C, passives high, 0, 1
+     - 45.4 ns
+     - 2.0%
+     - 39.3 ns
+     - 5.5% / 11.1 ns
+     - met
+   * - ss, 1.8 V, 27 C, passives low, 0, 1
+     - 38.8 ns
+     - 43.6%
+     - 60.2 ns
+     - 7.5% / 12.9 ns
+     - missed
+   * - ss, 1.8 V, 27 C, passives low, 7, 1
+     - 34.8 ns
+     - 29.8%
+     - 102.8 ns
+     - 4.6% / 0 ns
+     - missed
+
+With the passives low and slow MOS devices, the resistor-timed ``pulse_b``, kick and
+loop release all come early while the slow tail still takes its full time to bring the
+common mode down, so the kick and the release land on a falling common mode and the
+integrator winds up. Timing the release from the common mode itself, rather than from
+an RC, is the open fix for that crossing.
