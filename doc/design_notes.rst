@@ -812,8 +812,8 @@ The other crossings, each a wake at range 0 on the same commit:
      - 4.6% / 0 ns
      - missed
 
-With the passives low and slow MOS devices, the resistor-timed ``pulse_b``, kick and
-loop release all come early while the slow tail still takes its full time to bring the
-common mode down, so the kick and the release land on a falling common mode and the
-integrator winds up. Timing the release from the common mode itself, rather than from
-an RC, is the open fix for that crossing.
+With the passives low, the resistor-timed ``pulse_b``, kick and loop release come
+earlier, while the slow MOS devices still take their full time to bring the common mode
+down. The likely cause of the overshoot is a kick and a release on a falling common mode,
+which winds up the integrator, but the waveforms of that crossing were not traced.
+Timing the release from the common mode itself, rather than from an RC, is the open fix.
