@@ -646,7 +646,7 @@ trims every slice by the same share, so the loop's gain does not depend on the c
 the range. The target tap was raised (``XR2`` 7.8 um, ``XRT`` 29.94 um) so that the
 envelope settles near 0.85 V at tt and 1.0 V at ff_hot.
 
-The loop, linearised about its settled point, is
+The loop, linearised about its settled point, is::
 
     L(s) = (G_m / C_I) g k_A / (s (1 + s tau_env) (1 + s tau_f))
 
@@ -1266,3 +1266,45 @@ ss_cold_high_supply --schematic``, commit ace2d88) the wake at code 0, qscale 1 
 extracted core, with ``ready`` at 44.7 ns and a settled envelope of 0.865 V. At code 7,
 qscale 0.7 it overshoots 10.8% and settles in 66.8 ns, with ``ready`` at 43.4 ns. The
 step of ``iref`` gives 7.6% and 11.5 ns at code 0 and 1.6% and 0 ns at code 7.
+
+The other crossings, each a wake at range 0 on the same commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code, qscale
+     - Ready
+     - Wake overshoot
+     - Wake settling
+     - Step overshoot / settling
+     - Status
+   * - ff, 1.62 V, 100 C, 0, 1
+     - 37.9 ns
+     - 13.8%
+     - 52.5 ns
+     - 3.4% / 0 ns
+     - met
+   * - ff, 1.8 V, 27 C, passives high, 0, 1
+     - 45.4 ns
+     - 2.0%
+     - 39.3 ns
+     - 5.5% / 11.1 ns
+     - met
+   * - ss, 1.8 V, 27 C, passives low, 0, 1
+     - 38.8 ns
+     - 43.6%
+     - 60.2 ns
+     - 7.5% / 12.9 ns
+     - missed
+   * - ss, 1.8 V, 27 C, passives low, 7, 1
+     - 34.8 ns
+     - 29.8%
+     - 102.8 ns
+     - 4.6% / 0 ns
+     - missed
+
+With the passives low, the resistor-timed ``pulse_b``, kick and loop release come
+earlier, while the slow MOS devices still take their full time to bring the common mode
+down. The likely cause of the overshoot is a kick and a release on a falling common mode,
+which winds up the integrator, but the waveforms of that crossing were not traced.
+Timing the release from the common mode itself, rather than from an RC, is the open fix.
