@@ -680,6 +680,10 @@ side. Its figures follow, in the same runs as above.
 
 The wider plate straps lower the capacitive code-0 frequency by 0.66%, because the off
 units keep more of their capacitance. The fixed MIM's retune has to take that out.
+``signoff run signoff/sialo_core.toml`` at d414518 ends SIGNOFF PASS as well, with LVS
+refusing the planted fault, a lowest code-0 frequency of 2.106 GHz (fs_hot, qscale 0.7),
+1403.8 against 1402.8 fF of tank capacitance at tt (0.07%) and at most 0.20% between the
+sides at any corner (fs_hot). Its core bench took 1260 s of CPU.
 
 The resistive rows are not met after these four attempts. The best figures are those of
 d414518. At code 7 the wake settles at 0.378 V without ``ready``, and the 80 ns tune
