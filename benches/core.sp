@@ -65,13 +65,13 @@ Vcapp capp 0 dc 1.2 ac 1
 Vcapn capn 0 dc 1.2 ac 0
 
 .save v(outp) v(outn) v(clk_div) v(ready) i(Vdd) i(Vcapp) i(Vcapn)
-.tran 5p 40n 0 5p
+.tran 5p 90n 0 5p
 
 .control
 set num_threads=1
 run
 wrdata core.txt v(outp) v(outn) v(clk_div) v(ready) i(Vdd)
-meas tran common_mode avg v(outp) from=30n to=40n
+meas tran common_mode avg v(outp) from=80n to=90n
 let hold = common_mode
 alter vcapp dc = hold
 alter vcapn dc = hold

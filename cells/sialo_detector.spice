@@ -142,7 +142,7 @@ XMLRS lsink lrst vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32
 XMLOFF lgate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * start and trim current into the tail mirror
-* the slices follow the bank's capacitance, about 0.1 mA of tail a code step and 0.12 mA
+* the slices follow the bank's capacitance, about 0.1 mA of tail a code step and 0.24 mA
 * for the range unit, so the first rise stays under the ceiling at the highest R_p
 XMS0 trim lgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.3 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XMS1 s1 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.3 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
@@ -152,8 +152,8 @@ XMW2 trim code1_b s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 XMS3 s3 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMW3 trim code2_b s3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * the slices' inner nodes are held at vdd in sleep, for the same reason as the boost's below
-XMS4 s4 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.3 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMW4 trim range s4 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XMS4 s4 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMW4 trim range s4 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMK1 s1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMK2 s2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMK3 s3 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -190,9 +190,9 @@ XMR2 trim boost_b c2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 XMB3 b3 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=0.3 nf=12 ad=9.79 as=10.9 pd=81.5 ps=91.7
 XMV3 c3 code2_b b3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR3 trim boost_b c3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB4 b4 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.3 nf=5 ad=3.26 as=3.92 pd=27.5 ps=33
-XMV4 c4 range b4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR4 trim boost_b c4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB4 b4 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.3 nf=10 ad=6.53 as=7.18 pd=55 ps=60.5
+XMV4 c4 range b4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR4 trim boost_b c4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTB trim trim tbsrc vss sky130_fd_pr__nfet_01v8 w=150 l=0.3 nf=15 ad=21.8 as=23.2 pd=168 ps=179
 XMTBS tbsrc rst vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=45.2 ps=67.8
 

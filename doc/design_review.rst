@@ -113,3 +113,65 @@ faults below were each shown with numbers from those runs.
      - blocks ``ready_time``
      - The fast start holds the coupled gates at ``vdd`` while the tank falls to its common mode, and they then settle to a 200 uA bias through 10 kohm.
      - ``ready_time`` at ss_cold and ss_hot, code 7, on the extracted core
+
+Start sequence, loop, 2.4 GHz range and redrawn core
+----------------------------------------------------
+
+The extracted macro was then run outside the project's cases (the skew corners, the
+crossings of the ranges, and the core extracted with its wiring resistance), and the
+plan for a start sequence, a new loop, the 2.4 GHz range and a redrawn core was read by a
+reviewer who had only the requirements and the changed plan. Each fault below came with
+the run that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ff_hot, code 0: the fast start held the coupled NMOS gates at ``vdd`` while the tank already swung, so ``gn`` reached 2.300 V at 8.25 ns and forward-biased the pull-ups' drains. At ss_hot the kick fired into the held gates, its 40 mV decayed, and growth started from noise near 35 ns.
+     - reliability, ``ready`` margin
+     - The coupled gates are held at their bias, never at ``vdd``, until the common mode has settled, and the kick fires after their release.
+     - ``device_voltage`` at ff_hot; ``ready_time`` at ss_hot, code 7, qscale 0.7
+   * - tt, code 0, qscale 1: the loop started at full current and trimmed the tail behind a 10 ns filter, so the envelope rose to 1.41 V against a settled 1.115 V and rang near 25 ns. Wake overshoot was 26 to 55%, and 83.5% with 128 ns of settling at ss, 1.98 V, 0 C.
+     - stability inside the ranges
+     - The tail starts at a current set by the latched ``code`` and ``range`` and the loop raises or trims it from there. The loop is written down in the design notes.
+     - ``loop_wake_overshoot`` and ``loop_wake_settling`` at every corner; the crossings run once and recorded in the design notes
+   * - ss_hot, code 7, qscale 0.7 with the core extracted with its wiring resistance: the kick's 38 mV decayed and ``ready`` never rose. At code 0 the core bench lost a quarter of its swing, from a met5 strap of 3 um over 157 um and gate fingers contacted at one end.
+     - blocks ``ready_time`` and ``swing``
+     - Full-width straps from the ports at the pairs, and gate fingers contacted at both ends.
+     - the resistive configuration ``sialo_rc`` in CI
+   * - The extracted tank carried 268.8 fF of wiring on ``outp`` and 283.7 fF on ``outn``, and the coupled-gate buses ran 0.4 um apart for 147 um.
+     - matching
+     - Tank nodes routed as mirror images, with a ``vss`` shield between the coupled-gate buses.
+     - the core bench's tank capacitance on each side, and its project row
+   * - Sleep current was taken from power-up at code 0 only (2.780 uA at ff_hot), while after one wake it was 2.901 uA.
+     - the row misses the state the product sleeps in
+     - The sleep bench wakes the macro once, sleeps, then measures, at codes 0 and 7.
+     - ``sleep_current``
+   * - A ``range`` unit of 0.6 pF removes only 0.528 pF when off, so ss_hot, code 0 in the 2.4 GHz range came to 2.430 GHz, and 2.393 GHz after the wiring allowance and 20 fF of new wiring.
+     - blocks the 2.4 GHz code-0 row
+     - A ``range`` unit of about 0.7 pF a side.
+     - the 2.4 GHz range's frequency rows
+   * - The 2.4 GHz range runs at 2.85 to 2.93 GHz at ff_hot, code 0, while the buffer and divider were budgeted at 2.8 GHz at the slow corners only, and the flow constrained ``clk_div`` to 3.0 ns against a 2.73 ns period.
+     - misses a budget
+     - Buffer and divider budgeted at 3.0 GHz at ss_hot and ff_hot, a 2.4 GHz wake at ff_hot, code 0, and ``clk_div`` constrained to 2.6 ns.
+     - ``divider_ratio`` at 3.0 GHz; the 2.4 GHz ready row at ff_hot, code 0; ``flow_setup`` and ``flow_hold``
+   * - 2.4 GHz range, ff, 1.98 V, 0 C, code 0: R_p near 1.66 kohm allows about 0.48 mA of tail within 1.98 V, and at full current the swing passes the ceiling 0.3 ns after the kick. One low start current fails ss_hot, code 7, qscale 0.7 (0.14 V).
+     - reliability, blocks the loop rows
+     - A start current set by the latched ``code`` and ``range``, and a loop that raises the tail quickly where the swing is low.
+     - ``device_voltage`` at ff_hot and at 0 C in both ranges; the loop rows in both ranges
+   * - ss_cold, code 7: the common mode falls about 1.0 V only once the tail conducts, so a coupled gate released earlier is pulled down with it and recovers through its bias resistor in 30 to 75 ns, which would put ``ready`` at 75 to 120 ns.
+     - blocks ``ready_time``
+     - The gates are driven to their bias until the common mode has settled, then released, then the kick fires.
+     - ``ready_time`` at ss_cold and ss_hot, code 7, qscale 0.7
+   * - Resistive extraction was only a recorded run outside CI, so CI would pass a drawing that lost 3.6% of frequency to its wiring again.
+     - reliability
+     - One resistive configuration runs in CI.
+     - the rows of ``sialo_rc``
+   * - fs, 1.62 V, 100 C, passives high, code 7, qscale 0.7 on the extracted core: swing 0.685 V and ``ready`` at 56.3 ns, both worse than any locked corner, because the slow PMOS pair sets the common mode and headroom.
+     - margin on ``swing`` and ``ready_time``
+     - A fifth locked corner, fs_hot.
+     - every row that runs at every corner, and the core's row

@@ -1,7 +1,7 @@
 # sizes, in um
 
 # fixed tank mim side, retuned with the schematic's XCFP and XCFN
-set fixed_mim 10.8
+set fixed_mim 11
 
 # bank columns: bits 0 to 2, r for the range unit; the range unit and bit 0 share the middle pair
 set bank_order {dummy 2 r 1 2 0 r 2 1 r 2 dummy}
