@@ -64,7 +64,7 @@ save v(vdd) v(outp) v(outn) v(clk_div) v(ready) v(done)
 * a 10 ps step: the count is judged against the tank frequency of the same run
 * done comes about 149 ns after ready, and ready up to about 36 ns after en on the extracted
 * core, so 220 ns leaves room for a start 30 ns slower than the slowest corner's
-tran 10p 220n 0 10p
+tran 10p 300n 0 10p
 wrdata count.txt v(vdd) v(outp) v(outn) v(clk_div) v(ready) v(done)
 + v(count11) v(count10) v(count9) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 .endc

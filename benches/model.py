@@ -31,7 +31,7 @@ PARAMETERS = (
 CODES = (0, 4, 7)
 PERIODS = 20
 STEP = "10p"
-TANK_END = "40n"
+TANK_END = "90n"
 EN_TIME = 1e-9
 
 # the detector's designed threshold, which sets only the model's ready time

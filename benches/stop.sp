@@ -5,7 +5,7 @@
 .param met5_rs=0.0275 met5_ca=6.32 met5_cf=38.85
 * each wake lasts past ready and three divided periods at the slowest start: ready comes
 * about 34 ns after en at ss_cold, code 0, on the extracted core, and three periods take 11 ns
-.param t_en=2n t_on=48n t_sleep=20n
+.param t_en=2n t_on=75n t_sleep=20n
 
 * each wake runs one eighth of a divided period longer than the one before
 * the divided period is estimated from the code, from the tune bench at tt on the extracted core

@@ -5,7 +5,8 @@ SIALO is a 2 GHz LC oscillator hard macro in SKY130 at 1.8 V. It is the clock so
 a processor that gates its PLL off between bursts of work. When ``en`` rises it starts
 from sleep, and it raises ``ready`` once its divided clock ``clk_div`` (the tank
 frequency divided by 8) runs without a missing edge, within 100 ns at every corner. A
-3-bit code sets the frequency, and a test block counts divided edges against a 100 MHz
+3-bit code sets the frequency within one of two ranges (2.0 GHz and 2.4 GHz) that
+``range`` selects, and a test block counts divided edges against a 100 MHz
 tester clock, so that a production tester reads a count in place of probing a 2 GHz pin.
 
 Design
@@ -15,12 +16,17 @@ A complementary cross-coupled core drives a tank made of an off-core spiral and 
 binary MIM bank. The PMOS pair is cross-coupled directly and sets the tank's common
 mode. The NMOS pair's gates are coupled from the opposite tank node through MIM and are
 biased on their own, so that the NMOS gate-source voltage is not stacked with the PMOS
-one across the 1.62 V supply. The tail starts at its full current for the fastest
-start, and an amplitude loop from the peak detector then trims it, so the swing stays
-above 0.6 V at the lowest Q and below the current-limited ceiling at the highest.
+one across the 1.62 V supply. The tail starts at a current set by the latched
+``code`` and ``range``, near the most that the tank's highest resistance at that code
+takes without leaving the current-limited region, and an amplitude loop from the peak
+detector raises or trims it from there, so the swing stays above 0.6 V at the lowest Q
+and below the current-limited ceiling at the highest. A ``range`` unit of about 0.7 pF a
+side in the bank is on in the 2.0 GHz range and off in the 2.4 GHz range.
 
-When ``en`` rises, a one-shot charges the tail mirror and the NMOS gate bias, and a kick
-unbalances the tank so that oscillation grows from a known amplitude. A
+When ``en`` rises, a one-shot charges the tail mirror to the start current and drives
+the coupled NMOS gates to their bias while the tank's common mode falls from ``vdd``.
+The gates are then released, and a kick unbalances the tank so that oscillation grows
+from a known amplitude. A
 differential-to-CMOS buffer drives a TSPC divide-by-eight. A peak detector, whose
 StrongARM comparator is clocked by ``clk_div``, raises ``ready`` once the amplitude has
 held above its threshold for four divided periods. Because the comparator runs on
@@ -28,13 +34,13 @@ held above its threshold for four divided periods. Because the comparator runs o
 
 ::
 
-            iref   en  code[2:0]
-              |     |     |
-      +-------v-----v-----v------------------------------+
+            iref   en  code[2:0]  range
+              |     |     |          |
+      +-------v-----v-----v----------v-------------------+
       | sialo_core (drawn)                                |
       |   sialo_gm: PMOS pair, MIM-coupled NMOS pair,     |
       |             NMOS tail mirror, fast start, gating  |<-- amplitude trim
-      |   sialo_bank: 3-bit binary MIM bank, NMOS switches|    from sialo_detector
+      |   sialo_bank: 3-bit binary MIM bank, range unit   |    from sialo_detector
       +-------+-------------------------+-----------------+
               | outp              outn  |
               +---[ spiral, 4.51 nH ]---+     (outside the drawn core)
@@ -70,6 +76,9 @@ Pins
      - input
      - bank code, 0 is the highest frequency; latched while the macro runs, so a change
        takes effect at the next wake
+   * - ``range``
+     - input
+     - 0 for the 2.0 GHz range, 1 for the 2.4 GHz range; latched like the code
    * - ``outp``, ``outn``
      - inout
      - tank nodes, to the spiral terminals
@@ -299,6 +308,34 @@ designed binary weights, so the frequency falls by 3 to 5% a step. Codes 0 to 7 
 corners, 3 and 4 at tt, and 4 and 5 at ff_hot. ``code`` is latched while the macro runs,
 because a step of the bank while running would raise the swing for a few cycles, so a
 new code takes effect at the next wake.
+
+With ``range`` high the bank's range unit is off and the tank loses about 0.6 pF a side,
+so codes 0 to 7 span 2.4 GHz instead. The extracted core gave these figures in that
+range (``signoff run signoff/sialo.toml``, commit 21156d0):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner, code, qscale
+     - Value
+     - Limit
+   * - Frequency at code 0
+     - ss_cold, ss_hot, fs_hot, 0, 0.7
+     - 2.519, 2.484, 2.498 GHz
+     - 2.4 GHz at least
+   * - Frequency at code 7
+     - ff_hot, 7, 1
+     - 1.999 GHz
+     - 2.4 GHz at most
+   * - Differential swing
+     - ss_hot, 7, 0.7
+     - 1.014 V
+     - 0.6 V at least
+   * - Enable to ready, no missed edge
+     - ss_hot, 7, 0.7 and ff_hot, 0, 1
+     - 79.2 and 39.6 ns
+     - 100 ns at most
 
 .. image:: frequency.png
    :alt: frequency against code at each corner
@@ -711,15 +748,19 @@ In the CI run at commit 4b31373 (tt, code 0):
 Layout
 ------
 
-The drawn core (``sialo_core``: the cross-coupled pairs, the tail mirror and the bank)
-is 328.1 um by 91.9 um (30153 um2), drawn in Magic from the kit's device generators by
-``layout/sialo_core.tcl``. The cross-coupled pairs are unit devices in cross-quads, the
-tail mirror's slices are interleaved with the reference and end dummies, and the bank's
-fourteen units are placed in a common-centroid array with dummies. The tank pins
-``outp`` and ``outn`` are on met5 and the other pins on met4. The spiral, kick, buffer,
-divider and detector are outside the drawn core and are simulated as schematics. In the
-CI run the core passed KLayout's and Magic's DRC and LVS against its schematic, and
-its own bench gave 2.144 GHz at code 0 at the worst corner.
+The drawn core (``sialo_core``: the cross-coupled pairs, the tail mirror, the start
+drivers and the bank with its range unit) covers 38178 um2, drawn in Magic from the
+kit's device generators by ``layout/sialo_core.tcl``. The cross-coupled pairs are unit
+devices in cross-quads with 3 um gate fingers, the tail reference is the centre finger of
+a cell like the slices with dummies, and the bank's units, the range unit's three
+included, are placed in a common-centroid array with dummies. The tank pins ``outp`` and
+``outn`` sit at the pairs on full-width met5 straps, the two tank nodes are routed as
+mirror images, and each coupled-gate bus runs between ``vss`` shields. The other pins
+are on met4. The spiral, kick, buffer, divider and detector are outside the drawn core
+and are simulated as schematics. The core passes KLayout's and Magic's DRC and LVS
+against its schematic, its own bench gave 2.091 GHz at code 0 at ss_hot, qscale 0.7, and
+its two tank nodes carry 1512.2 and 1511.1 fF there (``signoff sim signoff/sialo_core.toml
+core --corner ss_hot``, commit 21156d0).
 
 .. image:: sialo_core.png
    :alt: sialo_core layout
@@ -727,10 +768,12 @@ its own bench gave 2.144 GHz at code 0 at the worst corner.
 Open items
 ----------
 
-These rows, and two crossings of the specification's ranges, are not met. Each is
+These rows, and three crossings of the specification's ranges, are not met. Each is
 listed in ``signoff/pending`` with its best figure, and the design notes record the
-attempts made. The overshoot row is one of the specification's locked rows; the
-device-voltage rows and the crossings are the project's own.
+attempts made. The two loop rows are the specification's locked rows; the
+device-voltage rows, the resistive configuration's rows and the crossings are the
+project's own. The figures are from ``signoff run`` at commit 21156d0 on the extracted
+core unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -740,17 +783,22 @@ device-voltage rows and the crossings are the project's own.
      - Worst figure
      - Cause
    * - Envelope overshoot after a wake
-     - 54.6% (limit 20%)
-     - the full-current start grows the tank in about 2 ns, faster than the amplitude
-       loop's trim node can follow
-   * - Highest device voltage at ff_hot
-     - 2.30 V at 100 C, 2.29 V at 0 C (limit 1.98 V)
-     - the core's coupled NMOS gates to ground early in a wake, and inner nodes of the
-       divider, the detector's comparator and the buffer, which clock edges couple 0.2 to
-       0.3 V past a rail
-   * - Amplitude loop at ss, 1.98 V, 0 C (run once outside CI)
-     - wake settling 127.8 ns, step overshoot 20.5%, step settling 41.8 ns
-     - the loop rings at the crossing of the slow process with the high supply
-   * - Amplitude loop at ss, 1.8 V, 27 C with low passives (run once outside CI)
-     - wake settling 87.4 ns at code 7
-     - slow settling at the crossing of slow transistors with low passives
+     - 39.8% at fs_hot, code 7, qscale 0.7 (limit 20%)
+     - the start current sits under what the drawn tank needs at the slow corners, and the
+       loop's integrator winds up while the tank grows
+   * - Envelope settling after a wake
+     - 101.4 ns at ss_hot, code 7, qscale 0.7 (limit 60 ns)
+     - the loop rings near 35 ns with a small phase margin
+   * - Highest device voltage at ff_hot, both ranges
+     - 2.247 V at 100 C, 2.266 V at 0 C (schematic core), 2.257 and 2.269 V in the 2.4 GHz
+       range (limit 1.98 V)
+     - inner nodes of the divider's stop gate, the detector's comparator and the buffer,
+       which clock edges couple 0.2 to 0.3 V past a rail
+   * - Wake and tune with the core's wiring resistance (``sialo_rc``)
+     - no ``ready`` and a dead tank at ss_hot, code 7, qscale 0.7
+     - the pairs' and switches' terminal resistance leaves too little gain at the start
+       current
+   * - Amplitude loop at the crossings (run once outside CI)
+     - settling 66.8 ns at ss, 1.98 V, 0 C; 43.6% and 102.8 ns at ss with low passives;
+       ``ready`` at 85.0 ns and 101.8 ns of settling at sf, 1.62 V, 100 C
+     - the same start and loop margins as the two loop rows

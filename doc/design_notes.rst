@@ -1312,3 +1312,113 @@ earlier, while the slow MOS devices still take their full time to bring the comm
 down. The likely cause of the overshoot is a kick and a release on a falling common mode,
 which winds up the integrator, but the waveforms of that crossing were not traced.
 Timing the release from the common mode itself, rather than from an RC, is the open fix.
+
+Loop on the extracted core
+--------------------------
+
+The loop was designed on the schematic core. On the drawn core, whose tank carries about
+0.3 pF a side more and has the loss of its wiring and switches, the start current sits
+further below what the tank needs at the slow corners, and the loop rings with a period
+near 35 ns at tt. The runs below are wakes of the whole macro with the extracted core
+(``signoff sim signoff/sialo.toml wake --samples 0``, range 0), at commit eef2db7 with
+the fixed MIM drawn at 11 um as in 21156d0 (base), and with the two attempts made on it.
+
+.. list-table:: Wake on the extracted core, overshoot, settling and ``ready``
+   :header-rows: 1
+
+   * - Corner, code, qscale
+     - Base
+     - Range slice doubled (21156d0)
+     - Error amplifier at 90 uA
+   * - tt, 0, 1
+     - 27.5%, 70.1 ns, 39.9 ns
+     - 18.8%, 63.0 ns, 40.9 ns
+     - 20.1%, 62.6 ns, 40.9 ns
+   * - tt, 7, 1
+     - 17.9%, 72.6 ns
+     - 16.2%, 69.7 ns, 39.7 ns
+     - 19.1%, 70.0 ns, 41.1 ns
+   * - ff_hot, 0, 1
+     -
+     - 22.7%, 66.6 ns, 35.7 ns
+     - 24.4%, 65.3 ns, 38.7 ns
+   * - ss_hot, 7, 0.7
+     - 36.1%, 104.5 ns, 86.8 ns
+     - 33.9%, 101.4 ns, 84.3 ns
+     - 42.2%, 95.4 ns, 84.0 ns
+
+The base tt figures are from commit ea2bcf2, whose drawing still had the 10.8 um fixed
+MIM. At ss_hot, code 7, qscale 0.7 the kick's 39 mV decays, because the start current
+(about 1.5 mA) is under what the tank needs to grow, and ``trim`` stays flat until the
+loop's release near 38 ns. The integrator then raises ``trim`` at about 5 mV/ns, the tank
+grows from noise near 56 ns and the envelope overshoots to 1.0 V against a settled
+0.73 V. The first attempt raised the range unit's start slice from 1.5 to 3 um (and its
+boost copy in proportion), about 0.12 mA more tail in the 2.0 GHz range, which keeps the
+start under the ceiling of the 2.0 GHz range's highest R_p at code 0. It lowered the
+overshoot at tt and is kept. The second attempt tripled the error amplifier's tail and
+its mirrors, so that the integrator slews three times faster at a large error with the
+same small-signal gain. ``trim`` rose no faster at ss_hot, which shows that the slew was
+not the limit, and the overshoot grew, so it was dropped.
+
+The ringing at tt points at the loop's phase margin rather than at its start. The
+integrator's crossover near 0.18 Grad/s sits above the pole of the tail mirror's
+reference (about 1 pF on a diode at 15 uA, near 5 ns), the envelope filter (2 ns) and the
+envelope's own pole (about 1.7 ns), which leaves a margin near 10 to 15 degrees. A zero in
+the integrator, or a proportional path from the error amplifier straight into ``trim``,
+is the next step. Until then ``loop_wake_overshoot`` and ``loop_wake_settling`` stay in
+the pending list with their figures.
+
+The wake at sf (1.62 V, 100 C, passives high, code 7, qscale 0.7, the ``sf_hot`` corner
+of the crossings configuration, at eef2db7 with the 11 um fixed MIM drawn) gave ``ready``
+at 85.0 ns, 41.8% overshoot and 101.8 ns of settling, against 46.9 ns of ``ready``, 0.748 V
+and 34 to 39% overshoot before the start and loop were changed.
+
+Core bench after the later kick
+-------------------------------
+
+The kick now fires 17.6 ns after ``en`` at tt and later at the slow corners, so the core
+bench's 40 ns run ended before the tank had grown at ss_cold, ss_hot and fs_hot, and
+``core_freq_code0`` read no frequency there (``signoff run signoff/sialo_core.toml`` at
+eef2db7). The run is 90 ns long and the common mode for the tank-capacitance AC is taken
+over its last 10 ns. At ss_hot, qscale 0.7 the bench then gave 2.0907 GHz, 0.976 V and
+tank capacitances of 1512.2 and 1511.1 fF (0.07%), in 183 CPU seconds.
+
+Sleep current after a wake
+--------------------------
+
+The sleep bench took its figure from power-up at code 0 alone (2.780 uA at ff_hot on the
+extracted core at 4b31373). After one wake the same macro sleeps at 2.901 uA, because the
+latched code and the divider's and detector's held nodes come to rest in the states
+that a wake leaves, not those of power-up. The bench now wakes the macro once, puts it
+to sleep and measures over the last 100 ns of a 400 ns transient, at codes 0 and 7. On the
+schematic core at 845924a (``signoff sim signoff/sialo.toml sleep --corner ff_hot --schematic``, qscale 1)
+it gave 3.140 uA at code 0 and 2.617 uA at code 7, and each run took about 110 CPU
+seconds against 15 before, because of the wake.
+
+Sleep current through the start slices
+--------------------------------------
+
+The first whole run of the changed loop (``signoff run signoff/sialo.toml`` at 21156d0)
+gave a sleep current of 99.6 uA at code 0 and 360.6 uA at code 7 at ff_hot. The inner
+node of every start slice was held at ``vdd`` in sleep, and the slice's switch, which
+the latched code keeps on, passed that hold into ``trim`` against the tail mirror's
+sleep pull-down, so each selected slice fed about 0.1 mA into the pull-down. Only an
+unselected slice's node is now held (its hold is gated by the code bit, and the range
+slice's by ``range_b``), and a selected one follows ``trim`` through its switch. The
+sleep bench then gave 4.880 uA at code 0 and 4.088 uA at code 7 (``signoff sim
+signoff/sialo.toml sleep --corner ff_hot``, extracted core, qscale 1), against 3.140 and
+2.617 uA on the schematic core before the loop was changed. The rest of the rise is the
+off leakage of the slices' switches and of the start boost into ``trim`` at 100 C, which
+leaves 2.4% of the specification's 5 uA.
+
+Bench lengths after the later ready
+-----------------------------------
+
+With the kick after the gates' release and the lower start current, ``ready`` comes at
+40 to 48 ns at tt and up to 84 ns at ss_hot (the same run). Three benches were timed for
+the earlier start and gave no figure in that run: the stop bench's 48 ns wakes ended
+before three divided periods after ``ready`` at tt and ss_cold, the count bench's
+220 ns ended before ``done`` at ss_hot, and the model bench's 40 ns tank run ended before
+the tank had settled at ss_cold, so the model's held amplitude (0.168 V) fell under the
+threshold and the model never raised ``ready``. The stop bench's wakes are now 75 ns,
+the count bench runs 300 ns and the model's tank run 90 ns.

@@ -138,11 +138,11 @@ the run that showed it.
    * - tt, code 0, qscale 1: the loop started at full current and trimmed the tail behind a 10 ns filter, so the envelope rose to 1.41 V against a settled 1.115 V and rang near 25 ns. Wake overshoot was 26 to 55%, and 83.5% with 128 ns of settling at ss, 1.98 V, 0 C.
      - stability inside the ranges
      - The tail starts at a current set by the latched ``code`` and ``range`` and the loop raises or trims it from there. The loop is written down in the design notes.
-     - ``loop_wake_overshoot`` and ``loop_wake_settling`` at every corner; the crossings run once and recorded in the design notes
+     - ``loop_wake_overshoot`` and ``loop_wake_settling`` at every corner, both still in ``signoff/pending``; the crossings run once and recorded in the design notes
    * - ss_hot, code 7, qscale 0.7 with the core extracted with its wiring resistance: the kick's 38 mV decayed and ``ready`` never rose. At code 0 the core bench lost a quarter of its swing, from a met5 strap of 3 um over 157 um and gate fingers contacted at one end.
      - blocks ``ready_time`` and ``swing``
      - Full-width straps from the ports at the pairs, and gate fingers contacted at both ends.
-     - the resistive configuration ``sialo_rc`` in CI
+     - the resistive configuration ``sialo_rc`` in CI, whose code-7 rows are still in ``signoff/pending``
    * - The extracted tank carried 268.8 fF of wiring on ``outp`` and 283.7 fF on ``outn``, and the coupled-gate buses ran 0.4 um apart for 147 um.
      - matching
      - Tank nodes routed as mirror images, with a ``vss`` shield between the coupled-gate buses.
@@ -162,7 +162,7 @@ the run that showed it.
    * - 2.4 GHz range, ff, 1.98 V, 0 C, code 0: R_p near 1.66 kohm allows about 0.48 mA of tail within 1.98 V, and at full current the swing passes the ceiling 0.3 ns after the kick. One low start current fails ss_hot, code 7, qscale 0.7 (0.14 V).
      - reliability, blocks the loop rows
      - A start current set by the latched ``code`` and ``range``, and a loop that raises the tail quickly where the swing is low.
-     - ``device_voltage`` at ff_hot and at 0 C in both ranges; the loop rows in both ranges
+     - ``device_voltage`` at ff_hot and at 0 C in both ranges (pending, set now by the divider, buffer and detector); the loop rows
    * - ss_cold, code 7: the common mode falls about 1.0 V only once the tail conducts, so a coupled gate released earlier is pulled down with it and recovers through its bias resistor in 30 to 75 ns, which would put ``ready`` at 75 to 120 ns.
      - blocks ``ready_time``
      - The gates are driven to their bias until the common mode has settled, then released, then the kick fires.

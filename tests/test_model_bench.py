@@ -322,7 +322,7 @@ def test_drive_deck_holds_the_bias():
 
 def test_tank_deck_wakes_each_code():
     deck = model.tank_deck(VDD)
-    assert deck.count("tran 10p 40n 0 10p") == 3
+    assert deck.count("tran 10p 90n 0 10p") == 3
     # code 4 is bit 2 alone, code 7 every bit
     after_code0 = deck.index("wrdata tank_code0.txt")
     assert "alter vcode2 dc=1.8" in deck[after_code0:deck.index("wrdata tank_code4.txt")]

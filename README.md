@@ -2,22 +2,26 @@
 
 SIALO is a 2 GHz LC oscillator hard macro in SKY130 at 1.8 V. It is the clock source of
 a processor that gates its PLL off between bursts of work, so it must wake from sleep to
-a clean clock quickly. When `en` rises, a one-shot precharges the tail mirror, a kick
-unbalances the tank so that oscillation grows from a known amplitude, and a peak
+a clean clock quickly. When `en` rises, a one-shot charges the tail mirror to a start
+current that the latched `code` and `range` set and holds the coupled NMOS gates at
+their bias while the tank's common mode settles. The gates are then released, a kick
+unbalances the tank so that oscillation grows from a known amplitude, an amplitude loop
+raises or trims the tail toward its target swing, and a peak
 detector whose comparator is clocked by the divided clock raises `ready` once the
 amplitude has held above its threshold for four divided periods. Because the comparator
 runs on `clk_div`, `ready` can't rise before the divider runs. A test block counts
 divided edges against a 100 MHz tester clock, so that a tester reads a count in place of
-probing a 2 GHz pin.
+probing a 2 GHz pin. `range` selects the 2.0 GHz range (0) or the 2.4 GHz range (1),
+by switching a unit of about 0.7 pF a side out of the tank.
 
 ```
-            iref   en  code[2:0]
-              |     |     |
-      +-------v-----v-----v------------------------------+
+            iref   en  code[2:0]  range
+              |     |     |          |
+      +-------v-----v-----v----------v-------------------+
       | sialo_core                                        |
       |   sialo_gm: NMOS/PMOS cross-coupled pair,         |
       |             NMOS tail mirror, fast start, gating  |
-      |   sialo_bank: 3-bit binary MIM bank, NMOS switches|
+      |   sialo_bank: 3-bit binary MIM bank, range unit   |
       +-------+-------------------------+-----------------+
               | outp              outn  |
               +---[ sialo_spiral ]------+     (outside the core)
@@ -26,7 +30,8 @@ probing a 2 GHz pin.
               |                         |                              |
               +-------------------------+--> sialo_detector <---------+  --> ready
                                              (peak detector, StrongARM comparator,
-                                              four-period qualifier, ready latch)
+                                              four-period qualifier, ready latch,
+                                              start current and amplitude loop)
 
    sialo_test (SystemVerilog): clk_ref, test, gate_long, clk_div, ready -> count, done, sdo, sdo_valid
 ```
@@ -39,69 +44,66 @@ characteristics, wake, stop and test-mode timing, the model's use and the layout
 The whole-circuit benches (wake, tune, sleep, count, stop, model and noise) simulate the
 drawn core as Magic extracts it from `layout/sialo_core.tcl`, with its wiring
 capacitance, and the other four blocks as schematics with the top level's wire loads.
-The divider and threshold benches simulate schematic blocks only (buffer, divider and
-detector, which are not drawn). signoff's own table marks every row "on the schematic",
-because four of the five blocks are schematics; the core in those runs is the extracted
-netlist. Every figure is the worst over `qscale` 1 and 0.7 and the codes that the row
-names, from `signoff run signoff/sialo.toml` in the clean-clone run of `.ci/run` at
-commit 4b31373 (`build/signoff/sialo/spec/values.csv`). The specification's limit and
-the status are in the last columns; rows that aren't met are listed in `signoff/pending`.
+The divider and threshold benches simulate the schematic buffer, divider and detector
+with the extracted core as the load on their bias, through a stand-in of the tank's
+impedance. signoff's own table marks every row "on the schematic", because four of the
+five blocks are schematics; the core in those runs is the extracted netlist. Every
+figure is the worst over `qscale` 1 and 0.7 and the codes that the row names, from
+`signoff run signoff/sialo.toml` in the working tree at commit 21156d0
+(`build/signoff/sialo/spec/values.csv`), except where a later single-bench run is named
+below the table. The specification's limit and the status are in the last columns;
+rows that aren't met are listed in `signoff/pending`.
 
-| Row | tt | ss_cold | ss_hot | ff_hot | Limit | Source | Status |
-|---|---|---|---|---|---|---|---|
-| Enable to ready (wake) | 31.2 ns | 40.2 ns | 50.9 ns | 24.5 ns | 100 ns at most | extracted | met |
-| Enable to ready, 8 mismatch samples, code 7, qscale 0.7 (wake) | 34.6 ns | | | | 100 ns at most | extracted | met |
-| Divided edges missed after ready (wake), also over the mismatch samples | 0 | 0 | 0 | 0 | 0 | extracted | met |
-| Start-up to 90% of steady amplitude (wake, stretch) | 14.3 ns | | | | 50 ns at most, tt | extracted | met |
-| Running current (wake) | 3.07 mA | | | | 8 mA at most, tt | extracted | met |
-| Differential swing, peak (tune) | 0.925 V | 0.800 V | 0.722 V | 0.996 V | 0.6 V at least | extracted | met |
-| Frequency at code 0 (tune) | 2.288 GHz | 2.162 GHz | 2.148 GHz | 2.381 GHz | 2.0 GHz at least | extracted | met |
-| Frequency at code 7 (tune) | 1.752 GHz | 1.648 GHz | 1.640 GHz | 1.845 GHz | 2.0 GHz at most | extracted | met |
-| Sleep current, reference off (sleep) | | | | 2.78 uA | 5 uA at most, ff_hot | extracted | met |
-| 8-period count against the tank frequency (count) | 0.122 counts | 0.705 counts | 0.600 counts | 0.187 counts | 1 count at most | extracted | met |
-| Model frequency against the transistors, codes 0, 4 and 7 (model) | 0.625% | 0.422% | 0.459% | 0.665% | 1% at most | model against extracted | met |
-| Divider ratio, buffer and divider alone (divider) | 7.9999 | 8.0000 | 7.9998 | 8.0000 | 7.99 to 8.01 | schematic | met |
-| Detector threshold over the lowest clean swing (threshold) | 2.77 times | 1.55 times | 1.99 times | 2.15 times | 1.3 at least | schematic | met |
-| Detector threshold (threshold) | 0.410 V | 0.366 V | 0.387 V | 0.462 V | 0.48 V at most | schematic | met |
-| Highest device voltage, five blocks, 100 C (stop) | | | | 2.30 V | 1.98 V at most, ff_hot | extracted | pending |
-| Highest device voltage, five blocks, 0 C (stop) | | | | 2.29 V | 1.98 V at most, ff_hot | extracted | pending |
-| Shortest `clk_div` high pulse at a stop (stop) | 0.513 periods | 0.516 periods | | 0.513 periods | 0.45 at least | extracted | met |
-| Lead of `ready` on the last `clk_div` edge (stop) | 0.20 ns | 0.26 ns | | 0.34 ns | 0 ns at least | extracted | met |
-| Stops that leave `clk_div` or `run` high (stop) | 0 | 0 | | 0 | 0 | extracted | met |
-| Widest gap between stop phases (stop) | 0.198 periods | 0.243 periods | | 0.198 periods | 0.25 at most | extracted | met |
-| `run` to `run_late` at sleep entry (stop) | 14.3 ns | 15.7 ns | | 11.7 ns | 10 ns at least | extracted | met |
-| Code steps that slip through while running (stop) | 0 | 0 | | 0 | 0 | extracted | met |
-| Amplitude loop: overshoot after a wake (wake) | 47.3% | 54.6% | 35.2% | 29.3% | 20% at most | extracted | pending |
-| Amplitude loop: settling after a wake (wake) | 53.5 ns | 54.0 ns | 46.9 ns | 40.1 ns | 60 ns at most | extracted | met |
-| Amplitude loop: overshoot after a 20% step of `iref` (wake) | 5.8% | 6.5% | 4.1% | 4.4% | 20% at most | extracted | met |
-| Amplitude loop: settling after the step (wake) | 8.2 ns | 9.3 ns | 0.7 ns | 0.5 ns | 40 ns at most | extracted | met |
-| Phase noise at 1 MHz offset, Leeson estimate (noise, stretch) | -121.3 dBc/Hz | | | | -110 dBc/Hz at most, tt | extracted, estimate | met |
-| Routing, antenna and DRC violations of the test logic (flow) | 0 | | | | 0 | routed layout | met |
-| Worst setup slack of the test logic, slow and fast corners (flow) | 0.547 ns | | | | 0 ns at least | routed layout | met |
-| Worst hold slack of the test logic, slow and fast corners (flow) | 0.083 ns | | | | 0 ns at least | routed layout | met |
-| Failed cases of the logic bench (logic) | 0 | | | | 0 | model and RTL | met |
-| Output bits unknown after reset (logic) | 0 | | | | 0 | RTL | met |
+| Row | tt | ss_cold | ss_hot | ff_hot | fs_hot | Limit | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Enable to ready (wake) | 47.7 ns | 66.5 ns | 84.3 ns | 40.0 ns | 80.1 ns | 100 ns at most | extracted | met |
+| Enable to ready, 8 mismatch samples, code 7, qscale 0.7 (wake) | 48.8 ns | | | | | 100 ns at most | extracted | met |
+| Divided edges missed after ready (wake), also over the mismatch samples | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
+| Start-up to 90% of steady amplitude (wake, stretch) | 34.9 ns | | | | | 50 ns at most, tt | extracted | met |
+| Running current (wake) | 2.94 mA | | | | | 8 mA at most, tt | extracted | met |
+| Differential swing, peak (tune) | 0.838 V | 0.720 V | 0.888 V | 0.968 V | 0.905 V | 0.6 V at least | extracted | met |
+| Frequency at code 0 (tune) | 2.232 GHz | 2.114 GHz | 2.089 GHz | 2.328 GHz | 2.092 GHz | 2.0 GHz at least | extracted | met |
+| Frequency at code 7 (tune) | 1.733 GHz | 1.632 GHz | 1.621 GHz | 1.826 GHz | 1.623 GHz | 2.0 GHz at most | extracted | met |
+| Sleep current, reference off, after a wake (sleep) | | | | 4.88 uA | | 5 uA at most, ff_hot | extracted | met |
+| Model frequency against the transistors, codes 0, 4 and 7 (model) | | 0.392% | | | | 1% at most | model against extracted | met |
+| Divider ratio at 3.0 GHz, buffer and divider (divider) | | 7.9993 | 7.9998 | 8.0022 | 8.0001 | 7.99 to 8.01 | schematic | met |
+| Detector threshold over the lowest clean swing (threshold) | 2.52 times | 1.56 times | 1.83 times | 2.00 times | 2.48 times | 1.3 at least | schematic | met |
+| Detector threshold (threshold) | 0.411 V | 0.368 V | 0.388 V | 0.464 V | 0.380 V | 0.48 V at most | schematic | met |
+| Highest device voltage, five blocks, 100 C (stop) | | | | 2.247 V | | 1.98 V at most, ff_hot | extracted | pending |
+| Amplitude loop: overshoot after a wake (wake) | 18.8% | 24.8% | 33.9% | 23.3% | 39.8% | 20% at most | extracted | pending |
+| Amplitude loop: settling after a wake (wake) | 69.7 ns | 84.0 ns | 101.4 ns | 66.6 ns | 97.2 ns | 60 ns at most | extracted | pending |
+| Amplitude loop: overshoot after a 20% step of `iref` (wake) | 5.6% | 2.7% | 1.7% | 3.5% | 2.4% | 20% at most | extracted | met |
+| Amplitude loop: settling after the step (wake) | 12.3 ns | 0 ns | 0 ns | 0 ns | 0 ns | 40 ns at most | extracted | met |
+| Phase noise at 1 MHz offset, Leeson estimate (noise, stretch) | -115.2 dBc/Hz | | | | | -110 dBc/Hz at most, tt | extracted, estimate | met |
+| Routing, antenna and DRC violations of the test logic (flow) | 0 | | | | | 0 | routed layout | met |
+| Worst setup slack of the test logic at 2.6 ns, slow and fast corners (flow) | 0.169 ns | | | | | 0 ns at least | routed layout | met |
+| Worst hold slack of the test logic, slow and fast corners (flow) | 0.010 ns | | | | | 0 ns at least | routed layout | met |
+| Failed cases of the logic bench (logic) | 0 | | | | | 0 | model and RTL | met |
+| Output bits unknown after reset (logic) | 0 | | | | | 0 | RTL | met |
 
-The device-voltage rows take ff_hot at 100 C (`device_voltage`) and 0 C
-(`device_voltage_cold`), each at codes 0 and 7. The stop bench prints the same figure at
-tt (2.10 V) and ss_cold (1.984 V), where it is not judged. The highest voltages are from
-the core's coupled NMOS gates to ground early in a wake, where the fast start holds them
-at `vdd` and the growing swing couples them past it, and across inner nodes of the
-divider's stop gate and TSPC stages, the detector's comparator and the buffer, which
-clock edges couple 0.2 to 0.3 V past a rail. The wake overshoot follows from a
-full-current start that the loop cannot cut within the 2 ns of growth. Both are in
-`doc/design_notes.rst` with the attempts made. The ss_hot mismatch figure (61.5 ns at
-most over eight samples) and the crossings of the ranges (ss at 0 C and 1.98 V, ff at
-100 C and 1.62 V, and the passives against the transistors) were run once outside CI and
-are in the design notes. Every locked row holds at the crossings, and the loop's rows
-miss at two of them.
+The sleep figure is from `signoff sim signoff/sialo.toml sleep --corner ff_hot` after the
+start slices' sleep path was closed (see the design notes), and the model figure from
+`signoff sim ... model --corner ss_cold --at qscale=1` after the model's tank run was
+lengthened; in the run at 21156d0 the sleep row read 360.6 uA and the model, count and
+stop rows gave no figure at some corners, for the reasons in the design notes. The count
+and stop rows, and the device voltage at 0 C, are therefore taken from the clean-clone CI
+run named under CPU time. The 2.4 GHz range's rows are in the datasheet: code 0 at
+2.484 GHz at least (ss_hot), code 7 at 1.999 GHz at most (ff_hot), swing 1.014 V,
+`ready` at 79.2 ns (ss_hot, code 7) and 39.6 ns (ff_hot, code 0), all met, and the device
+voltage at 2.257 V (100 C) and 2.269 V (0 C), pending.
+
+The resistive configuration, `signoff run signoff/sialo_rc.toml`, runs the macro with the
+core extracted with its wiring resistance at ss_hot, qscale 0.7. At 21156d0 it met the
+code-0 frequency (2.0 GHz at least) and swing (0.818 V), and the tank did not start at
+code 7, so its ready, clean-clock, swing and code-7 rows are pending. The crossings of
+the ranges and the sf corner were run once outside CI and are in the design notes.
 
 The model row compares the real-number model, with its parameters taken from block
 simulations at the same corner, against the whole macro's tank frequency at codes 0, 4
 and 7. The logic and flow rows come from command benches with no corner. The logic bench
 runs `sialo_test` around the model at the ss_hot and ff_hot parameters and codes 0 and 7,
 and beside it the directed cases of `tests/rtl/sialo_test_tb.sv`. The flow runs the stock
-OpenROAD flow on sky130hd with `clk_div` at 3.0 ns and `clk_ref` at 10 ns, and times the
+OpenROAD flow on sky130hd with `clk_div` at 2.6 ns and `clk_ref` at 10 ns, and times the
 routed layout with one corner loaded at a time (ss, 100 C, 1.60 V with the maximum RC and
 ff, -40 C, 1.95 V with the minimum RC) and a 5% derate. The phase-noise figure is an
 estimate, because ngspice has no periodic noise analysis. It is Leeson's expression on
@@ -109,7 +111,8 @@ estimate, because ngspice has no periodic noise analysis. It is Leeson's express
 Its method, its parts and what it leaves out are in `doc/design_notes.rst`.
 
 Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
-the project. In the same CI run:
+the project. From the CI run at 4b31373, before the changes of the start and loop; the
+figures with each fault are taken again by the CI run named under CPU time:
 
 | Fault | Patch | Caught by | Figure with the fault |
 |---|---|---|---|
@@ -120,40 +123,43 @@ the project. In the same CI run:
 
 The drawn core, `signoff run signoff/sialo_core.toml`, passes KLayout's and Magic's DRC
 and LVS against `cells/sialo_core.spice`, and its own bench gives the tank frequency at
-code 0 at every corner (2.144 GHz at the worst corner); its area is 30153 um2.
+code 0 at every corner (2.091 GHz at ss_hot, qscale 0.7, from `signoff sim
+signoff/sialo_core.toml core --corner ss_hot` at 21156d0) and the two tank nodes'
+capacitance, which must agree within 1% (0.07% there); its area is 38178 um2.
 The layout, drawn by `make layout` and pictured by `klayout -zz -r layout/plot.py`:
 
 ![sialo_core layout](doc/sialo_core.png)
 
 ## CPU time
 
-CPU time of one run of each bench, taken by `/usr/bin/time` around `signoff sim
-signoff/sialo.toml BENCH --corner tt` while other runs shared the machine, and the
-number of runs that CI makes. The wake, tune, sleep, count, stop, threshold, divider and
-model runs were made on the decks of the CI commit (at commits b4a202b and 2a49e69), the
-noise, logic and flow runs at the commits that added those benches (ff3a719 and
-8f6b622), whose decks and scripts run the same simulations at the CI commit.
+CPU time of one run of each bench, and the number of runs that CI makes. The wake, sleep
+and core figures were taken by `/usr/bin/time` around `signoff sim` at commits 21156d0
+and eef2db7 while other runs shared the machine; the tune, stop, threshold, divider and
+resistive figures are the run times that the design notes give for the runs of the 2.4
+GHz range, the redrawn core and the loop; noise, logic and flow are unchanged from the
+commits that added them (ff3a719 and 8f6b622).
 
 | Bench | CPU time of one run | Runs in CI |
 |---|---|---|
-| wake | 92 s (code 7, qscale 0.7) | 24: 16 at the corners, 8 mismatch samples |
-| tune | 42 s | 16 |
-| sleep | 15 s (at ff_hot) | 2 |
-| count | 109 s | 8 |
-| stop | 309 s, nine wakes and stops in one transient | 6 |
-| threshold | 74 s | 4 |
-| divider | 28 s | 8, four for its planted fault |
-| model | 104 s | 16, eight for its planted fault |
+| wake | 157 s, extracted core | 30: 20 at the corners, 8 mismatch samples, 2 in the 2.4 GHz range |
+| tune | 50 s | 25, 5 of them in the 2.4 GHz range |
+| sleep | 110 s, a wake then sleep (at ff_hot) | 2 |
+| count | about 150 s, 300 ns | 10 |
+| stop | about 640 s at 48 ns wakes, more at 75 ns | 10: 3 for the stop rows, 7 more for the device voltage |
+| threshold | 150 to 180 s | 5 |
+| divider | 40 to 48 s | 8, four for its planted fault |
+| model | 104 s at 40 ns, more at 90 ns | 20, ten for its planted fault |
 | noise | 40 to 55 s | 2 |
 | logic | 11 s | 2, one for its planted fault |
 | flow | 161 s, with `NUM_CORES=3` | 1 |
+| core (`sialo_core.toml`) | 183 s | 10 |
+| wake and tune (`sialo_rc.toml`) | about 300 s each | 3 |
 
-The clean-clone run of `.ci/run` at commit 4b31373, with an empty `HOME`, took 1391 s of
-wall time and 140 CPU minutes on 8 cores (`/usr/bin/time -v`), and ended SIGNOFF OPEN
-for `signoff/sialo.toml`, with exactly the `sialo:spec` rows of `signoff/pending`
-failing, and SIGNOFF PASS for `signoff/sialo_core.toml`. The runs at ff1ac0e and 6c328f1,
-before the last changes to the bench scripts' readers, gave the same figures in 1445 and
-1377 s.
+`signoff run signoff/sialo.toml` alone took 49 minutes of wall time and 289 CPU minutes
+on 8 cores in the working tree at 21156d0, far over the 30 minutes aimed at, mostly from
+the longer extracted wakes, the stop bench's device-voltage runs in both ranges and the
+fifth corner. The clean-clone run of `.ci/run` is recorded here once it has been made at
+the commit that carries these figures.
 
 ## Datasheet plots
 
