@@ -69,7 +69,7 @@ XLOADREADY ready 0 0 vload vload ready_b sky130_fd_sc_hd__inv_1
 * and stop.py takes the device voltage over every device of the five blocks in run.sp
 .save all
 .save v(vdd) v(en) v(clk_div) v(ready) v(code0) v(xdut.run) v(xdut.run_late)
-.tran 10p {t_end} 0 10p
+.tran 20p {t_end} 0 20p
 
 .option klu
 .control

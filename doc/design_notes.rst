@@ -1422,3 +1422,27 @@ before three divided periods after ``ready`` at tt and ss_cold, the count bench'
 the tank had settled at ss_cold, so the model's held amplitude (0.168 V) fell under the
 threshold and the model never raised ``ready``. The stop bench's wakes are now 75 ns,
 the count bench runs 300 ns and the model's tank run 90 ns.
+
+Stop bench memory
+-----------------
+
+With 75 ns wakes at a 10 ps step the stop bench keeps about 88600 time points of every
+node, about 4.4 GB a run, and in the clean-clone CI run at e44aaad three of its runs were
+killed (ngspice exit code -9) while several ran at once on a 23 GB machine. Its step is
+now 20 ps, which halves the memory and the CPU. That is 21 points a period at 2.33 GHz
+and 18 at 2.8 GHz, so a smooth peak between two points can be read up to about 1.5% low.
+The device-voltage figures of that run (2.27 V) were taken at 10 ps, and the rows stay
+pending either way.
+
+Divider at 3.0 GHz and ss_cold
+------------------------------
+
+In the same CI run the divider bench gave 8.188 periods at ss_cold, where the run at
+21156d0 gave 7.9993. The only circuit change between them is the gating of the start
+slices' holds in the detector, which the divider bench includes as the load of
+``clk_div`` and of the bias, and a run of the divider bench with the detector of 21156d0
+in the same tree gave 7.99929 again (``signoff sim signoff/sialo.toml divider --corner
+ss_cold``). No clock-path device changed, so the buffer and divider have little margin at
+ss_cold with a 0.32 V input at 3.0 GHz (a 0.254 V input did not divide there in the
+earlier runs of the 2.4 GHz range). The cause is not traced, and no attempt has been made
+yet. ``divider_ratio`` is in the pending list with its figure.
