@@ -158,8 +158,13 @@ commits that added them (ff3a719 and 8f6b622).
 `signoff run signoff/sialo.toml` alone took 49 minutes of wall time and 289 CPU minutes
 on 8 cores in the working tree at 21156d0, far over the 30 minutes aimed at, mostly from
 the longer extracted wakes, the stop bench's device-voltage runs in both ranges and the
-fifth corner. The clean-clone run of `.ci/run` is recorded here once it has been made at
-the commit that carries these figures.
+fifth corner. The clean-clone run of `.ci/run` at commit e44aaad, with an empty `HOME`,
+ended SIGNOFF FAIL for `signoff/sialo.toml` after 50 minutes of its spec group: three
+stop-bench runs were killed at about 4.4 GB each while several ran at once, and
+`divider_ratio` read 8.188 periods at ss_cold. Its count, sleep and model rows were met
+(0.863 counts, 4.88 uA and 0.665% at most). Commit ccce1b0 halves the stop bench's memory with a
+20 ps step and lists the divider's miss in `signoff/pending`; no clean-clone run has been
+made at that commit yet.
 
 ## Datasheet plots
 
