@@ -162,9 +162,10 @@ fifth corner. The clean-clone run of `.ci/run` at commit e44aaad, with an empty 
 ended SIGNOFF FAIL for `signoff/sialo.toml` after 50 minutes of its spec group: three
 stop-bench runs were killed at about 4.4 GB each while several ran at once, and
 `divider_ratio` read 8.188 periods at ss_cold. Its count, sleep and model rows were met
-(0.863 counts, 4.88 uA and 0.665% at most). Commit ccce1b0 halves the stop bench's memory with a
-20 ps step and lists the divider's miss in `signoff/pending`; no clean-clone run has been
-made at that commit yet.
+(0.863 counts, 4.88 uA and 0.665% at most). Its faults group failed too, because `divider_wrong_phase` can
+catch nothing while its row already misses at ss_cold. Commits ccce1b0 to a4a59e5 halve
+the stop bench's memory with a 20 ps step and list the divider's miss and its fault in
+`signoff/pending`; no clean-clone run has been made at those commits yet.
 
 ## Datasheet plots
 
