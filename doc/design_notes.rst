@@ -1446,3 +1446,15 @@ ss_cold``). No clock-path device changed, so the buffer and divider have little 
 ss_cold with a 0.32 V input at 3.0 GHz (a 0.254 V input did not divide there in the
 earlier runs of the 2.4 GHz range). The cause is not traced, and no attempt has been made
 yet. ``divider_ratio`` is in the pending list with its figure.
+
+Stop phases with the longer wakes
+---------------------------------
+
+The stop bench places its eight stops one tank period apart within a divided period,
+from a typed frequency of 2.29 GHz. With 48 ns wakes that was close enough, but over
+75 ns wakes the extracted tank's own frequency (2.23 GHz at tt, 2.33 GHz at ff_hot) and
+the later, corner-dependent start move the stops' phases, and the widest gap between
+them read 0.265 periods at tt and 0.504 at ff_hot against 0.25 (``signoff sim
+signoff/sialo.toml stop --corner tt`` and ``--corner ff_hot`` on the deck of ccce1b0 at a
+15 ps step). The stops must be placed from the phase of ``clk_div`` measured in the same
+run. ``stop_phases`` is in the pending list until then.
