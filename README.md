@@ -161,7 +161,9 @@ the longer extracted wakes, the stop bench's device-voltage runs in both ranges 
 fifth corner. The clean-clone run of `.ci/run` at commit e44aaad, with an empty `HOME`,
 ended SIGNOFF FAIL for `signoff/sialo.toml` after 50 minutes of its spec group: three
 stop-bench runs were killed at about 4.4 GB each while several ran at once, and
-`divider_ratio` read 8.188 periods at ss_cold. Its count, sleep and model rows were met
+`divider_ratio` read 8.188 periods at ss_cold. The same run ended SIGNOFF PASS for
+`signoff/sialo_core.toml`, with the core's frequency and tank-balance rows and its
+planted layout fault. Its count, sleep and model rows were met
 (0.863 counts, 4.88 uA and 0.665% at most). Its faults group failed too, because `divider_wrong_phase` can
 catch nothing while its row already misses at ss_cold. Commits ccce1b0 to a4a59e5 halve
 the stop bench's memory with a 20 ps step and list the divider's miss and its fault in
