@@ -163,7 +163,9 @@ ended SIGNOFF FAIL for `signoff/sialo.toml` after 50 minutes of its spec group: 
 stop-bench runs were killed at about 4.4 GB each while several ran at once, and
 `divider_ratio` read 8.188 periods at ss_cold. The same run ended SIGNOFF PASS for
 `signoff/sialo_core.toml`, with the core's frequency and tank-balance rows and its
-planted layout fault. Its count, sleep and model rows were met
+planted layout fault, and SIGNOFF OPEN for `signoff/sialo_rc.toml` with exactly its
+pending rows failing. The whole run took 82 minutes of wall time and 400 CPU minutes
+(`/usr/bin/time -v`, while other runs shared the machine). Its count, sleep and model rows were met
 (0.863 counts, 4.88 uA and 0.665% at most). Its faults group failed too, because `divider_wrong_phase` can
 catch nothing while its row already misses at ss_cold. Commits ccce1b0 to a4a59e5 halve
 the stop bench's memory with a 20 ps step and list the divider's miss and its fault in
