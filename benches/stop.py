@@ -245,9 +245,11 @@ def main(argv=None):
                         help="netlist whose devices are checked: the run's run.sp, which holds the extracted core")
     parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
+    parser.add_argument("--probe-all", type=float, default=float(os.environ.get("SIGNOFF_PROBE_ALL", "0")),
+                        help="the deck's probe_all: above 0.5 every node was saved and the device voltage is taken")
     arguments = parser.parse_args(argv)
     try:
-        devices = checked_devices(arguments.deck)
+        devices = checked_devices(arguments.deck) if arguments.probe_all > 0.5 else None
         vectors = read_raw(arguments.dir / "stop.raw")
         missing = [name for name in EXTRA + ("outp", "outn") if name not in vectors]
         if missing:
@@ -257,7 +259,7 @@ def main(argv=None):
         worst = worst_of(stops)
         next_ready = first(crossings(vectors["time"], vectors["ready"], arguments.vdd / 2), *windows[-1][:2])
         before, after, following = code_step(vectors, arguments.vdd, windows, next_ready)
-        voltage = device_voltage(vectors, devices)
+        voltage = device_voltage(vectors, devices) if devices is not None else None
     except ValueError as error:
         print(f"stop.py: {error}", file=sys.stderr)
         return 1
@@ -272,8 +274,9 @@ def main(argv=None):
     print(f"stop_code_after_ghz = {after * 1e-9:.5f}")
     print(f"stop_code_next_ghz = {following * 1e-9:.5f}")
     print(f"stop_code_slips = {code_slips(before, after, following)}")
-    print(f"device_v = {voltage[0]:.4f}")
-    print(f"highest across {voltage[1]} between {voltage[2][0]} and {voltage[2][1]}")
+    if voltage is not None:
+        print(f"device_v = {voltage[0]:.4f}")
+        print(f"highest across {voltage[1]} between {voltage[2][0]} and {voltage[2][1]}")
     return 0
 
 

@@ -280,9 +280,10 @@ def test_schematic_deck_covers_every_block():
     assert "outp" in nets and "outn" in nets and "0" not in nets
 
 
-def test_deck_saves_every_node():
+def test_deck_saves_every_node_with_probe_all():
     lines = [line.split() for line in (ROOT / "benches" / "stop.sp").read_text().splitlines()]
-    assert [".save", "all"] in lines
+    assert ["if", "probe_all", ">", "0.5"] in lines
+    assert lines[lines.index(["if", "probe_all", ">", "0.5"]) + 1] == ["save", "all"]
 
 
 RUN = """\
@@ -317,3 +318,11 @@ def test_run_netlist_keeps_first_definition_and_skips_kit(tmp_path, monkeypatch,
 def test_main_fails_without_runs(tmp_path, capsys):
     assert stop.main(["--dir", str(tmp_path)]) == 1
     assert "device_v" not in capsys.readouterr().out
+
+
+def test_main_reads_the_deck_only_with_probe_all(tmp_path, capsys):
+    missing = tmp_path / "none.sp"
+    assert stop.main(["--dir", str(tmp_path), "--deck", str(missing), "--probe-all", "1"]) == 1
+    assert "none.sp is missing" in capsys.readouterr().err
+    assert stop.main(["--dir", str(tmp_path), "--deck", str(missing), "--probe-all", "0"]) == 1
+    assert "stop.raw" in capsys.readouterr().err
