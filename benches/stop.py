@@ -130,7 +130,7 @@ def first(times, after, before):
 
 
 def stop_figures(vectors, vdd, start, fall, end):
-    """One stop: shortest high share, ready's lead on the last edge, stopped, phase, run_late hold and re-arm."""
+    """One stop: shortest high share, ready's lead on the last edge, stopped, phase, fall of run, run_late hold and re-arm."""
     time, clock, ready = vectors["time"], vectors["clk_div"], vectors["ready"]
     half = vdd / 2
     ready_rise = first(crossings(time, ready, half), start, fall)
@@ -158,6 +158,8 @@ def stop_figures(vectors, vdd, start, fall, end):
     late_fall = first(crossings(time, vectors["xdut.run_late"], half, rising=False), fall, end)
     # a hold that outlasts the sleep is known to last at least until the next wake
     late = None if run_fall is None else ((late_fall if late_fall is not None else end) - run_fall) * 1e9
+    # a stop whose run never fell lasted at least until the next wake
+    ended = ((run_fall if run_fall is not None else end) - fall) * 1e9
     rearm = None if late_fall is None else (end - late_fall) * 1e9
     return {
         "high_fraction": min(widths) / period,
@@ -165,6 +167,7 @@ def stop_figures(vectors, vdd, start, fall, end):
         "stopped": stopped,
         "phase": ((fall - running[-1]) / period) % 1.0,
         "late_ns": late,
+        "end_ns": ended,
         "rearm_ns": rearm,
         "period": period,
         "ready_ns": (ready_rise - start) * 1e9,
@@ -186,6 +189,7 @@ def worst_of(stops):
         "ready_lead_ns": min(stop["ready_lead_ns"] for stop in stops),
         "unstopped": sum(not stop["stopped"] for stop in stops),
         "late_ns": min(lates) if None not in lates else -1.0,
+        "end_ns": max(stop["end_ns"] for stop in stops),
         "rearm_ns": min(rearms) if None not in rearms else -1.0,
         "phase_gap": phase_gap([stop["phase"] for stop in stops[:PHASES]]),
         "ready_spread_ns": float(np.ptp([stop["ready_ns"] for stop in stops[:PHASES]])),
@@ -268,6 +272,7 @@ def main(argv=None):
     print(f"stop_unstopped = {worst['unstopped']}")
     print(f"stop_phase_gap = {worst['phase_gap']:.4f}")
     print(f"stop_late_ns = {worst['late_ns']:.3f}")
+    print(f"stop_end_ns = {worst['end_ns']:.3f}")
     print(f"stop_rearm_ns = {worst['rearm_ns']:.3f}")
     print(f"stop_ready_spread_ns = {worst['ready_spread_ns']:.3f}")
     print(f"stop_code_before_ghz = {before * 1e-9:.5f}")

@@ -98,7 +98,7 @@ XMN44 target vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 
 * lbias carries 100 uA at 2.5 uA/um and sets the start current of every slice below
 XMN45 lbias vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMP42 lbias lbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.3 nf=4 ad=5.8 as=8.7 pd=45.2 ps=67.8
-XMP43 lbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP43 lbias run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * loop release, about 6 ns after the kick at tt
 * the loop waits out the first growth from the kick, since an error taken while the
@@ -139,7 +139,9 @@ XMLRP lrep lrep vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.3 nf=16 ad=23.2 as=24.
 XMLRD lrep lrst lgate vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.6 ps=45.2
 XMLRN lrep vbn lsink vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=4 ad=5.8 as=8.7 pd=45.2 ps=67.8
 XMLRS lsink lrst vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMLOFF lgate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* lgate and lbias are lifted on run, not en, so the tail holds until the stop gate has
+* ended clk_div
+XMLOFF lgate run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * start and trim current into the tail mirror
 * the slices follow the bank's capacitance, about 0.1 mA of tail a code step and 0.24 mA
@@ -195,7 +197,10 @@ XMB4 b4 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.3 nf=10 ad=6.53 as=7.18 p
 XMV4 c4 range b4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR4 trim boost_b c4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTB trim trim tbsrc vss sky130_fd_pr__nfet_01v8 w=150 l=0.3 nf=15 ad=21.8 as=23.2 pd=168 ps=179
-XMTBS tbsrc rst vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=45.2 ps=67.8
+XMTBS tbsrc rst tbsw vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=45.2 ps=67.8
+* en in series, so the diode copy stays off when rst rises at a stop and the tail holds its
+* running current until run falls; 80 um adds about a third to the switch's resistance
+XMTBE tbsw en vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=90.4 ps=113
 
 * code inverters
 XMN60 code0_b code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -111,6 +111,8 @@ module sialo_model #(
     real period_step;
     real rate;
     real ring;
+    logic stopping;
+    logic last_pulse;
 
     if (wake == seen) begin
       amplitude = 0.0;
@@ -135,6 +137,8 @@ module sialo_model #(
       ring = ring_rate;
       sample = 0;
       rises = 0;
+      stopping = 1'b0;
+      last_pulse = 1'b0;
       if (kick_amplitude >= threshold)
         first_edge = 0;
       else if (held_amplitude >= threshold)
@@ -160,10 +164,21 @@ module sialo_model #(
         outp = CommonMode + amplitude / 2.0 * $sin(phase);
         outn = CommonMode - amplitude / 2.0 * $sin(phase);
 
+        // the stop gate samples en at the end of a high phase, so en falling in the low
+        // phase lets one more whole pulse through
+        if (!stopping && !(running && wake == seen)) begin
+          stopping = 1'b1;
+          last_pulse = !clk_div && rises > 0;
+        end
+
         // clk_div rises on a tank zero crossing, four tank periods a phase
         if (sample % SamplesPerHalfDivided == 0) begin
           if (clk_div)
             clk_div = 1'b0;
+          else if (last_pulse) begin
+            clk_div = 1'b1;
+            last_pulse = 1'b0;
+          end
           else if (running && wake == seen && first_edge >= 0 && sample >= first_edge) begin
             clk_div = 1'b1;
             rises = rises + 1;

@@ -43,6 +43,7 @@ def test_clean_stop():
     assert found["ready_lead_ns"] == pytest.approx(1.8, abs=0.02)
     assert found["stopped"]
     assert found["late_ns"] == pytest.approx(12.0, abs=0.02)
+    assert found["end_ns"] == pytest.approx(3.0, abs=0.02)
     assert found["rearm_ns"] == pytest.approx(80 - 75, abs=0.02)
     assert found["period"] == pytest.approx(PERIOD, rel=1e-3)
     assert found["ready_ns"] == pytest.approx(20 - 1.05, abs=0.02)
@@ -76,6 +77,7 @@ def test_clock_left_running():
     found = figures(vectors)
     assert not found["stopped"]
     assert found["late_ns"] is None
+    assert found["end_ns"] == pytest.approx(20.0, abs=0.02)
 
 
 def test_ready_never_rises():
@@ -87,7 +89,7 @@ def test_ready_never_rises():
 
 def stop_with(**values):
     found = {"high_fraction": 0.5, "ready_lead_ns": 0.4, "stopped": True, "phase": 0.0, "late_ns": 12.0,
-             "rearm_ns": 5.0, "period": PERIOD, "ready_ns": 18.0}
+             "end_ns": 2.0, "rearm_ns": 5.0, "period": PERIOD, "ready_ns": 18.0}
     found.update(values)
     return found
 
@@ -326,3 +328,9 @@ def test_main_reads_the_deck_only_with_probe_all(tmp_path, capsys):
     assert "none.sp is missing" in capsys.readouterr().err
     assert stop.main(["--dir", str(tmp_path), "--deck", str(missing), "--probe-all", "0"]) == 1
     assert "stop.raw" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_latest_end_is_the_worst(order):
+    stops = stops_with("end_ns", (13.9, 1.4)[::order])
+    assert stop.worst_of(stops)["end_ns"] == pytest.approx(13.9)

@@ -133,6 +133,17 @@ module sialo_model_tb;
     check("divided period at code 5 over eight tank periods", divided_period / (8.0 * tank_period), 1.0, Tolerance);
     check("ready at code 5", ready, 1.0, 0.0);
 
+    // sleep entry while clk_div is low
+    @(negedge clk_div);
+    #(tank_period);
+    rises = rise_count;
+    en = 1'b0;
+    #50;
+    check("clk_div rises after en falls in its low phase", rise_count - rises, 1.0, 0.0);
+    check("last clk_div high phase after a stop in the low phase, tank periods",
+          (fall_times[fall_count - 1] - rise_times[rise_count - 1]) / tank_period, 4.0, Tolerance);
+    check("clk_div low in sleep after a stop in the low phase", clk_div, 0.0, 0.0);
+
     if (failures != 0)
       $fatal(1, "sialo_model_tb: %0d checks failed", failures);
     $display("sialo_model_tb: every check passed");
