@@ -134,7 +134,7 @@ Operating conditions
    * - Temperature
      - 0 to 100 C
    * - Reference current
-     - 100 uA into ``iref``, off in sleep
+     - 100 uA into ``iref``, off in sleep; see the stop timing for when it may fall
    * - Tank spiral
      - four turns on met5 (W 20 um, S 2 um, inner 120 um, outer 292 um), 4.51 nH, 4.35 ohm
        at 27 C and nominal met5, Q 13.0 at 2 GHz
@@ -468,51 +468,95 @@ met, because the full-current start grows the tank in about 2 ns, faster than th
 loop's trim node can follow. The envelope has settled within 5% by 54 ns at every
 corner.
 
-When ``en`` falls, ``ready`` falls at once, ``clk_div`` finishes its high phase and is
-then held low, and only then is the bias released. The kick re-arms, and the coupled
+When ``en`` falls, ``ready`` falls at once. The stop gate samples ``en`` at the end of
+each ``clk_div`` high phase, so ``clk_div`` finishes a pulse that is under way, or gives
+one more whole pulse when ``en`` falls in its low phase, and is then held low. Only then
+does ``run`` fall and release the tail and the bias. The kick re-arms, and the coupled
 gates are released, on ``run_late``, which follows ``run`` by at least 10 ns, so that the
-tank has rung down first. The next wake starts from the same state after 20 ns of
-sleep. Over eight stops at phases spread across a divided period:
+tank has rung down first. A wake may come before ``run_late`` has fallen: in the stop
+bench every wake after 20 to 30 ns of sleep raised ``ready``.
+
+A time-out clears the stop gate 10.7 ns (ff_hot) to 19.6 ns (ss_cold) after ``en``
+falls, so the macro goes to sleep even where its clock path has stopped. That happens
+when ``iref`` falls with ``en``: the buffer loses its bias within 2 ns, so
+``clk_div``'s last pulse lasts until the time-out or, with ``en`` falling in the low
+phase, never comes, and ``ready`` can then fall up to 0.72 ns after the last ``clk_div``
+edge. Where the last pulse matters, ``iref`` must stay at 100 uA for 10 ns after ``en``
+falls.
+
+The stop bench stops the macro at eight phases spread evenly across a divided period,
+each placed from the ``clk_div`` edges of its own wake. The figures below are from
+``signoff sim signoff/sialo.toml stop --corner CORNER --at iref_held=0,1`` on the circuits
+of commit e8a0cab (code 0, qscale 1, and code 7, qscale 0.7 at ss_hot), with ``iref`` held
+at 100 uA unless the row says otherwise:
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 14 14 14 12
+   :widths: 42 11 11 11 11 14
 
-   * - Stop figure (code 0, qscale 1)
+   * - Stop figure
      - tt
      - ss_cold
      - ff_hot
+     - ss_hot
      - Limit
    * - Shortest ``clk_div`` high pulse, share of a period
      - 0.513
-     - 0.516
+     - 0.517
      - 0.513
+     - 0.517
      - 0.45 at least
    * - Lead of ``ready``'s fall on the last ``clk_div`` edge
-     - 0.20 ns
-     - 0.26 ns
-     - 0.34 ns
+     - 0.37 ns
+     - 0.36 ns
+     - 0.38 ns
+     - 0.53 ns
      - 0 at least
    * - Stops that leave ``clk_div`` or ``run`` high
      - 0
      - 0
      - 0
      - 0
+     - 0
+   * - Same, ``iref`` falling with ``en``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - Widest gap between the eight stop phases, share of a period
-     - 0.198
-     - 0.243
-     - 0.198
+     - 0.126
+     - 0.125
+     - 0.126
+     - 0.126
      - 0.25 at most
+   * - ``en`` to the fall of ``run``, latest
+     - 4.1 ns
+     - 4.5 ns
+     - 3.9 ns
+     - 5.7 ns
+     - 
+   * - Same, ``iref`` falling with ``en``
+     - 13.9 ns
+     - 19.6 ns
+     - 10.7 ns
+     - 19.5 ns
+     - 
    * - ``run`` to ``run_late`` at sleep entry
      - 14.3 ns
-     - 15.7 ns
+     - 19.0 ns
      - 11.7 ns
+     - 16.9 ns
      - 10 ns at least
    * - Code steps that reach the bank while running
      - 0
      - 0
      - 0
      - 0
+     - 0
+
+At ss_hot only the two rows of stopped stops and the phase gap are project rows; the
+others there are printed by the same runs.
 
 Test mode
 ---------
@@ -580,8 +624,9 @@ at least 50 uA, the differential envelope starts at the kick amplitude and grows
 rate (G_neg - 1/R_p) / (2 C_diff), with C_diff = (C0 + code dC) / 2 and
 R_p = L / (R C_diff), up to the held amplitude. ``clk_div`` runs at f/8 from the first
 divided edge after the envelope passes the threshold, and ``ready`` rises four divided
-periods later. ``en`` low drops ``ready`` at once, lets ``clk_div`` finish its high phase
-and holds it low, and the envelope rings down with the time constant 2 R_p C_diff. The
+periods later. ``en`` low drops ``ready`` at once, lets ``clk_div`` finish its high phase,
+or gives one more whole pulse when ``en`` falls in its low phase, and holds it low, and the
+envelope rings down with the time constant 2 R_p C_diff. The
 tank nodes sit at 1.8 V in sleep and swing about 1.1 V while running.
 
 The model stops the simulation with ``$fatal`` and a message on a zero or negative

@@ -1450,11 +1450,47 @@ yet. ``divider_ratio`` is in the pending list with its figure.
 Stop phases with the longer wakes
 ---------------------------------
 
-The stop bench places its eight stops one tank period apart within a divided period,
+The stop bench placed its eight stops one tank period apart within a divided period,
 from a typed frequency of 2.29 GHz. With 48 ns wakes that was close enough, but over
 75 ns wakes the extracted tank's own frequency (2.23 GHz at tt, 2.33 GHz at ff_hot) and
-the later, corner-dependent start move the stops' phases, and the widest gap between
+the later, corner-dependent start moved the stops' phases, and the widest gap between
 them read 0.265 periods at tt and 0.504 at ff_hot against 0.25 (``signoff sim
 signoff/sialo.toml stop --corner tt`` and ``--corner ff_hot`` on the deck of ccce1b0 at a
-15 ps step). The stops must be placed from the phase of ``clk_div`` measured in the same
-run. ``stop_phases`` is in the pending list until then.
+15 ps step). The deck now pauses at the end of each wake, measures the last five rises of
+``clk_div`` and places the fall of ``en`` from them, and the gap reads 0.125 to 0.126
+periods at every corner that it runs.
+
+Stop in the low phase of ``clk_div``
+------------------------------------
+
+The stop gate samples ``en`` at the end of a ``clk_div`` high phase, so ``en`` falling
+in the low phase lets one more whole pulse through. The detector lifted ``lgate`` and
+``lbias`` with ``en``, and ``rst``, which rises when ``en`` falls, joined the boost's
+diode copy to ``trim``, so the tail collapsed at once and the tank rang down within a few
+cycles. Those cycles raised ``q3`` once more but could not bring it down, the gate's
+slave, opaque while ``q3`` is high, never took the time-out's clear, and ``clk_div`` and
+``run`` stayed high until leakage flipped the last divider stage, over 1 us at tt. With
+``iref`` falling with ``en`` the buffer also loses its bias at once, so the clock path
+stops whatever the tank does. The stop bench had kept the reference on and, with its
+phases from a typed frequency, no longer reached the low phase. With the stops placed
+from the measured edges, 5 of 9 stops were left high at tt, code 0, qscale 1 with the
+reference falling with ``en``, and 2 of 9 at ss_hot, code 7, qscale 0.7 with it held
+(``signoff sim signoff/sialo.toml stop --corner tt --at iref_held=0`` and ``--corner
+ss_hot --at iref_held=1`` on the circuits of aa6b342).
+
+``lgate`` and ``lbias`` are now lifted by ``run``, and the diode copy's switch has a
+second switch on ``en`` in series, so the tail keeps its running current until the gate
+has ended ``clk_div``. The time-out clears the slave as well as the master. A first
+version switched the diode copy from ``boost`` instead of adding the series switch. It
+released the copy at the kick about 0.8 ns later than ``rst`` had, and together with the
+boost slices that removed a short rise of ``trim`` that the slow start depends on:
+``ready`` came 3.8 ns later at ss_hot, code 7, qscale 0.7 (``signoff sim
+signoff/sialo.toml wake --corner ss_hot``), and that version was dropped. With the series
+switch the wake there reads 84.6 ns, against 84.3 ns before. With the reference held, the
+stops now end 3.9 to 5.7 ns after ``en`` falls, and with it falling with ``en`` the
+time-out ends them after 10.7 to 19.6 ns; no stop is left high at tt, ss_cold, ff_hot
+(code 0, qscale 1) or ss_hot (code 7, qscale 0.7), with the reference either way
+(``signoff sim signoff/sialo.toml stop --corner CORNER --at iref_held=0,1`` on the
+circuits of e8a0cab). ``stop_ready`` and ``run_late_hold`` stay rows with the reference
+held: with it falling, ``ready`` falls up to 0.72 ns after the last ``clk_div`` edge when
+no further pulse comes, and at ss_cold and ss_hot ``run_late`` outlasts 20 ns of sleep.

@@ -175,3 +175,21 @@ the run that showed it.
      - margin on ``swing`` and ``ready_time``
      - A fifth locked corner, fs_hot.
      - every row that runs at every corner, and the core's row
+
+Stop gate
+---------
+
+This fault was found in a run of the macro, not in a reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - tt, code 0, ``en`` falling in the low phase of ``clk_div`` with ``iref`` falling too: 5 of 9 stops left ``clk_div`` and ``run`` high, the macro awake.
+     - sleep current
+     - Tail released on ``run``, not ``en``; the time-out also clears the stop gate's slave.
+     - ``stop_held`` and ``stop_held_slow``, reference off and held

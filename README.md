@@ -134,10 +134,11 @@ The layout, drawn by `make layout` and pictured by `klayout -zz -r layout/plot.p
 
 CPU time of one run of each bench, and the number of runs that CI makes. The wake, sleep
 and core figures were taken by `/usr/bin/time` around `signoff sim` at commits 21156d0
-and eef2db7 while other runs shared the machine; the tune, stop, threshold, divider and
-resistive figures are the run times that the design notes give for the runs of the 2.4
-GHz range, the redrawn core and the loop; noise, logic and flow are unchanged from the
-commits that added them (ff3a719 and 8f6b622).
+and eef2db7 while other runs shared the machine; the stop figure is the CPU time that
+`ps` gave for the eight stop runs of e8a0cab's circuits, run together; the tune,
+threshold, divider and resistive figures are the run times that the design notes give
+for the runs of the 2.4 GHz range, the redrawn core and the loop; noise, logic and flow
+are unchanged from the commits that added them (ff3a719 and 8f6b622).
 
 | Bench | CPU time of one run | Runs in CI |
 |---|---|---|
@@ -145,7 +146,7 @@ commits that added them (ff3a719 and 8f6b622).
 | tune | 50 s | 25, 5 of them in the 2.4 GHz range |
 | sleep | 110 s, a wake then sleep (at ff_hot) | 2 |
 | count | about 150 s, 300 ns | 10 |
-| stop | about 640 s at 48 ns wakes, more at 75 ns | 10: 3 for the stop rows, 7 more for the device voltage |
+| stop | 770 to 1040 s, 75 ns wakes (110 ns at ss_hot), every node saved | 16: 8 for the stop rows (tt, ss_cold and ff_hot at code 0 and ss_hot at code 7, each with the reference off and held), 8 for the device voltage |
 | threshold | 150 to 180 s | 5 |
 | divider | 40 to 48 s | 8, four for its planted fault |
 | model | 104 s at 40 ns, more at 90 ns | 20, ten for its planted fault |
