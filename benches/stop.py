@@ -231,7 +231,7 @@ def device_voltage(vectors, devices):
     zero = np.zeros_like(vectors["time"])
     missing = [net for net in nets_of(devices) if net not in vectors]
     if missing:
-        raise ValueError(f"nets not saved: {' '.join(missing)}")
+        raise ValueError(f"{len(missing)} nets not saved, among them {' '.join(missing[:10])}")
     worst = (-1.0, "", ())
     seen = {}
     for path, _, nets in devices:
