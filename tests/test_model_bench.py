@@ -209,6 +209,7 @@ def test_operating_deck_steers_the_latches():
     deck = model.operating_deck(VDD)
     assert deck.startswith("* ")
     assert ".nodeset v(xdut.xdivider.xl0.s)=0 v(xdut.xdivider.xl1.s)=0 v(xdut.xdivider.xl2.s)=0" in deck
+    assert f".nodeset v(outp)={VDD / 2:g} v(outn)={VDD / 2:g}" in deck
     assert "set num_threads=1" in deck
 
 
