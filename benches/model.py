@@ -45,6 +45,7 @@ DRIVE_END = 32e-9
 DRIVE_PERIODS = 8
 
 MODEL_TESTBENCH = ROOT / "benches" / "model_tb.sv"
+COMMITTED = ROOT / "model" / "corners"
 
 # head of the control block of the tank and drive runs, whose wrdata files read_run reads
 TRANSIENT_CONTROL = [".option klu", ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
@@ -423,6 +424,13 @@ def main():
         model = model_frequencies(corner_file, directory)
         transistor = {code: tank[code]["frequency"] for code in CODES}
         error, worst = worst_error(model, transistor)
+
+        # the corner file that a chip team includes, where one is committed for this corner
+        committed = COMMITTED / f"{corner}.svh"
+        if committed.is_file():
+            (directory / "committed").mkdir(exist_ok=True)
+            shipped = model_frequencies(committed, directory / "committed")
+            committed_error, committed_worst = worst_error(shipped, transistor)
     except (OSError, ValueError, subprocess.SubprocessError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
@@ -441,6 +449,11 @@ def main():
     for code in CODES:
         print(f"model_code{code}_ghz = {model[code] * 1e-9:.5f}")
         print(f"transistor_code{code}_ghz = {transistor[code] * 1e-9:.5f}")
+    if committed.is_file():
+        print(f"committed_error_pct = {committed_error:.4f}")
+        print(f"committed_error_code = {committed_worst}")
+        for code in CODES:
+            print(f"committed_code{code}_ghz = {shipped[code] * 1e-9:.5f}")
     return 0
 
 
