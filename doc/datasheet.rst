@@ -245,11 +245,11 @@ blocks as schematics; schematic means schematic blocks only.
      - 0.187 counts
      - 1 at most
      - extracted
-   * - Model frequency error, codes 0, 4 and 7
-     - 0.625%
-     - 0.422%
-     - 0.459%
-     - 0.665%
+   * - Model frequency error, codes 0, 4 and 7, committed corner files
+     - 0.370%
+     - 0.373%
+     - 0.437%
+     - 0.443%
      - 1% at most
      - model
    * - Divider ratio
@@ -296,7 +296,8 @@ blocks as schematics; schematic means schematic blocks only.
      - extracted
 
 The running current is judged at tt and the sleep current at ff_hot alone, as the
-specification gives them. The two device-voltage rows are not met and are listed under
+specification gives them. The model row is the committed corner files' error at qscale 1
+from the model bench runs that wrote them, at commit 6d68fdc (see the model below). The two device-voltage rows are not met and are listed under
 open items below.
 
 Frequency and tuning
@@ -690,7 +691,8 @@ simulations at that corner, and ``make model-corner RUN=DIR`` copies one into
      - the detector's designed 0.41 V, which sets only the model's ``ready`` time
 
 The corner files at qscale 1 hold these values, each from the model bench run that its
-first line names:
+first line names (``signoff sim signoff/sialo.toml model --corner CORNER --at qscale=1``
+at commit 6d68fdc):
 
 .. list-table::
    :header-rows: 1
@@ -711,47 +713,48 @@ first line names:
      - 6.284
      - 4.320
    * - C0 (pF)
-     - 2.1058
-     - 2.3715
-     - 2.3857
-     - 1.9464
+     - 2.2177
+     - 2.4604
+     - 2.4622
+     - 2.0415
    * - dC (pF)
-     - 0.2186
-     - 0.2486
-     - 0.2479
-     - 0.1907
+     - 0.2142
+     - 0.2441
+     - 0.2433
+     - 0.1864
    * - G_neg (mS)
-     - 9.64
-     - 9.46
-     - 8.68
-     - 8.31
+     - 10.22
+     - 8.83
+     - 7.92
+     - 9.78
    * - bias delay (ns)
-     - 4.09
-     - 5.77
-     - 5.72
-     - 3.12
+     - 17.63
+     - 24.45
+     - 24.56
+     - 13.69
    * - kick (V)
-     - 0.051
-     - 0.098
-     - 0.009
-     - 0.211
+     - 0.072
+     - 0.063
+     - 0.0007
+     - 0.076
    * - held amplitude (V)
-     - 0.933
-     - 0.984
-     - 0.977
-     - 1.136
+     - 0.843
+     - 0.722
+     - 0.773
+     - 0.999
    * - threshold (V)
      - 0.41
      - 0.41
      - 0.41
      - 0.41
 
-Against the whole macro's tank frequency at codes 0, 4 and 7, the model's worst error
-in the CI run at commit 4b31373 was 0.62% at tt, 0.42% at ss_cold,
-0.46% at ss_hot and 0.67% at ff_hot, over qscale 1 and 0.7 (limit 1%).
-Its start-up is faster than the transistors' (the envelope and ``ready`` are first-order
-estimates), so a chip simulation that depends on the wake time should use the
-electrical characteristics above.
+Against the whole macro's tank frequency at codes 0, 4 and 7 in the same runs, the
+committed files' worst error is 0.370% at tt, 0.373% at ss_cold, 0.437% at ss_hot and
+0.443% at ff_hot, each at code 0 (limit 1%). CI holds each committed file to the
+transistors of its own run at these four corners. The model's start-up is faster than
+the transistors' (the envelope and ``ready`` are first-order estimates), so a chip
+simulation that depends on the wake time should use the electrical characteristics
+above.
 
 Phase noise
 -----------

@@ -1494,3 +1494,20 @@ time-out ends them after 10.7 to 19.6 ns; no stop is left high at tt, ss_cold, f
 circuits of e8a0cab). ``stop_ready`` and ``run_late_hold`` stay rows with the reference
 held: with it falling, ``ready`` falls up to 0.72 ns after the last ``clk_div`` edge when
 no further pulse comes, and at ss_cold and ss_hot ``run_late`` outlasts 20 ns of sleep.
+
+Stale model corner files
+------------------------
+
+The corner files in ``model/corners`` were written at 27fbe96 and 5045b16, before the
+fixed tank MIM, the range unit and the redrawn core, and the model bench compared only
+the file that it had just written with the transistors. The committed files, which the
+datasheet tells a chip team to include, were 2.05 to 3.01% off the transistors' frequency
+at code 0 (tt 3.01%, ff_hot 2.88%, ss_cold 2.25%, ss_hot 2.05%), with about 5% less tank
+capacitance than the present tank. The bench now also runs the model with the committed
+file of its corner, the project row ``model_corner_files`` holds it to 1%, and the four
+files were written again from ``signoff sim signoff/sialo.toml model --corner CORNER --at
+qscale=1`` at 6d68fdc, which gives 0.370 to 0.443%.
+
+The same runs showed that the model bench's operating point can land on the pair
+latched to one side, which gives no negative conductance; at tt it did once the stop
+gate's slave gained its clear. Both tank nodes now have a nodeset at half the supply.

@@ -176,10 +176,10 @@ the run that showed it.
      - A fifth locked corner, fs_hot.
      - every row that runs at every corner, and the core's row
 
-Stop gate
----------
+Stop gate and model files
+-------------------------
 
-This fault was found in a run of the macro, not in a reading of the plan.
+These faults were found in runs of the macro and its model, not in a reading of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -193,3 +193,7 @@ This fault was found in a run of the macro, not in a reading of the plan.
      - sleep current
      - Tail released on ``run``, not ``en``; the time-out also clears the stop gate's slave.
      - ``stop_held`` and ``stop_held_slow``, reference off and held
+   * - The committed model corner files, which a chip team includes, were 2.05 to 3.01% off the transistors, because the model bench compared only the file that it had just written.
+     - blocks the model's use
+     - The bench also compares the committed file of its corner; the files are written again.
+     - ``model_corner_files``

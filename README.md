@@ -66,6 +66,7 @@ rows that aren't met are listed in `signoff/pending`.
 | Frequency at code 7 (tune) | 1.733 GHz | 1.632 GHz | 1.621 GHz | 1.826 GHz | 1.623 GHz | 2.0 GHz at most | extracted | met |
 | Sleep current, reference off, after a wake (sleep) | | | | 4.88 uA | | 5 uA at most, ff_hot | extracted | met |
 | Model frequency against the transistors, codes 0, 4 and 7 (model) | | 0.392% | | | | 1% at most | model against extracted | met |
+| Committed model corner files against the transistors, codes 0, 4 and 7, qscale 1 (model) | 0.370% | 0.373% | 0.437% | 0.443% | | 1% at most | model against extracted | met |
 | Divider ratio at 3.0 GHz, buffer and divider (divider) | | 7.9993 | 7.9998 | 8.0022 | 8.0001 | 7.99 to 8.01 | schematic | met |
 | Detector threshold over the lowest clean swing (threshold) | 2.52 times | 1.56 times | 1.83 times | 2.00 times | 2.48 times | 1.3 at least | schematic | met |
 | Detector threshold (threshold) | 0.411 V | 0.368 V | 0.388 V | 0.464 V | 0.380 V | 0.48 V at most | schematic | met |
@@ -100,7 +101,10 @@ the ranges and the sf corner were run once outside CI and are in the design note
 
 The model row compares the real-number model, with its parameters taken from block
 simulations at the same corner, against the whole macro's tank frequency at codes 0, 4
-and 7. The logic and flow rows come from command benches with no corner. The logic bench
+and 7. The committed corner files' row compares the files in `model/corners`, which a
+chip team includes, with the same transistor frequencies; its figures are from the model
+bench runs that wrote those files (`signoff sim signoff/sialo.toml model --corner CORNER
+--at qscale=1` at commit 6d68fdc), which the files' first lines name. The logic and flow rows come from command benches with no corner. The logic bench
 runs `sialo_test` around the model at the ss_hot and ff_hot parameters and codes 0 and 7,
 and beside it the directed cases of `tests/rtl/sialo_test_tb.sv`. The flow runs the stock
 OpenROAD flow on sky130hd with `clk_div` at 2.6 ns and `clk_ref` at 10 ns, and times the
