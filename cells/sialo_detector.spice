@@ -146,15 +146,16 @@ XMLOFF lgate run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0
 * start and trim current into the tail mirror
 * the slices follow the bank's capacitance, about 0.1 mA of tail a code step and 0.24 mA
 * for the range unit, so the first rise stays under the ceiling at the highest R_p
+* the switches here and in the boost sit off with vdd across them in sleep, hence l 0.18
 XMS0 trim lgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.3 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XMS1 s1 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.3 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
-XMW1 trim code0_b s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMW1 trim code0_b s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS2 s2 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.3 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XMW2 trim code1_b s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMW2 trim code1_b s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS3 s3 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMW3 trim code2_b s3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMW3 trim code2_b s3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS4 s4 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMW4 trim range s4 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMW4 trim range s4 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * an unselected slice's inner node is held at vdd, for the same reason as the boost's below;
 * holding a selected one too would feed trim through its switch in sleep (0.36 mA at code 7)
 XMK1 s1 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -183,19 +184,19 @@ XMH6 c2 boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12
 XMH7 c3 boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMH8 c4 boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMB0 b0 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.3 nf=5 ad=3.26 as=3.92 pd=27.5 ps=33
-XMR0 trim boost_b b0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR0 trim boost_b b0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB1 b1 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=18.75 l=0.3 nf=3 ad=3.63 as=3.63 pd=26.9 ps=26.9
 XMV1 c1 code0_b b1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR1 trim boost_b c1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1 trim boost_b c1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB2 b2 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=37.5 l=0.3 nf=6 ad=4.89 as=5.44 pd=40.8 ps=46.6
 XMV2 c2 code1_b b2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR2 trim boost_b c2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR2 trim boost_b c2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB3 b3 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=0.3 nf=12 ad=9.79 as=10.9 pd=81.5 ps=91.7
 XMV3 c3 code2_b b3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR3 trim boost_b c3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR3 trim boost_b c3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB4 b4 lgate vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.3 nf=10 ad=6.53 as=7.18 pd=55 ps=60.5
 XMV4 c4 range b4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR4 trim boost_b c4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR4 trim boost_b c4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTB trim trim tbsrc vss sky130_fd_pr__nfet_01v8 w=150 l=0.3 nf=15 ad=21.8 as=23.2 pd=168 ps=179
 XMTBS tbsrc rst tbsw vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=45.2 ps=67.8
 * en in series, so the diode copy stays off when rst rises at a stop and the tail holds its

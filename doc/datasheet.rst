@@ -231,11 +231,11 @@ blocks as schematics; schematic means schematic blocks only.
      - 
      - 8 mA at most
      - extracted
-   * - Sleep current, reference off
+   * - Sleep current, reference off, codes 0 and 7, and code 0 in the 2.4 GHz range
      - 
      - 
      - 
-     - 2.78 uA
+     - 3.34 and 3.71 uA
      - 5 uA at most
      - extracted
    * - 8-period count against the tank frequency

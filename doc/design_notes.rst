@@ -1511,3 +1511,25 @@ qscale=1`` at 6d68fdc, which gives 0.370 to 0.443%.
 The same runs showed that the model bench's operating point can land on the pair
 latched to one side, which gives no negative conductance; at tt it did once the stop
 gate's slave gained its clear. Both tank nodes now have a nodeset at half the supply.
+
+Sleep current in the 2.4 GHz range
+----------------------------------
+
+At ff_hot the sleep current read 5.472 uA at code 0 with ``range`` high, over the 5 uA of
+the specification (``signoff sim signoff/sialo.toml sleep --corner ff_hot --at range=1
+--at code=0``, circuits of e8a0cab). Operating points of the schematic macro in sleep
+(a scratch deck, en and iref at 0, ff_hot) put the code- and range-dependent part in the
+detector, not the bank: a slice whose bit is low holds its inner node at ``vdd`` while
+``trim`` is grounded, so its switch, a PMOS at l 0.15, sits off with ``vdd`` across it,
+and such a PMOS leaks about 0.1 uA per um at ff_hot, 100 C (3 nA at l 0.18). The boost's
+switches sit the same way at every code. Every slice and boost switch is now l 0.18 at
+its old width. The sleep bench reads 3.337 uA at code 0 and 3.014 uA at code 7 in the
+2.0 GHz range and 3.709 uA at code 0 in the 2.4 GHz range (``signoff sim
+signoff/sialo.toml sleep --corner ff_hot``), and the scratch operating points gave 3.41
+uA at code 7 in the 2.4 GHz range. The wake moved little: at fs_hot, code 7, qscale 0.7
+the overshoot went from 39.2 to 40.0% and the settling from 91.8 to 92.4 ns, at ss_hot
+from 33.9 to 33.9% and 101.7 to 102.3 ns, and at tt, code 0 from 18.5 to 19.1%. At
+ff_hot, code 0, qscale 1 it went from 19.5 to 23.9%; switching only the slice switches,
+or widening both by 1.2 to keep their resistance, gave 22.5 and 23.4% there, so the wake
+at ff_hot is sensitive to any change of the slices' drive (``signoff sim
+signoff/sialo.toml wake`` at those corners, before and after, on the circuits of 0c2efe0).

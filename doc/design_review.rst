@@ -176,8 +176,8 @@ the run that showed it.
      - A fifth locked corner, fs_hot.
      - every row that runs at every corner, and the core's row
 
-Stop gate and model files
--------------------------
+Stop gate, model files and sleep current
+----------------------------------------
 
 These faults were found in runs of the macro and its model, not in a reading of the plan.
 
@@ -197,3 +197,7 @@ These faults were found in runs of the macro and its model, not in a reading of 
      - blocks the model's use
      - The bench also compares the committed file of its corner; the files are written again.
      - ``model_corner_files``
+   * - ff_hot, code 0, ``range`` high: sleep current 5.472 uA against 5 uA, because the detector's slice switches, PMOS at l 0.15, sit off with ``vdd`` across them.
+     - misses the sleep row's limit
+     - Slice and boost switches at l 0.18.
+     - ``sleep_current_range1``

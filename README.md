@@ -64,7 +64,8 @@ rows that aren't met are listed in `signoff/pending`.
 | Differential swing, peak (tune) | 0.838 V | 0.720 V | 0.888 V | 0.968 V | 0.905 V | 0.6 V at least | extracted | met |
 | Frequency at code 0 (tune) | 2.232 GHz | 2.114 GHz | 2.089 GHz | 2.328 GHz | 2.092 GHz | 2.0 GHz at least | extracted | met |
 | Frequency at code 7 (tune) | 1.733 GHz | 1.632 GHz | 1.621 GHz | 1.826 GHz | 1.623 GHz | 2.0 GHz at most | extracted | met |
-| Sleep current, reference off, after a wake (sleep) | | | | 4.88 uA | | 5 uA at most, ff_hot | extracted | met |
+| Sleep current, reference off, after a wake, codes 0 and 7 (sleep) | | | | 3.34 uA | | 5 uA at most, ff_hot | extracted | met |
+| Sleep current in the 2.4 GHz range, code 0 (sleep) | | | | 3.71 uA | | 5 uA at most, ff_hot | extracted | met |
 | Model frequency against the transistors, codes 0, 4 and 7 (model) | | 0.392% | | | | 1% at most | model against extracted | met |
 | Committed model corner files against the transistors, codes 0, 4 and 7, qscale 1 (model) | 0.370% | 0.373% | 0.437% | 0.443% | | 1% at most | model against extracted | met |
 | Divider ratio at 3.0 GHz, buffer and divider (divider) | | 7.9993 | 7.9998 | 8.0022 | 8.0001 | 7.99 to 8.01 | schematic | met |
@@ -82,8 +83,8 @@ rows that aren't met are listed in `signoff/pending`.
 | Failed cases of the logic bench (logic) | 0 | | | | | 0 | model and RTL | met |
 | Output bits unknown after reset (logic) | 0 | | | | | 0 | RTL | met |
 
-The sleep figure is from `signoff sim signoff/sialo.toml sleep --corner ff_hot` after the
-start slices' sleep path was closed (see the design notes), and the model figure from
+The sleep figures are from `signoff sim signoff/sialo.toml sleep --corner ff_hot` after the
+slice and boost switches were made l 0.18 (see the design notes), and the model figure from
 `signoff sim ... model --corner ss_cold --at qscale=1` after the model's tank run was
 lengthened; in the run at 21156d0 the sleep row read 360.6 uA and the model, count and
 stop rows gave no figure at some corners, for the reasons in the design notes. The count
@@ -148,7 +149,7 @@ are unchanged from the commits that added them (ff3a719 and 8f6b622).
 |---|---|---|
 | wake | 157 s, extracted core | 30: 20 at the corners, 8 mismatch samples, 2 in the 2.4 GHz range |
 | tune | 50 s | 25, 5 of them in the 2.4 GHz range |
-| sleep | 110 s, a wake then sleep (at ff_hot) | 2 |
+| sleep | 110 s, a wake then sleep (at ff_hot) | 3: codes 0 and 7, and code 0 in the 2.4 GHz range |
 | count | about 150 s, 300 ns | 10 |
 | stop | 770 to 1040 s, 75 ns wakes (110 ns at ss_hot), every node saved | 16: 8 for the stop rows (tt, ss_cold and ff_hot at code 0 and ss_hot at code 7, each with the reference off and held), 8 for the device voltage |
 | threshold | 150 to 180 s | 5 |
