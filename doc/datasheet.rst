@@ -134,7 +134,9 @@ Operating conditions
    * - Temperature
      - 0 to 100 C
    * - Reference current
-     - 100 uA into ``iref``, off in sleep; see the stop timing for when it may fall
+     - 100 uA into ``iref``, which must be there when ``en`` rises; any delay of the
+       reference delays ``ready``. It may be off in sleep; see the stop timing for when
+       it may fall
    * - Tank spiral
      - four turns on met5 (W 20 um, S 2 um, inner 120 um, outer 292 um), 4.51 nH, 4.35 ohm
        at 27 C and nominal met5, Q 13.0 at 2 GHz
@@ -143,7 +145,7 @@ Operating conditions
    * - Input drive
      - 50 ohm source, 100 ps edges
 
-Every figure is measured at four corners, each with the spiral at its computed Q
+Every figure is measured at five corners, each with the spiral at its computed Q
 (``qscale`` 1) and at a Q 30% lower (``qscale`` 0.7, the series resistance divided by
 0.7), because the closed-form spiral expressions bound Q from above.
 
@@ -176,56 +178,68 @@ Every figure is measured at four corners, each with the spiral at its computed Q
      - 1.98 V
      - 100 C
      - low resistance and capacitance (the highest frequency and leakage)
+   * - fs_hot
+     - fs
+     - 1.62 V
+     - 100 C
+     - high resistance and capacitance (the slow PMOS pair sets the common mode)
 
 Electrical characteristics
 --------------------------
 
 Each figure is the worst over the codes that its row names and both values of
-``qscale``, from the ``signoff run signoff/sialo.toml`` of the clean-clone CI run at commit
-4b31373. Source: extracted means the drawn core as Magic extracts it, with the other
+``qscale``, from ``signoff run signoff/sialo.toml`` in the working tree at commit 21156d0,
+the run that the README's results name, except where the notes below the table name
+another run. Source: extracted means the drawn core as Magic extracts it, with the other
 blocks as schematics; schematic means schematic blocks only.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 11 11 11 11 12 10
+   :widths: 30 10 10 10 10 10 11 9
 
    * - Characteristic
      - tt
      - ss_cold
      - ss_hot
      - ff_hot
+     - fs_hot
      - Limit
      - Source
    * - Tank frequency, code 0
-     - 2.288 GHz
-     - 2.162 GHz
-     - 2.148 GHz
-     - 2.381 GHz
+     - 2.232 GHz
+     - 2.114 GHz
+     - 2.089 GHz
+     - 2.328 GHz
+     - 2.092 GHz
      - 2.0 GHz at least
      - extracted
    * - Tank frequency, code 7
-     - 1.752 GHz
-     - 1.648 GHz
-     - 1.640 GHz
-     - 1.845 GHz
+     - 1.733 GHz
+     - 1.632 GHz
+     - 1.621 GHz
+     - 1.826 GHz
+     - 1.623 GHz
      - 2.0 GHz at most
      - extracted
    * - Differential swing, peak, codes 0 and 7
-     - 0.925 V
-     - 0.800 V
-     - 0.722 V
-     - 0.996 V
+     - 0.838 V
+     - 0.720 V
+     - 0.888 V
+     - 0.968 V
+     - 0.905 V
      - 0.6 V at least
      - extracted
    * - ``en`` to ``ready``
-     - 31.2 ns
-     - 40.2 ns
-     - 50.9 ns
-     - 24.5 ns
+     - 47.7 ns
+     - 66.5 ns
+     - 84.3 ns
+     - 40.0 ns
+     - 80.1 ns
      - 100 ns at most
      - extracted
    * - Running current, 1.8 V, 27 C
-     - 3.07 mA
+     - 2.94 mA
+     - 
      - 
      - 
      - 
@@ -236,45 +250,44 @@ blocks as schematics; schematic means schematic blocks only.
      - 
      - 
      - 3.34 and 3.71 uA
+     - 
      - 5 uA at most
-     - extracted
-   * - 8-period count against the tank frequency
-     - 0.122 counts
-     - 0.705 counts
-     - 0.600 counts
-     - 0.187 counts
-     - 1 at most
      - extracted
    * - Model frequency error, codes 0, 4 and 7, committed corner files
      - 0.370%
      - 0.373%
      - 0.437%
      - 0.443%
+     - 
      - 1% at most
      - model
-   * - Divider ratio
-     - 7.9999
-     - 8.0000
+   * - Divider ratio at 3.0 GHz
+     - 
+     - 7.9993
      - 7.9998
-     - 8.0000
+     - 8.0022
+     - 8.0001
      - 7.99 to 8.01
      - schematic
    * - Detector threshold, differential peak
-     - 0.410 V
-     - 0.366 V
-     - 0.387 V
-     - 0.462 V
+     - 0.411 V
+     - 0.368 V
+     - 0.388 V
+     - 0.464 V
+     - 0.380 V
      - 0.48 V at most
      - schematic
    * - Threshold over the lowest clean swing
-     - 2.77
-     - 1.55
-     - 1.99
-     - 2.15
+     - 2.52
+     - 1.56
+     - 1.83
+     - 2.00
+     - 2.48
      - 1.3 at least
      - schematic
    * - Phase noise at 1 MHz, estimate
-     - -121.3 dBc/Hz
+     - -115.2 dBc/Hz
+     - 
      - 
      - 
      - 
@@ -284,29 +297,38 @@ blocks as schematics; schematic means schematic blocks only.
      - 
      - 
      - 
-     - 2.30 V
+     - 2.247 V
+     - 
      - 1.98 V at most
      - extracted
    * - Highest device voltage, 0 C
      - 
      - 
      - 
-     - 2.29 V
+     - 2.270 V
+     - 
      - 1.98 V at most
      - extracted
 
 The running current is judged at tt and the sleep current at ff_hot alone, as the
-specification gives them. The model row is the committed corner files' error at qscale 1
-from the model bench runs that wrote them, at commit 6d68fdc (see the model below). The two device-voltage rows are not met and are listed under
-open items below.
+specification gives them. The sleep figures are from ``signoff sim signoff/sialo.toml
+sleep --corner ff_hot`` after the detector's slice and boost switches were made l 0.18
+(commit 5cec488), the model row is the committed corner files' error at qscale 1 from the
+model bench runs that wrote them (commit 6d68fdc, see the model below), and the
+device voltage at 0 C is from the clean-clone CI run at e44aaad. In that CI run the
+divider ratio read 8.188 at ss_cold, so that row is open, like the two device-voltage
+rows (see the open items). The 8-period count was within 0.863 counts of the count
+predicted from the transistors' frequency at every corner in the same CI run (limit 1).
+The divider is judged at 3.0 GHz, above the 2.4 GHz range, at ss_cold, ss_hot, fs_hot
+and ff_hot.
 
 Frequency and tuning
 --------------------
 
-The bank adds one unit (about 0.22 pF a side at tt) for each step of ``code``, with the
+The bank adds one unit (about 0.21 pF a side at tt) for each step of ``code``, with the
 designed binary weights, so the frequency falls by 3 to 5% a step. Codes 0 to 7 span
-2.0 GHz at every corner with either Q. 2.0 GHz falls between codes 1 and 2 at the slow
-corners, 3 and 4 at tt, and 4 and 5 at ff_hot. ``code`` is latched while the macro runs,
+2.0 GHz at every corner with either Q, and 2.0 GHz lies at or above code 4 at every
+corner. ``code`` is latched while the macro runs,
 because a step of the bank while running would raise the swing for a few cycles, so a
 new code takes effect at the next wake.
 
@@ -338,95 +360,72 @@ range (``signoff run signoff/sialo.toml``, commit 21156d0):
      - 79.2 and 39.6 ns
      - 100 ns at most
 
-.. image:: frequency.png
-   :alt: frequency against code at each corner
-
-.. image:: swing.png
-   :alt: differential swing at codes 0 and 7 across corners
-
-Tank frequency in GHz, tune bench, extracted core, qscale 1, from the runs named in
-``doc/plots.csv`` (commit 2a49e69):
+Tank frequency in GHz, whole macro, extracted core, qscale 1, from the model bench's
+transistor runs (``signoff sim signoff/sialo.toml model --corner CORNER --at qscale=1``,
+commit 6d68fdc); the other codes of the present design have not been run:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Code 0
-     - Code 1
-     - Code 2
-     - Code 3
      - Code 4
-     - Code 5
-     - Code 6
      - Code 7
    * - tt
-     - 2.289
-     - 2.183
-     - 2.089
-     - 2.006
-     - 1.933
-     - 1.867
-     - 1.807
-     - 1.752
+     - 2.237
+     - 1.904
+     - 1.732
    * - ss_cold
-     - 2.170
-     - 2.064
-     - 1.973
-     - 1.893
-     - 1.822
-     - 1.758
-     - 1.700
-     - 1.648
+     - 2.122
+     - 1.797
+     - 1.632
    * - ss_hot
-     - 2.161
-     - 2.056
-     - 1.965
-     - 1.885
-     - 1.814
-     - 1.750
-     - 1.693
-     - 1.640
+     - 2.115
+     - 1.788
+     - 1.622
    * - ff_hot
-     - 2.383
-     - 2.277
-     - 2.184
-     - 2.101
-     - 2.028
-     - 1.961
-     - 1.901
-     - 1.845
+     - 2.330
+     - 1.999
+     - 1.826
 
 Wake and stop timing
 --------------------
 
-``code`` must be set before ``en`` rises. When ``en`` rises, the tail and the NMOS gate
-bias are charged by a one-shot, and the kick fires about 4 ns later at tt. The tank then
-grows from the kick's amplitude, the divider starts once the buffer sees enough swing,
-and the detector's comparator, clocked by ``clk_div``, compares the held peak with the
-threshold. ``ready`` rises after four divided periods above the threshold. The amplitude
-loop starts at full tail current and trims the tail once the peak passes its target.
+``code`` and ``range`` must be set, and ``iref`` must be at 100 uA, before ``en`` rises.
+When ``en`` rises, a one-shot charges the tail mirror to the start current that the
+latched ``code`` and ``range`` set and drives the coupled NMOS gates to their bias while
+the tank's common mode falls. The gates are then released, and the kick fires about
+17.6 ns after ``en`` at tt (24.5 ns at the slow corners and 13.7 ns at ff_hot, from the
+model bench runs at commit 6d68fdc). The tank grows from the kick's amplitude, the
+divider starts once the buffer sees enough swing, and the detector's comparator,
+clocked by ``clk_div``, compares the held peak with the threshold. ``ready`` rises after
+four divided periods above the threshold. The amplitude loop raises or trims the tail
+from the start current toward its target swing.
 
-.. image:: wake.png
-   :alt: one wake at tt, code 0, qscale 1
+The wake figures are from ``signoff run signoff/sialo.toml`` in the working tree at
+commit 21156d0, each the worst over codes 0 and 7 and qscale 1 and 0.7:
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 12 12 12 12 12
+   :widths: 35 10 10 10 10 10 15
 
-   * - Wake figure (codes 0 and 7, qscale 1 and 0.7)
+   * - Wake figure
      - tt
      - ss_cold
      - ss_hot
      - ff_hot
+     - fs_hot
      - Limit
    * - ``en`` to ``ready``
-     - 31.2 ns
-     - 40.2 ns
-     - 50.9 ns
-     - 24.5 ns
+     - 47.7 ns
+     - 66.5 ns
+     - 84.3 ns
+     - 40.0 ns
+     - 80.1 ns
      - 100 ns
    * - ``en`` to 90% of the steady amplitude
-     - 14.3 ns
+     - 34.9 ns
+     - 
      - 
      - 
      - 
@@ -437,37 +436,45 @@ loop starts at full tail current and trims the tail once the peak passes its tar
      - 0
      - 0
      - 0
+     - 0
    * - Envelope settled within 5%, after ``en``
-     - 53.5 ns
-     - 54.0 ns
-     - 46.9 ns
-     - 40.1 ns
+     - 69.7 ns
+     - 84.0 ns
+     - 101.4 ns
+     - 66.6 ns
+     - 97.2 ns
      - 60 ns
    * - Envelope overshoot after a wake
-     - 47.3%
-     - 54.6%
-     - 35.2%
-     - 29.3%
+     - 18.8%
+     - 24.8%
+     - 33.9%
+     - 23.3%
+     - 39.8%
      - 20%
    * - Envelope overshoot after a 20% step of ``iref``
-     - 5.8%
-     - 6.5%
-     - 4.1%
-     - 4.4%
+     - 5.6%
+     - 2.7%
+     - 1.7%
+     - 3.5%
+     - 2.4%
      - 20%
    * - Envelope settled within 5% after the step
-     - 8.2 ns
-     - 9.3 ns
-     - 0.7 ns
-     - 0.5 ns
+     - 12.3 ns
+     - 0 ns
+     - 0 ns
+     - 0 ns
+     - 0 ns
      - 40 ns
 
 A divided period counts as missed when it differs from eight mean tank periods by more
 than half a tank period. Under mismatch (eight fixed seeds at tt, code 7, qscale 0.7),
-``ready`` rose within 34.6 ns with no missed edge. The overshoot row is not
-met, because the full-current start grows the tank in about 2 ns, faster than the
-loop's trim node can follow. The envelope has settled within 5% by 54 ns at every
-corner.
+``ready`` rose within 48.8 ns with no missed edge in the same run. The two loop rows
+after a wake, settling within 60 ns and overshoot under 20%, are not met at most
+corners (see the open items). These figures come from the circuits before the stop and
+sleep repairs of commits e8a0cab and 5cec488. At ss_hot, code 7, qscale 0.7 those
+repairs moved ``ready`` from 84.3 to 84.6 ns and the settling from 101.4 to 102.3 ns
+(``signoff sim signoff/sialo.toml wake --corner ss_hot`` on the circuits of aa6b342 and
+5cec488).
 
 When ``en`` falls, ``ready`` falls at once. The stop gate samples ``en`` at the end of
 each ``clk_div`` high phase, so ``clk_div`` finishes a pulse that is under way, or gives
@@ -568,7 +575,7 @@ is open, and shifts the count out. ``gate_long`` is sampled when the gate opens,
 change during a count takes effect at the next one. One measurement runs for each rise
 of ``test``. The count is the gate time times the divided frequency, within 1, because
 the gate reaches the ``clk_div`` domain through a two-flop synchroniser at each edge.
-At 2.29 GHz (tt, code 0) the short gate gives about 23 and the long gate about 2930.
+At 2.23 GHz (tt, code 0) the short gate gives about 22 and the long gate about 2860.
 The count saturates at 4095.
 
 .. list-table::
@@ -582,11 +589,11 @@ The count saturates at 4095.
    * - Gate
      - 8 or 1024 ``clk_ref`` periods
    * - Gate closing to ``done``
-     - 3 ``clk_ref`` periods
+     - 3 or 4 ``clk_ref`` periods, by the phase of ``clk_div`` when the gate closes
    * - ``done`` to the end of ``sdo_valid``
      - 12 ``clk_ref`` periods
    * - ``test`` rising to ``done``, short and long gate
-     - about 153 ns and 10.32 us
+     - 15 to 17 and 1031 to 1033 ``clk_ref`` periods
 
 ``count`` and ``done`` are set on the same ``clk_ref`` rising edge, and ``sdo_valid`` rises
 with them, carrying bit 11 on ``sdo``. Each later rising edge of ``clk_ref`` shifts the
@@ -604,8 +611,8 @@ kept) with a 3.49 ns ``clk_div``, at commit ff1ac0e. The logic bench (``signoff 
 signoff/sialo.toml logic``) checks both gates,
 the shift-out, ``ready`` and ``test`` dropped mid-count and ``gate_long`` changed
 mid-count against the model at the ss_hot and ff_hot parameters, codes 0 and 7, and a
-reset with ``clk_div`` stopped. In the CI run at commit 4b31373 it gave 0 failures and
-0 unknown outputs.
+reset with ``clk_div`` stopped. In ``signoff run signoff/sialo.toml`` at commit 21156d0 it
+gave 0 failures and 0 unknown outputs.
 
 Model
 -----
@@ -769,29 +776,10 @@ expression L = 10 log10(2 F k T / Ps (1 + (f0 / (2 Q df))^2)) in the form given 
 leaves out cyclostationary noise, flicker up-conversion, the tail's noise near 2 f0,
 AM-to-PM conversion, and the noise of the supply, ``iref``, the buffer and the divider.
 
-In the CI run at commit 4b31373 (tt, code 0):
-
-.. list-table::
-   :header-rows: 1
-
-   * - qscale
-     - Estimate at 1 MHz
-     - Tank frequency
-     - Q
-     - Carrier power
-     - Noise factor
-   * - 1
-     - -122.8 dBc/Hz
-     - 2.274 GHz
-     - 13.3
-     - -1.3 dBm
-     - 6.5
-   * - 0.7
-     - -121.3 dBc/Hz
-     - 2.268 GHz
-     - 9.6
-     - -0.3 dBm
-     - 5.9
+At tt, code 0, ``signoff run signoff/sialo.toml`` in the working tree at commit 21156d0
+gave an estimate of -115.2 dBc/Hz at 1 MHz, the higher of qscale 1 and 0.7 (limit
+-110 dBc/Hz). That run kept no breakdown into frequency, Q, carrier power and noise
+factor, and the breakdown of the earlier design is withdrawn.
 
 Layout
 ------
@@ -816,12 +804,12 @@ core --corner ss_hot``, commit 21156d0).
 Open items
 ----------
 
-These rows, and three crossings of the specification's ranges, are not met. Each is
+These rows, and the crossings of the specification's ranges below, are not met. Each is
 listed in ``signoff/pending`` with its best figure, and the design notes record the
-attempts made. The two loop rows are the specification's locked rows; the
-device-voltage rows, the resistive configuration's rows and the crossings are the
-project's own. The figures are from ``signoff run`` at commit 21156d0 on the extracted
-core unless the row says otherwise.
+attempts made. The two loop rows are the specification's locked rows; the divider,
+device-voltage and resistive configuration's rows and the crossings are the project's
+own. The figures are from ``signoff run`` at commit 21156d0 on the extracted core unless
+the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -837,9 +825,12 @@ core unless the row says otherwise.
    * - Envelope settling after a wake
      - 101.4 ns at ss_hot, code 7, qscale 0.7 (limit 60 ns)
      - the loop rings near 35 ns with a small phase margin
+   * - Divider ratio at 3.0 GHz
+     - 8.188 periods at ss_cold (clean-clone CI run at e44aaad; limit 7.99 to 8.01)
+     - not traced yet; the clock path has little margin at ss_cold and 3.0 GHz
    * - Highest device voltage at ff_hot, both ranges
-     - 2.247 V at 100 C, 2.266 V at 0 C (schematic core), 2.257 and 2.269 V in the 2.4 GHz
-       range (limit 1.98 V)
+     - 2.247 V at 100 C, 2.270 V at 0 C (CI run at e44aaad), and up to 2.308 V at 0 C
+       in the 2.4 GHz range, code 7 (stop bench on the circuits of e8a0cab; limit 1.98 V)
      - inner nodes of the divider's stop gate, the detector's comparator and the buffer,
        which clock edges couple 0.2 to 0.3 V past a rail
    * - Wake and tune with the core's wiring resistance (``sialo_rc``)
@@ -850,3 +841,7 @@ core unless the row says otherwise.
      - settling 66.8 ns at ss, 1.98 V, 0 C; 43.6% and 102.8 ns at ss with low passives;
        ``ready`` at 85.0 ns and 101.8 ns of settling at sf, 1.62 V, 100 C
      - the same start and loop margins as the two loop rows
+   * - Amplitude loop at ff, 1.98 V, 0 C with low passives
+     - not run by the project; a run reported against this crossing found the envelope
+       ringing for over 200 ns and dipping well below its settled swing after ``ready``
+     - the loop rows are missed there by much more than at the corners

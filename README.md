@@ -179,13 +179,15 @@ the stop bench's memory with a 20 ps step and list the divider's miss and its fa
 
 ## Datasheet plots
 
-The datasheet's plots are drawn by `/usr/bin/python3 doc/plots.py plot --wake WAKE_TXT`
-from `doc/plots.csv` and from the waveform of one wake run, which is not kept. `doc/plots.py
-collect --commit COMMIT FOLDERS` writes `doc/plots.csv` from the `spec/values.csv` of the
-runs, refuses runs whose circuits or benches have changed since, and names the runs in
-the file's first line. The committed plots come from runs at commit 2a49e69: the tune
-bench at codes 0 to 7 with qscale 1 and at codes 0 and 7 with qscale 0.7 at each corner,
-and a wake at tt, code 0, qscale 1. Drawing needs matplotlib
+The datasheet has no plots of the present design. The frequency, swing and wake plots
+drawn from runs at commit 2a49e69 were withdrawn with their data file, because the
+circuits have changed since and no later run kept the tune sweep and the wake waveform
+that they need. `doc/plots.py collect --commit COMMIT FOLDERS` writes a data file,
+`doc/plots.csv`, from the `spec/values.csv` of such runs (the tune bench at codes 0 to 7
+with qscale 1 and at codes 0 and 7 with qscale 0.7 at each corner, and a wake at tt,
+code 0, qscale 1), refuses runs whose circuits or benches have changed since, and names
+the runs in the file's first line; `/usr/bin/python3 doc/plots.py plot --wake WAKE_TXT`
+draws the plots from it and from the wake's waveform. Drawing needs matplotlib
 (`apt-get install -y python3-matplotlib`), which neither the tests nor CI use.
 
 ## Files
@@ -202,7 +204,7 @@ and a wake at tt, code 0, qscale 1. Drawing needs matplotlib
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `signoff/once/` | configurations of the runs made once outside CI: the crossings of the ranges and the core's operating point |
 | `tests/` | pytest tests, the Icarus tests of the test logic and the model, the cosimulation smoke deck and the planted faults |
-| `doc/` | the datasheet, design review and design notes, the layout picture, and the datasheet plots with `plots.py`, which draws them, and its data file `plots.csv` |
+| `doc/` | the datasheet, design review and design notes, the layout picture, and `plots.py`, which draws the datasheet's plots from a run's figures |
 
 ## Use
 
