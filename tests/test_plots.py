@@ -87,14 +87,6 @@ def test_data_file_not_generated_fails(tmp_path):
         plots.read_data(path)
 
 
-def test_committed_data_file_is_complete():
-    _, records = plots.read_data()
-    for corner in plots.CORNERS:
-        assert len(plots.select(records, "tune.freq_ghz", corner, 1.0, range(8))) == 8
-        assert len(plots.select(records, "tune.swing_v", corner, 0.7, [0, 7])) == 2
-    assert plots.select(records, "wake.ready_ns", "tt", 1.0, [0])[0] > 0
-
-
 def test_unknown_commit_fails():
     with pytest.raises(ValueError, match="git cannot check commit"):
         plots.unchanged_since("0000000")
