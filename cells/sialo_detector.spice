@@ -200,7 +200,7 @@ XMR4 trim boost_b c4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16
 XMTB trim trim tbsrc vss sky130_fd_pr__nfet_01v8 w=150 l=0.3 nf=15 ad=21.8 as=23.2 pd=168 ps=179
 XMTBS tbsrc rst tbsw vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=45.2 ps=67.8
 * en in series, so the diode copy stays off when rst rises at a stop and the tail holds its
-* running current until run falls; 80 um adds about a third to the switch's resistance
+* running current until run falls; 80 um adds half to the switch's resistance
 XMTBE tbsw en vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=90.4 ps=113
 
 * code inverters

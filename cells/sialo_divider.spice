@@ -103,9 +103,9 @@ XMLN2 l1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 
 XMLP1 latched sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMLP2 latched enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* stop time-out clears the gate about 12 ns after en falls, so run still falls when the
-* tank never started or died within the last divided period. It is longer than two divided
-* periods at every corner.
+* stop time-out clears the gate 11 to 20 ns after en falls, so run still falls when the
+* tank never started or the clock path stopped within the last divided period. It is
+* longer than two divided periods at every corner.
 XMTOC timeout_top en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRTO timeout_top timeout vss sky130_fd_pr__res_high_po w=0.35 l=190
 XCTO timeout vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
