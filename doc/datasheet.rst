@@ -826,7 +826,8 @@ the row says otherwise.
      - 101.4 ns at ss_hot, code 7, qscale 0.7 (limit 60 ns)
      - the loop rings near 35 ns with a small phase margin
    * - Divider ratio at 3.0 GHz
-     - 8.188 periods at ss_cold (clean-clone CI run at e44aaad; limit 7.99 to 8.01)
+     - 8.251 periods at ss_cold (divider bench on the circuits of 7903c19, 8.188 in the
+       clean-clone CI run at e44aaad; limit 7.99 to 8.01)
      - not traced yet; the clock path has little margin at ss_cold and 3.0 GHz
    * - Highest device voltage at ff_hot, both ranges
      - 2.247 V at 100 C, 2.270 V at 0 C (CI run at e44aaad), and up to 2.308 V at 0 C
