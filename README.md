@@ -116,14 +116,16 @@ estimate, because ngspice has no periodic noise analysis. It is Leeson's express
 Its method, its parts and what it leaves out are in `doc/design_notes.rst`.
 
 Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
-the project. From the CI run at 4b31373, before the changes of the start and loop; the
-figures with each fault are taken again by the CI run named under CPU time:
+the project. From the CI run at 4b31373, before the changes of the start and loop,
+except the bank fault's figure, which is the committed corner files' error in that
+fault's runs of the clean-clone CI run at a792b22 (which aimed it at `model_frequency`,
+3.24 to 3.51% there, over ten model runs in place of four):
 
 | Fault | Patch | Caught by | Figure with the fault |
 |---|---|---|---|
 | Last divider stage fed back from the wrong phase | `divider_wrong_phase.patch` | `divider_ratio` | 4 periods at every corner |
 | `gate_long` decoded inverted | `gate_long_inverted.patch` | `logic_bench` | 34 failures |
-| Bank bit 2 built from three units, in the layout script and the schematic | `bank_msb_three_units.patch` | `model_frequency` | 3.35 to 3.70% at every corner and qscale |
+| Bank bit 2 built from three units, in the layout script and the schematic | `bank_msb_three_units.patch` | `model_corner_files` | 3.78 to 3.97% at tt, ss_cold, ss_hot and ff_hot, qscale 1 |
 | A unit of bank bit 1 wired to bit 2 in the layout script | `bank_bit1_to_bit2.patch` | lvs of `signoff/sialo_core.toml` | port code1 lacks one nfet and one pfet gate, which port code2 has |
 
 The drawn core, `signoff run signoff/sialo_core.toml`, passes KLayout's and Magic's DRC
@@ -151,10 +153,10 @@ are unchanged from the commits that added them (ff3a719 and 8f6b622).
 | tune | 50 s | 25, 5 of them in the 2.4 GHz range |
 | sleep | 110 s, a wake then sleep (at ff_hot) | 3: codes 0 and 7, and code 0 in the 2.4 GHz range |
 | count | about 150 s, 300 ns | 10 |
-| stop | 770 to 1040 s, 75 ns wakes (110 ns at ss_hot), every node saved | 16: 8 for the stop rows (tt, ss_cold and ff_hot at code 0 and ss_hot at code 7, each with the reference off and held), 8 for the device voltage |
+| stop | 770 to 1040 s, 75 ns wakes (110 ns at ss_hot), every node saved | 12: 8 for the stop rows (tt, ss_cold and ff_hot at code 0 and ss_hot at code 7, each with the reference off and held), 4 for the device voltage at code 0 |
 | threshold | 150 to 180 s | 5 |
 | divider | 40 to 48 s | 8, four for its planted fault |
-| model | 104 s at 40 ns, more at 90 ns | 20, ten for its planted fault |
+| model | about 450 s at 90 ns while others run | 14, four for its planted fault |
 | noise | 40 to 55 s | 2 |
 | logic | 11 s | 2, one for its planted fault |
 | flow | 161 s, with `NUM_CORES=3` | 1 |
@@ -173,9 +175,19 @@ planted layout fault, and SIGNOFF OPEN for `signoff/sialo_rc.toml` with exactly 
 pending rows failing. The whole run took 82 minutes of wall time and 400 CPU minutes
 (`/usr/bin/time -v`, while other runs shared the machine). Its count, sleep and model rows were met
 (0.863 counts, 4.88 uA and 0.665% at most). Its faults group failed too, because `divider_wrong_phase` can
-catch nothing while its row already misses at ss_cold. Commits ccce1b0 to a4a59e5 halve
-the stop bench's memory with a 20 ps step and list the divider's miss and its fault in
-`signoff/pending`; no clean-clone run has been made at those commits yet.
+catch nothing while its row already misses at ss_cold.
+
+The clean-clone run of `.ci/run` at commit a792b22, with an empty `HOME` and nothing else
+on the machine, passed: SIGNOFF OPEN for `signoff/sialo.toml` and `signoff/sialo_rc.toml`
+with exactly their pending rows failing, and SIGNOFF PASS for `signoff/sialo_core.toml`.
+It took 2 h 41 min of wall time and 867 CPU minutes (`/usr/bin/time -v`): 88 minutes for
+the spec group of `signoff/sialo.toml`, 41 for its faults group, 19 for the core's and 12
+for the resistive configuration. The faults group runs two simulations at a time, and
+the bank fault's ten model runs took most of it. The bank fault is now aimed at
+`model_corner_files`, four runs, and the device-voltage rows run at code 0 alone, which
+gave the higher voltage in each of them (2.2576 against 2.256 V at 100 C, 2.3345 against
+2.3039 V at 0 C, and 2.2519 and 2.3188 against 2.2478 and 2.3012 V in the 2.4 GHz
+range); together that takes about 14 runs of 8 to 15 minutes out of the run.
 
 ## Datasheet plots
 
