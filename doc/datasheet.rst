@@ -830,8 +830,8 @@ the row says otherwise.
        clean-clone CI run at e44aaad; limit 7.99 to 8.01)
      - not traced yet; the clock path has little margin at ss_cold and 3.0 GHz
    * - Highest device voltage at ff_hot, both ranges
-     - 2.247 V at 100 C, 2.270 V at 0 C (CI run at e44aaad), and up to 2.308 V at 0 C
-       in the 2.4 GHz range, code 7 (stop bench on the circuits of e8a0cab; limit 1.98 V)
+     - 2.258 V at 100 C and 2.335 V at 0 C, and 2.252 and 2.319 V in the 2.4 GHz range,
+       all at code 0 (clean-clone CI run at a792b22; limit 1.98 V)
      - inner nodes of the divider's stop gate, the detector's comparator and the buffer,
        which clock edges couple 0.2 to 0.3 V past a rail
    * - Wake and tune with the core's wiring resistance (``sialo_rc``)
