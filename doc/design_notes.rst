@@ -1445,7 +1445,11 @@ in the same tree gave 7.99929 again (``signoff sim signoff/sialo.toml divider --
 ss_cold``). No clock-path device changed, so the buffer and divider have little margin at
 ss_cold with a 0.32 V input at 3.0 GHz (a 0.254 V input did not divide there in the
 earlier runs of the 2.4 GHz range). The cause is not traced, and no attempt has been made
-yet. ``divider_ratio`` is in the pending list with its figure.
+yet. After the stop gate's slave gained its clear, the same bench read 8.251 at ss_cold
+(on the circuits of 0c2efe0 and of 7903c19, against 8.188 on those of aa6b342), while
+ss_hot, ff_hot and fs_hot still read 8.0003, 8.0019 and 8.0001; the slave is off the
+clock path, so the figure moves with changes that the clock path does not see, as it
+did before. ``divider_ratio`` is in the pending list with its figure.
 
 Stop phases with the longer wakes
 ---------------------------------
