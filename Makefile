@@ -1,15 +1,15 @@
 PYTHON ?= /usr/bin/python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 COSIM := build/cosim/sialo_test_cosim.so
 
 .DELETE_ON_ERROR:
 
-.PHONY: all wake check test-python test-rtl test-model model-corner test-cosim cosim signoff pending spiral layout clean
+.PHONY: all wake check test-python test-rtl test-model model-corner test-cosim cosim signoff pending spiral layout extracted clean
 
 all: spiral cosim
 
 # main job: one wake at the typical corner
-wake: spiral layout
+wake: spiral extracted
 	signoff sim signoff/sialo.toml wake --corner tt
 
 # the pending list is printed even when a configuration fails, and the failure is kept
@@ -88,8 +88,24 @@ layout:
 	  test -s build/gds/$$cell.gds || { echo "no build/gds/$$cell.gds"; exit 1; }; \
 	done
 
-signoff: spiral cosim layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+# the netlist of the core that the benches simulate: signoff's extraction with the parallel
+# fingers of each device merged into one, which halves the run time
+extracted: layout
+	rm -rf build/extracted
+	signoff extract signoff/sialo_core.toml sialo_core -D core_netlist= --to build/extracted
+	$(PYTHON) layout/fingers.py build/extracted/sialo_core.spice --output build/extracted/sialo_core_merged.spice
+
+# the configurations run side by side, the smaller ones at a lower priority so that they
+# take the cores that the long stop and model runs of the first leave idle; each log is
+# printed once all have ended
+signoff: spiral cosim extracted
+	@mkdir -p build/logs; status=0; pids=""; priority=0; \
+	for config in $(CONFIGS); do \
+	  nice -n $$priority signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
+	  pids="$$pids $$!"; priority=10; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"

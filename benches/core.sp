@@ -65,7 +65,8 @@ Vcapp capp 0 dc 1.2 ac 1
 Vcapn capn 0 dc 1.2 ac 0
 
 .save v(outp) v(outn) v(clk_div) v(ready) i(Vdd) i(Vcapp) i(Vcapn)
-.tran 5p 90n 0 5p
+* a 10 ps step, as in the tune bench
+.tran 10p 90n 0 10p
 
 .control
 set num_threads=1
