@@ -95,16 +95,17 @@ extracted: layout
 	signoff extract signoff/sialo_core.toml sialo_core -D core_netlist= --to build/extracted
 	$(PYTHON) layout/fingers.py build/extracted/sialo_core.spice --output build/extracted/sialo_core_merged.spice
 
-# the configurations run side by side, the smaller ones at a lower priority so that they
-# take the cores that the long stop and model runs of the first leave idle; each log is
+# the first configuration runs on every core while the others run one after another on
+# two more, so that their short runs fill the cores that its long stop and model runs
+# leave idle; a lower priority would starve them past signoff's time-outs; each log is
 # printed once all have ended
 signoff: spiral cosim extracted
-	@mkdir -p build/logs; status=0; pids=""; priority=0; \
-	for config in $(CONFIGS); do \
-	  nice -n $$priority signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
-	  pids="$$pids $$!"; priority=10; \
+	@mkdir -p build/logs; status=0; \
+	signoff run $(firstword $(CONFIGS)) > build/logs/$(basename $(notdir $(firstword $(CONFIGS)))).log 2>&1 & first=$$!; \
+	for config in $(wordlist 2,$(words $(CONFIGS)),$(CONFIGS)); do \
+	  signoff run $$config -j 2 > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; \
 	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
+	wait $$first || status=1; \
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; exit $$status
 
 pending:

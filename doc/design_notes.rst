@@ -1537,3 +1537,57 @@ ff_hot, code 0, qscale 1 it went from 19.5 to 23.9%; switching only the slice sw
 or widening both by 1.2 to keep their resistance, gave 22.5 and 23.4% there, so the wake
 at ff_hot is sensitive to any change of the slices' drive (``signoff sim
 signoff/sialo.toml wake`` at those corners, before and after, on the circuits of 0c2efe0).
+
+Simulation time of the extracted core
+-------------------------------------
+
+The clean-clone CI run at 11561d2 did not finish within its 120 minutes, and the one at
+a792b22 had taken 2 h 41 min and 867 CPU minutes on 8 cores. ngspice's accounting
+(``rusage all``) of a 40 ns wake at tt put 47 of its 64 s in loading the matrix, 3.3
+Newton iterations a step, and Magic extracts each gate finger of the core as a device of
+its own: 358 transistors in 136 parallel groups.
+
+``layout/fingers.py`` merges each group of signoff's extraction into one device with
+``m``. A finger drawn source first has its junctions swapped, so that each terminal keeps
+the whole area and perimeter of its fingers. ``make extracted`` writes that netlist, and
+both configurations name it as the core's ``extracted``, so signoff holds it to the
+schematic and to Magic's capacitance before any bench runs. Against signoff's own
+netlist, ``signoff sim`` on the circuits of 11561d2 gave:
+
+========================================  ===============  ===============
+Run                                       Each finger      Merged
+========================================  ===============  ===============
+wake, tt, code 0, qscale 1: ready         40.878 ns        40.878 ns
+same: running current                     1.9770 mA        1.9769 mA
+same: wake overshoot, settling            19.11%, 63.4 ns  19.11%, 63.4 ns
+core, tt: frequency, tank balance         2.2395 GHz,      2.2395 GHz,
+                                          0.015%           0.010%
+count, tt, code 0, qscale 1               0.366 counts     0.366 counts
+model, tt, qscale 1: error                0.3702%          0.3701%
+sleep, ff_hot, code 0, range 1            3.7087 uA        3.7087 uA
+stop, tt, reference off                   same figures     same figures
+========================================  ===============  ===============
+
+A wake took about 150 CPU seconds in place of 330, a stop run 640 in place of 820 (both
+with four other runs on the machine). One figure moved: the model bench's start-up
+conductance at tt went from 10.13 to 8.25 mS, because its operating point put ``trim``
+at 0.784 V in place of 0.866 V. At that point the loop's integrator is held only by
+leakage, so the operating point is weakly defined. The frequency rows don't use it, and
+the committed corner files keep the figures of the runs that wrote them.
+
+The core bench now runs at 10 ps, as the tune bench does: at ss_hot, code 0, qscale 0.7
+its frequency went from 2.0953 to 2.0928 GHz and its tank balance from 0.0721 to 0.0720%
+(``signoff sim signoff/sialo_core.toml core``, merged netlist). The model bench's tank
+run stays at 90 ns: at ss_hot, qscale 0.7, the ringing envelope moves the frequency by up
+to 1.0% between 60 and 90 ns.
+
+``make signoff`` runs ``signoff/sialo.toml`` on every core and, beside it, the core's
+and the resistive configurations one after the other on two more cores. A first try ran
+those two at a lower priority: in the clean-clone run at 898b174 they were starved, and
+eight core runs and all three resistive runs hit signoff's 30-minute time-out, while
+``signoff/sialo.toml`` finished its spec group in 57 minutes and its faults in 11. In
+``signoff/sialo.toml`` the stop rows at ss_hot, whose 110 ns wakes make the longest runs,
+now come first among the project rows, so that they start before the shorter ones. Its
+device-voltage rows run only in the 2.0 GHz range, which gave the higher voltage at
+both temperatures in that run (2.2576 against 2.2519 V at 100 C, 2.3353 against 2.3186
+V at 0 C) and in the one at a792b22.
