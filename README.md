@@ -44,6 +44,10 @@ characteristics, wake, stop and test-mode timing, the model's use and the layout
 The whole-circuit benches (wake, tune, sleep, count, stop, model and noise) simulate the
 drawn core as Magic extracts it from `layout/sialo_core.tcl`, with its wiring
 capacitance, and the other four blocks as schematics with the top level's wire loads.
+From commit 898b174 on, each group of parallel gate fingers in that extraction is
+simulated as one device with `m` (`layout/fingers.py`, written by `make extracted`), which
+gave the same figures at tt in about half the CPU time; the design notes compare the
+two. The figures below come from runs on the unmerged netlist.
 The divider and threshold benches simulate the schematic buffer, divider and detector
 with the extracted core as the load on their bias, through a stand-in of the tank's
 impedance. signoff's own table marks every row "on the schematic", because four of the
@@ -139,55 +143,42 @@ The layout, drawn by `make layout` and pictured by `klayout -zz -r layout/plot.p
 
 ## CPU time
 
-CPU time of one run of each bench, and the number of runs that CI makes. The wake, sleep
-and core figures were taken by `/usr/bin/time` around `signoff sim` at commits 21156d0
-and eef2db7 while other runs shared the machine; the stop figure is the CPU time that
-`ps` gave for the eight stop runs of e8a0cab's circuits, run together; the tune,
-threshold, divider and resistive figures are the run times that the design notes give
-for the runs of the 2.4 GHz range, the redrawn core and the loop; noise, logic and flow
-are unchanged from the commits that added them (ff3a719 and 8f6b622).
+CPU time of one run of each bench, and the number of runs that CI makes. The wake, tune,
+sleep, count, stop, threshold, model and core figures are the wall time of one `signoff
+sim` on the merged core netlist of commit 898b174, each run while three to five others
+shared the machine; the divider, noise, logic, flow and resistive figures are from the
+commits that last changed those runs (the design notes give the divider's and the
+resistive runs, ff3a719 and 8f6b622 the noise, logic and flow ones).
 
 | Bench | CPU time of one run | Runs in CI |
 |---|---|---|
-| wake | 157 s, extracted core | 30: 20 at the corners, 8 mismatch samples, 2 in the 2.4 GHz range |
-| tune | 50 s | 25, 5 of them in the 2.4 GHz range |
-| sleep | 110 s, a wake then sleep (at ff_hot) | 3: codes 0 and 7, and code 0 in the 2.4 GHz range |
-| count | about 150 s, 300 ns | 10 |
-| stop | 770 to 1040 s, 75 ns wakes (110 ns at ss_hot), every node saved | 12: 8 for the stop rows (tt, ss_cold and ff_hot at code 0 and ss_hot at code 7, each with the reference off and held), 4 for the device voltage at code 0 |
-| threshold | 150 to 180 s | 5 |
+| wake | 151 s at tt | 30: 20 at the corners, 8 mismatch samples, 2 in the 2.4 GHz range |
+| tune | 61 to 67 s | 25, 5 of them in the 2.4 GHz range |
+| sleep | 308 s, a wake then sleep (at ff_hot) | 3: codes 0 and 7, and code 0 in the 2.4 GHz range |
+| count | 398 s, 300 ns | 10 |
+| stop | 640 s at tt, 75 ns wakes; longer at ss_hot with 110 ns wakes | 10: 8 for the stop rows (tt, ss_cold and ff_hot at code 0 and ss_hot at code 7, each with the reference off and held), 2 for the device voltage at code 0 in the 2.0 GHz range, at 100 and 0 C |
+| threshold | 296 s at ss_cold | 5 |
 | divider | 40 to 48 s | 8, four for its planted fault |
-| model | about 450 s at 90 ns while others run | 14, four for its planted fault |
+| model | 322 to 387 s | 14, four for its planted fault |
 | noise | 40 to 55 s | 2 |
 | logic | 11 s | 2, one for its planted fault |
 | flow | 161 s, with `NUM_CORES=3` | 1 |
-| core (`sialo_core.toml`) | 183 s | 10 |
-| wake and tune (`sialo_rc.toml`) | about 300 s each | 3 |
+| core (`sialo_core.toml`) | 173 s at ss_hot | 10 |
+| wake and tune (`sialo_rc.toml`) | about 300 s each, fingers not merged | 3 |
 
-`signoff run signoff/sialo.toml` alone took 49 minutes of wall time and 289 CPU minutes
-on 8 cores in the working tree at 21156d0, far over the 30 minutes aimed at, mostly from
-the longer extracted wakes, the stop bench's device-voltage runs in both ranges and the
-fifth corner. The clean-clone run of `.ci/run` at commit e44aaad, with an empty `HOME`,
-ended SIGNOFF FAIL for `signoff/sialo.toml` after 50 minutes of its spec group: three
-stop-bench runs were killed at about 4.4 GB each while several ran at once, and
-`divider_ratio` read 8.188 periods at ss_cold. The same run ended SIGNOFF PASS for
-`signoff/sialo_core.toml`, with the core's frequency and tank-balance rows and its
-planted layout fault, and SIGNOFF OPEN for `signoff/sialo_rc.toml` with exactly its
-pending rows failing. The whole run took 82 minutes of wall time and 400 CPU minutes
-(`/usr/bin/time -v`, while other runs shared the machine). Its count, sleep and model rows were met
-(0.863 counts, 4.88 uA and 0.665% at most). Its faults group failed too, because `divider_wrong_phase` can
-catch nothing while its row already misses at ss_cold.
-
-The clean-clone run of `.ci/run` at commit a792b22, with an empty `HOME` and nothing else
-on the machine, passed: SIGNOFF OPEN for `signoff/sialo.toml` and `signoff/sialo_rc.toml`
-with exactly their pending rows failing, and SIGNOFF PASS for `signoff/sialo_core.toml`.
-It took 2 h 41 min of wall time and 867 CPU minutes (`/usr/bin/time -v`): 88 minutes for
-the spec group of `signoff/sialo.toml`, 41 for its faults group, 19 for the core's and 12
-for the resistive configuration. The faults group runs two simulations at a time, and
-the bank fault's ten model runs took most of it. The bank fault is now aimed at
-`model_corner_files`, four runs, and the device-voltage rows run at code 0 alone, which
-gave the higher voltage in each of them (2.2576 against 2.256 V at 100 C, 2.3345 against
-2.3039 V at 0 C, and 2.2519 and 2.3188 against 2.2478 and 2.3012 V in the 2.4 GHz
-range); together that takes about 14 runs of 8 to 15 minutes out of the run.
+The clean-clone run of `.ci/run` at commit a792b22, with an empty `HOME`, the core simulated
+finger by finger and the configurations run one after another, passed with exactly the
+pending rows failing in 2 h 41 min of wall time and 867 CPU minutes; the results above
+take its count, stop and 0 C device-voltage figures. At 11561d2 CI did not finish within
+its 120 minutes. The clean-clone run at 13005e3, with an empty `HOME`, the merged core
+netlist and the configurations side by side as `make signoff` runs them, passed: SIGNOFF
+OPEN for `signoff/sialo.toml` and `signoff/sialo_rc.toml` with exactly their pending rows
+failing, and SIGNOFF PASS for `signoff/sialo_core.toml`. It took 1 h 29 min of wall time
+and 577 CPU minutes (`/usr/bin/time -v`): 70 minutes for the spec group of
+`signoff/sialo.toml` and 18 for its faults group, most of which is the bank fault's four
+model runs on the two cores that signoff gives each fault, while the spec groups of
+`signoff/sialo_core.toml` (22 minutes) and `signoff/sialo_rc.toml` (15 minutes) ran
+beside the first on two more cores. That is about three times the 30 minutes aimed at.
 
 ## Datasheet plots
 
@@ -210,7 +201,7 @@ draws the plots from it and from the wake's waveform. Drawing needs matplotlib
 | `spiral/spiral.py` | the spiral's inductance, series resistance and oxide capacitance; writes `spiral/sialo_spiral.spice` |
 | `rtl/` | the test logic and its one-vector wrapper for d_cosim |
 | `model/` | the real-number model and its corner files |
-| `layout/` | `sialo_core.tcl`, the Magic script that draws the core, and `plot.py`, which pictures it |
+| `layout/` | `sialo_core.tcl`, the Magic script that draws the core, `fingers.py`, which merges the parallel fingers of its extraction, and `plot.py`, which pictures it |
 | `flow/` | the OpenROAD flow's configuration and constraints for the test logic, and `flow.py`, which runs the flow, times each corner and reads the reports |
 | `benches/` | ngspice decks and the scripts that measure their waveforms, and the Icarus bench of the test logic |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
@@ -229,9 +220,10 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 
 On a fresh machine, two commands do all the set-up and work:
 
-    make wake      # builds the spiral model and the drawn core, and runs a wake at the typical corner
+    make wake      # builds the spiral model, the drawn core and its netlist, and runs a wake at the typical corner
     .ci/run        # installs the packages, then make check: tests and signoff run
 
 `make check` runs pytest, the Icarus tests of the test logic and of the model, a Verilator read
 of the model with every corner file, the cosimulation smoke deck,
-`signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+`signoff run` on each configuration in `signoff/` (the first on every core, the others after
+each other on two more cores beside it), and prints `signoff/pending`.
