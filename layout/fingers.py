@@ -40,14 +40,13 @@ def merged(lines):
         key = (model, gate, body, parameters["w"], parameters["l"], frozenset((drain, source)))
         if key not in groups:
             groups[key] = {"line": len(out), "name": name, "drain": drain, "source": source, "count": 0,
-                           "sums": dict.fromkeys(JUNCTIONS, 0.0)}
+                           "sums": dict.fromkeys(JUNCTIONS, 0.0), "key": key}
             out.append(None)
         group = groups[key]
         flip = drain != group["drain"]
         for junction in JUNCTIONS:
             group["sums"][SWAPPED[junction] if flip else junction] += float(parameters[junction])
         group["count"] += 1
-        group["key"] = key
 
     for group in groups.values():
         model, gate, body, width, length, _ = group["key"]
