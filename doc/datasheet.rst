@@ -221,12 +221,14 @@ blocks as schematics; schematic means schematic blocks only.
      - 1.623 GHz
      - 2.0 GHz at most
      - extracted
-   * - Differential swing, peak, codes 0 and 7
+   * - Differential swing, peak, codes 0 and 7; none given at ss_hot and fs_hot, where the
+       tune bench reads it during the amplitude loop's overshoot, so it overstates the settled
+       swing there
      - 0.838 V
      - 0.720 V
-     - 0.888 V
+     - none
      - 0.968 V
-     - 0.905 V
+     - none
      - 0.6 V at least
      - extracted
    * - ``en`` to ``ready``
@@ -353,7 +355,8 @@ range (``signoff run signoff/sialo.toml``, commit 21156d0):
      - 2.4 GHz at most
    * - Differential swing
      - ss_hot, 7, 0.7
-     - 1.014 V
+     - none given: the tune bench reads it during the amplitude loop's overshoot, so it
+       overstates the settled swing
      - 0.6 V at least
    * - Enable to ready, no missed edge
      - ss_hot, 7, 0.7 and ff_hot, 0, 1

@@ -65,7 +65,7 @@ rows that aren't met are listed in `signoff/pending`.
 | Divided edges missed after ready (wake), also over the mismatch samples | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
 | Start-up to 90% of steady amplitude (wake, stretch) | 34.9 ns | | | | | 50 ns at most, tt | extracted | met |
 | Running current (wake) | 2.94 mA | | | | | 8 mA at most, tt | extracted | met |
-| Differential swing, peak (tune) | 0.838 V | 0.720 V | 0.888 V | 0.968 V | 0.905 V | 0.6 V at least | extracted | met |
+| Differential swing, peak (tune); none given at ss_hot and fs_hot, where the tune bench reads it during the amplitude loop's overshoot, so it overstates the settled swing there | 0.838 V | 0.720 V | none | 0.968 V | none | 0.6 V at least | extracted | met |
 | Frequency at code 0 (tune) | 2.232 GHz | 2.114 GHz | 2.089 GHz | 2.328 GHz | 2.092 GHz | 2.0 GHz at least | extracted | met |
 | Frequency at code 7 (tune) | 1.733 GHz | 1.632 GHz | 1.621 GHz | 1.826 GHz | 1.623 GHz | 2.0 GHz at most | extracted | met |
 | Sleep current, reference off, after a wake, codes 0 and 7 (sleep) | | | | 3.34 uA | | 5 uA at most, ff_hot | extracted | met |
@@ -94,13 +94,17 @@ lengthened; in the run at 21156d0 the sleep row read 360.6 uA and the model, cou
 stop rows gave no figure at some corners, for the reasons in the design notes. The count
 and stop rows, and the device voltage at 0 C, are therefore taken from the clean-clone CI
 run named under CPU time. The 2.4 GHz range's rows are in the datasheet: code 0 at
-2.484 GHz at least (ss_hot), code 7 at 1.999 GHz at most (ff_hot), swing 1.014 V,
-`ready` at 79.2 ns (ss_hot, code 7) and 39.6 ns (ff_hot, code 0), all met, and the device
-voltage at 2.257 V (100 C) and 2.269 V (0 C), pending.
+2.484 GHz at least (ss_hot), code 7 at 1.999 GHz at most (ff_hot) and `ready` at 79.2 ns
+(ss_hot, code 7) and 39.6 ns (ff_hot, code 0), all met. Its swing row is met too, but no
+figure is given: the tune bench reads it at ss_hot, code 7, qscale 0.7 during the
+amplitude loop's overshoot, so it overstates the settled swing. That range's device
+voltage is under the 2.0 GHz range's at both temperatures (see the design notes), so only
+the 2.0 GHz range's device-voltage rows run; they are pending.
 
 The resistive configuration, `signoff run signoff/sialo_rc.toml`, runs the macro with the
 core extracted with its wiring resistance at ss_hot, qscale 0.7. At 21156d0 it met the
-code-0 frequency (2.0 GHz at least) and swing (0.818 V), and the tank did not start at
+code-0 frequency (2.0 GHz at least) and swing (0.818 V, read by the tune bench at ss_hot
+as above, so it may also fall in the loop's overshoot), and the tank did not start at
 code 7, so its ready, clean-clock, swing and code-7 rows are pending. The crossings of
 the ranges and the sf corner were run once outside CI and are in the design notes.
 
