@@ -1,5 +1,5 @@
 PYTHON ?= /usr/bin/python3
-CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+CONFIGS := $(sort $(filter-out %.limits.toml %.benches.toml,$(wildcard signoff/*.toml)))
 COSIM := build/cosim/sialo_test_cosim.so
 
 .DELETE_ON_ERROR:
@@ -8,9 +8,10 @@ COSIM := build/cosim/sialo_test_cosim.so
 
 all: spiral cosim
 
-# main job: one wake at the typical corner
+# main job: one wake at the typical corner, code 0 and the nominal Q, judged on the
+# specification's wake rows
 wake: spiral extracted
-	signoff sim signoff/sialo.toml wake --corner tt
+	signoff sim signoff/job/wake.toml wake --corner tt --at code=0 --at qscale=1 --samples 0
 
 # the pending list is printed even when a configuration fails, and the failure is kept
 check: test-python test-rtl test-model test-cosim cosim

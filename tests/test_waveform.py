@@ -299,7 +299,7 @@ def test_reference_step_agrees_between_deck_configuration_and_script():
     import tomllib
     deck = (ROOT / "benches" / "wake.sp").read_text()
     t_step = float(regex.search(r"^\.param t_step=([\d.]+)n$", deck, regex.M).group(1)) * 1e-9
-    config = tomllib.loads((ROOT / "signoff" / "sialo.toml").read_text())
+    config = tomllib.loads((ROOT / "signoff" / "sialo.benches.toml").read_text())
     post = next(bench["post"] for bench in config["bench"] if bench["name"] == "wake")
     step = float(regex.search(r"--step (\S+)", post).group(1))
     parser_step = float(regex.search(r'"--step", type=float, default=([\d.e-]+)',
