@@ -229,10 +229,9 @@ On a fresh machine, two commands do all the set-up and work:
 
 `make wake` runs the wake bench once, at tt, code 0 and qscale 1, through
 `signoff/job/wake.toml`, and exits 0 when the specification's wake rows (`ready` time,
-no missed edge, running current, start-up) are met. In a clean clone of the commit that
-added that file, `make wake` took 2 min 16 s in all, the build included, and gave `ready`
-at 40.878 ns. The project's amplitude-loop and
-2.4 GHz rows of the same bench are judged in `make check`.
+no missed edge, running current, start-up) are met. In a clean clone at f81ea29 it took
+2.5 CPU minutes, the build included, and gave `ready` at 40.878 ns. The project's
+amplitude-loop and 2.4 GHz rows of the same bench are judged in `make check`.
 
 `make check` runs pytest, the Icarus tests of the test logic and of the model, a Verilator read
 of the model with every corner file, the cosimulation smoke deck,
